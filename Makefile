@@ -1,0 +1,48 @@
+# NITRO build and checks
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+PYTHON ?= python3
+
+.PHONY: all setup seq wakeup test unit signoff pending clean
+
+all: seq
+
+# tools and the one Python package the tests import
+setup:
+	@for tool in ngspice yosys iverilog signoff $(PYTHON); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -f $(STDCELL_SPICE) || { echo "missing kit: $(STDCELL_SPICE)" >&2; exit 1; }
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+
+# sequencer mapped to sg13g2_stdcell, then written as a transistor-level netlist
+seq: build/seq/nitro_seq.spice
+
+build/seq/nitro_seq.v: rtl/nitro_seq.sv scripts/synth_seq.tcl
+	@mkdir -p build/seq
+	TMPDIR=/tmp yosys -q -c scripts/synth_seq.tcl
+
+build/seq/nitro_seq.spice: build/seq/nitro_seq.v scripts/verilog_to_spice.py
+	$(PYTHON) scripts/verilog_to_spice.py $< $(STDCELL_SPICE) -o $@
+
+# main job: one wake-up at the typical corner
+wakeup: setup seq
+	signoff sim signoff/nitro.toml wakeup --corner tt
+
+# own tests, then the whole sign-off; the open list is printed whatever the verdict
+test: setup seq unit
+	signoff run signoff/nitro.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/nitro.toml
+
+pending:
+	@echo "== signoff/pending =="
+	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
+
+clean:
+	rm -rf build

@@ -1,0 +1,114 @@
+NITRO design review
+===================
+
+The plan was read by reviewers who had no part in it, working concrete cases by hand at the worst corner.
+Every finding below was fixed in the plan before design work started, and no requirement was eased.
+The last column names the bench or run that now covers the case; where that bench does not exist yet,
+the case stands in ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - MR2 sized like MR1 must carry three times the current at the same overdrive. With V_R1 near 50 mV
+       and an overdrive of only kappa T, it leaves triode, VREF rises 0.1 to 0.2 V above V_TH0 and the
+       temperature coefficient reaches several hundred ppm/C. It also has no spare current while a low
+       precharge starves the M4 leg.
+     - MR2 is three copies of the MR1 unit string in parallel, so V_R2 equals V_R1. K2/K1 stays between
+       2 and 3, which keeps V_R1 under a quarter of kappa T. The PTAT part moves into the pair ratios.
+     - tc at every corner; the MR1 and MR2 operating points at ss_cold and ff_hot in the design notes
+   * - R2
+     - serious
+     - The output node is slower than the first estimate. M7's source is the common node of the M5/M7 pair
+       on a fixed tail, so the conductance at vref is I_5 I_7 / (I_5 + I_7) / (n V_T) times one less the
+       loop gain, and the MR gates hang on vref. At ss_cold with I_P = 10 nA the time constant was 13 to
+       21 us, and vref would still move after ready.
+     - I_5 = I_7 = 3 I_P, at most 0.3 pF of MR gate on vref, and a budget of 7 us at ss_cold with the whole
+       vref capacitance.
+     - wakeup and ready_margin at every corner; the wakeup bench prints a small-step time constant
+       (tau_us)
+   * - R3
+     - serious
+     - A 30 mV precharge error can't be met untrimmed at ss_cold. The replica's current follows
+       vdda - V_TP and lands about 35 mV low, and VREF mismatch adds about 35 mV at three sigma.
+     - A precharge budget of 70 mV and settling over 3.3 time constants. The replica's current source
+       stays saturated at 1.08 V.
+     - wakeup at ss_cold; the wakeup bench prints the precharge error (precharge_error_mv) at every corner
+   * - R4
+     - serious
+     - The planned model fault (precharge 150 mV off) still settles inside 50 us at typical, so the fault
+       would never be caught.
+     - Plant a fault that removes the precharge altogether (replica feed left open). The model slews at
+       I_7 / C while far from its settled value. Every fault is run once before it is listed.
+     - the model fault entry (not built yet)
+   * - R5
+     - serious
+     - A precharged vref on 2.4 pF drifts less than 0.1 mV in 150 us, so a loop that never restarts looks
+       settled if the bench takes the settled value from the same run. An injector that senses vref
+       releases as soon as the precharge lifts it.
+     - Settled values come from an independent started instance in the same deck, every transient bench
+       prints the bias current at its end, and the injector senses the bias current.
+     - wakeup, cycle and startup (ip_na and the settled instance); a run with the injector disabled, in the
+       design notes
+   * - R6
+     - serious
+     - Dropping one row's substrate tie can't break LU.b, because the neighbouring ties lie within a row
+       pitch.
+     - The layout fault drops every tie of a whole NMOS group, and our own rule script prints the worst
+       distance for the clean and the faulted layout.
+     - the layout fault entry (not built yet)
+   * - R7
+     - serious
+     - An off gap of en shorter than one or two clock periods leaves the synchroniser high, so the counter
+       restarts at once, ends boost and raises ready early.
+     - Both synchroniser flops have D tied high and are cleared asynchronously while en or rst_n is low.
+     - cycle (off gaps of 0.5 us, 1.5 us and 100 us); seq_tb (not built yet)
+   * - R8
+     - minor
+     - Leakage grows about tenfold every 30 C and acts on vref through the slow output conductance, so each
+       1% of I_7 leaking onto vref costs about 45 ppm/C.
+     - At most 0.1 nA a device on vref, pbias and nbias, and 1 mV of total vref shift at ff_hot, with
+       stacked clamps.
+     - tc at ff_hot; the leakage list at ff_hot in the design notes
+   * - R9
+     - minor
+     - With 4 um2 devices the mismatch TC is about 82 ppm/C at one sigma, so the worst of 30 samples
+       reaches 165 to 205 ppm/C before the nominal TC is added.
+     - 16 um2 or more for the tail sinks, their reference and the PMOS legs of the bias and MR2 branches.
+     - tc_mismatch
+   * - R10
+     - minor
+     - A 150 us transient of the whole top level takes 100 to 200 s a corner, so CI needs 60 to 90 CPU
+       minutes, not 20.
+     - Bench time budgets revised, and the runs spread over eight cores by the sign-off command.
+     - CI wall time in the README's results
+   * - R11
+     - minor
+     - With vddd at 1.08 V and vdda at 1.32 V at ff and 70 C, an inv_1-sized receiver PMOS sits at
+       VSG = 0.24 V and draws 0.3 to 1.5 uA.
+     - The receiver PMOS devices are narrow, long or stacked.
+     - a split-supply run of iq at ff_hot, in the design notes (not yet a row)
+   * - R12
+     - minor
+     - A DC sweep of a self-biased circuit can start on its zero-current or injector-held state and carry
+       it along, giving false TC and line figures in mismatch samples.
+     - Every sweep point is a transient started at the operating point, and the least I_P of the sweep is
+       printed.
+     - tc and line (ip_min_na)
+   * - R13
+     - minor
+     - At a 10 um unit length the NMOS threshold is about 0.20 V, which puts VREF at 0.37 to 0.45 V, under
+       the first planned range.
+     - VREF range restated as 0.35 to 0.70 V at typical. The unit length of M4 and the MR devices is read
+       from the models, and M4 uses the MR unit width.
+     - VREF at every corner in the datasheet (not built yet); vref_mv printed by tc

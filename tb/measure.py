@@ -1,0 +1,326 @@
+#!/usr/bin/env python3
+"""Figures of the NITRO benches, from the data that each deck writes in its run folder."""
+
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# data files
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(row)} values for {len(names)} columns")
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    if "time" not in columns:
+        raise MeasureError(f"{path}: no time column")
+    time = columns["time"]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def read_params(path):
+    """Lines 'name value' that a deck echoes beside its data."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    params = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2:
+                raise MeasureError(f"{path}:{number}: expected 'name value'")
+            try:
+                params[words[0]] = float(words[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+    return params
+
+
+def read_points(path, fields):
+    """Lines 'point a b c' that a sweeping deck echoes, one for each point."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    points = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            words = line.split()
+            if not words:
+                continue
+            if words[0] != "point" or len(words) != len(fields) + 1:
+                raise MeasureError(f"{path}:{number}: expected 'point' and {len(fields)} values")
+            try:
+                points.append(dict(zip(fields, (float(word) for word in words[1:]))))
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+    if len(points) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    return points
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}; columns are {' '.join(table)}")
+    return table[name]
+
+
+def need(params, name):
+    if name not in params:
+        raise MeasureError(f"parameter {name} missing")
+    return params[name]
+
+
+# waveform helpers
+
+def value_at(time, values, when):
+    """Linear interpolation of a waveform at one time inside the run."""
+    slack = 1e-6 * (time[-1] - time[0])
+    if time[-1] < when <= time[-1] + slack:
+        return values[-1]
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"time {when:g} outside the run ({time[0]:g} to {time[-1]:g})")
+    for index in range(1, len(time)):
+        if time[index] >= when:
+            t0, t1 = time[index - 1], time[index]
+            v0, v1 = values[index - 1], values[index]
+            return v0 + (v1 - v0) * (when - t0) / (t1 - t0)
+    return values[-1]
+
+
+def crossings(time, values, level, edge):
+    """Times where the waveform crosses level, rising or falling."""
+    found = []
+    for index in range(1, len(time)):
+        v0, v1 = values[index - 1], values[index]
+        rising = v0 < level <= v1
+        falling = v0 > level >= v1
+        if (edge == "rise" and rising) or (edge == "fall" and falling):
+            t0, t1 = time[index - 1], time[index]
+            found.append(t0 + (t1 - t0) * (level - v0) / (v1 - v0))
+    return found
+
+
+def first_crossing(time, values, level, edge, after=None):
+    for when in crossings(time, values, level, edge):
+        if after is None or when > after:
+            return when
+    raise MeasureError(f"no {edge} through {level:g} after {after}")
+
+
+def settle_time(time, values, target, tolerance, start, end=None):
+    """Time from start until the waveform enters, and then stays in, target within tolerance (a fraction)."""
+    if end is None:
+        end = time[-1]
+    band = abs(target) * tolerance
+    last_out = None
+    for index, when in enumerate(time):
+        if start <= when <= end and abs(values[index] - target) > band:
+            last_out = index
+    if last_out is None:
+        return 0.0
+    if time[last_out] >= end or last_out + 1 >= len(time):
+        raise MeasureError("the waveform is outside its band at the end of the window")
+    # interpolate the exit from the band between the last outside sample and the next one
+    t0, t1 = time[last_out], time[last_out + 1]
+    v0, v1 = values[last_out], values[last_out + 1]
+    edge = target + band if v0 > target else target - band
+    when = t0 + (t1 - t0) * (edge - v0) / (v1 - v0) if v1 != v0 else t1
+    return when - start
+
+
+def mean_between(time, values, start, end):
+    """Time average by the trapezoid rule."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} outside the run")
+    area = 0.0
+    points = [start] + [when for when in time if start < when < end] + [end]
+    for t0, t1 in zip(points, points[1:]):
+        area += 0.5 * (value_at(time, values, t0) + value_at(time, values, t1)) * (t1 - t0)
+    return area / (end - start)
+
+
+def step_time_constant(time, values, start, end):
+    """Time to 63.2% of a step response that has settled by end."""
+    initial = value_at(time, values, start)
+    final = value_at(time, values, end)
+    if final == initial:
+        raise MeasureError("no step response")
+    level = initial + (1 - math.exp(-1)) * (final - initial)
+    edge = "rise" if final > initial else "fall"
+    return first_crossing(time, values, level, edge, after=start) - start
+
+
+def box_tc_ppm(temperatures, values):
+    """Box-method temperature coefficient over the swept range."""
+    span = max(temperatures) - min(temperatures)
+    mean = sum(values) / len(values)
+    if span <= 0 or mean <= 0:
+        raise MeasureError("no temperature span or no positive output")
+    return (max(values) - min(values)) / (mean * span) * 1e6
+
+
+# benches
+
+def logic_level(values):
+    return 0.5 * max(values)
+
+
+def wakeup(folder):
+    table = read_table(os.path.join(folder, "wakeup.dat"))
+    params = read_params(os.path.join(folder, "wakeup.par"))
+    time = column(table, "time")
+    en, boost, ready = column(table, "en"), column(table, "boost"), column(table, "ready")
+    vref, settled = column(table, "vref"), column(table, "vref_settled")
+    step, end = need(params, "t_step"), need(params, "t_end")
+    if time[-1] < end * (1 - 1e-6):
+        raise MeasureError(f"run ended at {time[-1]:g}, before {end:g}")
+
+    t_en = first_crossing(time, en, logic_level(en), "rise")
+    t_boost = first_crossing(time, boost, logic_level(en), "fall", after=t_en)
+    t_ready = first_crossing(time, ready, logic_level(en), "rise", after=t_en)
+    target = value_at(time, settled, step)
+    drift = abs(target - value_at(time, settled, step - 50e-6)) / target * 100
+    wake = settle_time(time, vref, target, 0.005, t_en, end)
+    at_ready = value_at(time, vref, t_ready)
+    at_boost = value_at(time, vref, t_boost)
+    tau = step_time_constant(time, settled, step, end)
+    return {
+        "wakeup_us": wake * 1e6,
+        "ready_us": (t_ready - t_en) * 1e6,
+        "ready_margin_us": (t_ready - t_en - wake) * 1e6,
+        "ready_error_pct": abs(at_ready - target) / target * 100,
+        "boost_us": (t_boost - t_en) * 1e6,
+        "precharge_error_mv": abs(at_boost - target) * 1e3,
+        "vref_settled_mv": target * 1e3,
+        "settled_drift_pct": drift,
+        "tau_us": tau * 1e6,
+        "ip_na": abs(column(table, "ip")[-1]) * 1e9,
+        "ip_settled_na": abs(column(table, "ip_settled")[-1]) * 1e9,
+    }
+
+
+def cycle(folder):
+    table = read_table(os.path.join(folder, "cycle.dat"))
+    params = read_params(os.path.join(folder, "cycle.par"))
+    time = column(table, "time")
+    en, ready = column(table, "en"), column(table, "ready")
+    vref, settled = column(table, "vref"), column(table, "vref_settled")
+    expected = int(need(params, "cycles"))
+    if time[-1] < need(params, "t_end") * (1 - 1e-6):
+        raise MeasureError("run ended early")
+
+    level = logic_level(en)
+    enables = crossings(time, en, level, "rise")
+    rises = crossings(time, ready, level, "rise")
+    if len(enables) != expected or len(rises) != expected:
+        raise MeasureError(f"{len(enables)} enables and {len(rises)} ready rises, {expected} expected")
+    errors, delays = [], []
+    for t_en, t_ready in zip(enables, rises):
+        if t_ready < t_en:
+            raise MeasureError("ready rose before its enable")
+        target = value_at(time, settled, t_ready)
+        errors.append(abs(value_at(time, vref, t_ready) - target) / target * 100)
+        delays.append((t_ready - t_en) * 1e6)
+    return {
+        "error_pct": max(errors),
+        "cycles": len(rises),
+        "ready_min_us": min(delays),
+        "ip_na": abs(column(table, "ip")[-1]) * 1e9,
+    }
+
+
+def startup(folder):
+    table = read_table(os.path.join(folder, "startup.dat"))
+    params = read_params(os.path.join(folder, "startup.par"))
+    time = column(table, "time")
+    end = need(params, "t_end")
+    if time[-1] < end * (1 - 1e-6):
+        raise MeasureError("run ended early")
+    vref, settled = column(table, "vref"), column(table, "vref_settled")
+    target = value_at(time, settled, end)
+    return {
+        "error_pct": abs(value_at(time, vref, end) - target) / target * 100,
+        "vref_mv": value_at(time, vref, end) * 1e3,
+        "ip_na": abs(column(table, "ip")[-1]) * 1e9,
+    }
+
+
+def iq(folder):
+    table = read_table(os.path.join(folder, "iq.dat"))
+    params = read_params(os.path.join(folder, "iq.par"))
+    time, current = column(table, "time"), column(table, "idda")
+    on = mean_between(time, current, need(params, "on_from"), need(params, "on_to"))
+    off = mean_between(time, current, need(params, "off_from"), need(params, "off_to"))
+    return {
+        "iq_on_na": abs(on) * 1e9,
+        "iq_off_na": abs(off) * 1e9,
+        "ip_na": abs(value_at(time, column(table, "ip"), need(params, "on_to"))) * 1e9,
+    }
+
+
+def tc(folder):
+    points = read_points(os.path.join(folder, "tc.txt"), ("temp", "vref", "ip"))
+    temperatures = [point["temp"] for point in points]
+    if min(temperatures) > 0 or max(temperatures) < 70:
+        raise MeasureError("the sweep does not reach 0 and 70 C")
+    values = [point["vref"] for point in points]
+    return {
+        "tc_ppm": box_tc_ppm(temperatures, values),
+        "vref_mv": sum(values) / len(values) * 1e3,
+        "ip_min_na": min(abs(point["ip"]) for point in points) * 1e9,
+    }
+
+
+def line(folder):
+    points = read_points(os.path.join(folder, "line.txt"), ("vdd", "vref", "ip"))
+    supplies = [point["vdd"] for point in points]
+    if min(supplies) > 1.08 + 1e-9 or max(supplies) < 1.32 - 1e-9:
+        raise MeasureError("the sweep does not reach 1.08 and 1.32 V")
+    values = [point["vref"] for point in points]
+    return {
+        "line_mv": (max(values) - min(values)) * 1e3,
+        "ip_min_na": min(abs(point["ip"]) for point in points) * 1e9,
+    }
+
+
+BENCHES = {"wakeup": wakeup, "cycle": cycle, "startup": startup, "iq": iq, "tc": tc, "line": line}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

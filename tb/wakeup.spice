@@ -1,0 +1,53 @@
+* NITRO wake-up, sequencer in the loop, 2 pF on vref
+.include spice/nitro_top.spice
+
+.param t_en=5u t_step=105u t_end=155u
+.csparam t_step={t_step}
+.csparam t_end={t_end}
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* digital drivers, 5 ns edges through 1 kohm
+vclk clk_drive 0 pulse(0 {vddd} 0.5u 5n 5n 0.495u 1u)
+rclk clk_drive clk 1k
+vrst rst_drive 0 pwl(0 0 2u 0 2.005u {vddd})
+rrst rst_drive rst_n 1k
+ven en_drive 0 pwl(0 0 {t_en} 0 {t_en+5n} {vddd})
+ren en_drive en 1k
+
+xdut vdda vddd 0 en clk rst_n vref ready nitro_top
+cload vref 0 2p
+
+* independent settled run, started from its operating point
+xsettled vdda 0 vdda 0 vref_settled nitro_ref
+csettled vref_settled 0 2p
+.nodeset v(xsettled.pbias)={vdd-0.38} v(xsettled.nbias)=0.14 v(vref_settled)=0.55
+
+* small-step time constant: 1 nA into the settled output
+istep 0 vref_settled pwl(0 0 {t_step} 0 {t_step+10n} 1n)
+
+* bias current probes, a copy of one mirror unit on each pbias
+xprobe probe_dut xdut.xref.pbias vdda vdda sg13_lv_pmos w=1u l=16u
+vprobe probe_dut 0 0.5
+xprobe_settled probe_settled xsettled.pbias vdda vdda sg13_lv_pmos w=1u l=16u
+vprobe_settled probe_settled 0 0.5
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(en) v(xdut.boost) v(ready) v(vref) v(vref_settled) i(vprobe) i(vprobe_settled)
+tran 0.1u $&t_end
+let en = v(en)
+let boost = v(xdut.boost)
+let ready = v(ready)
+let vref = v(vref)
+let vref_settled = v(vref_settled)
+let ip = i(vprobe)
+let ip_settled = i(vprobe_settled)
+wrdata wakeup.dat en boost ready vref vref_settled ip ip_settled
+echo "t_step $&t_step" > wakeup.par
+echo "t_end $&t_end" >> wakeup.par
+.endc
+.end
