@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 PYTHON ?= python3
 
 .PHONY: all setup seq wakeup test unit signoff pending clean
@@ -17,7 +18,7 @@ setup:
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 
 # sequencer mapped to sg13g2_stdcell, then written as a transistor-level netlist
-seq: build/seq/nitro_seq.spice
+seq: build/seq/nitro_seq.spice build/seq/sg13g2_stdcell_logic.spice
 
 build/seq/nitro_seq.v: rtl/nitro_seq.sv scripts/synth_seq.tcl
 	@mkdir -p build/seq
@@ -25,6 +26,10 @@ build/seq/nitro_seq.v: rtl/nitro_seq.sv scripts/synth_seq.tcl
 
 build/seq/nitro_seq.spice: build/seq/nitro_seq.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $(STDCELL_SPICE) -o $@
+
+# run-time copies of the cells and devices with the gate current off (doc/design_notes.md)
+build/seq/sg13g2_stdcell_logic.spice: scripts/logic_models.py
+	$(PYTHON) scripts/logic_models.py $(MODELS) $(STDCELL_SPICE) build/seq
 
 # main job: one wake-up at the typical corner
 wakeup: setup seq

@@ -1,38 +1,55 @@
-* nitro_startup: start-up injector for the bias loop
+* nitro_startup: start-up injectors for the bias loop
 .subckt nitro_startup vdda vss on on_n pbias nbias
 
-* sense leg
+* Two injectors pull pbias down while the loop is dead. The fast one releases
+* within a few hundred nanoseconds of the first bias current, so a boosted
+* wake-up does not overshoot. The slow one is current-limited and holds on
+* until M2 itself carries current, so the loop also starts from vref = 0.
+
+* slow sense leg
+* One PMOS mirror unit against a quarter of M1 (1u/16u against 2u/8u). The
+* kick mirror adds the injector's own current to the pull-down, so the leg
+* cannot be satisfied by the injector alone.
 xsense_sw sense_top on_n vdda vdda sg13_lv_pmos w=0.5u l=0.5u
 xsense_p sense pbias sense_top vdda sg13_lv_pmos w=1u l=16u
-xsense_n sense nbias vss vss sg13_lv_nmos w=0.6u l=8u
+xsense_n sense nbias vss vss sg13_lv_nmos w=1u l=16u
+xsense_ka sense kick sense_kmid vss sg13_lv_nmos w=0.15u l=13u
+xsense_kb sense_kmid kick vss vss sg13_lv_nmos w=0.15u l=13u
 xsense_rst sense on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
-xsense_ka sense kick sense_kmid vss sg13_lv_nmos w=0.15u l=14u
-xsense_kb sense_kmid kick vss vss sg13_lv_nmos w=0.15u l=14u
-xsense_cap vss sense vss vss sg13_lv_nmos w=2u l=2u
+* Gate on sense, source and drain at vdda: this holds sense low while vdda
+* ramps, and draws no tunnelling current while sense sits at vdda.
+xsense_cap vdda sense vdda vss sg13_lv_nmos w=4u l=4u
 
-* kick bias, on while on and the loop is dead
+* slow kick bias, about 0.3 uA into the diode while on and the loop is dead
 xkick_pa kick_pmid sense vdda vdda sg13_lv_pmos w=0.15u l=0.5u
 xkick_pb kick on_n kick_pmid vdda sg13_lv_pmos w=0.15u l=20u
 xkick_d kick kick vss vss sg13_lv_nmos w=0.5u l=2u
 xkick_na kick sense vss vss sg13_lv_nmos w=0.15u l=0.13u
 xkick_nb kick on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* full-swing copy of kick for the pull-up of the injector's middle node
+* full-swing copy of the slow kick
 xflag_pa flag_pmid sense vdda vdda sg13_lv_pmos w=0.15u l=0.5u
 xflag_pb flag on_n flag_pmid vdda sg13_lv_pmos w=0.15u l=0.5u
 xflag_na flag sense vss vss sg13_lv_nmos w=0.15u l=0.13u
 xflag_nb flag on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* injector on pbias, mirrored from the kick diode
+* slow injector, 10 to 30 nA mirrored from the kick diode
+* Once released, inj_mid is pulled to vdda, so the device on pbias has a
+* negative gate-source voltage and leaks nothing into the loop. The foot switch
+* cuts the long devices' leakage from the clamped pbias in power-down.
 xinj_a pbias kick inj_mid vss sg13_lv_nmos w=0.15u l=10u
-xinj_b inj_mid kick vss vss sg13_lv_nmos w=0.15u l=10u
-xinj_upa inj_up flag vdda vdda sg13_lv_pmos w=0.15u l=10u
-xinj_upb inj_mid on_n inj_up vdda sg13_lv_pmos w=0.15u l=10u
+xinj_b inj_mid kick inj_foot vss sg13_lv_nmos w=0.15u l=10u
+xinj_sw inj_foot on vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinj_upa inj_up flag vdda vdda sg13_lv_pmos w=0.15u l=1u
+xinj_upb inj_mid on_n inj_up vdda sg13_lv_pmos w=0.15u l=1u
 
 * fast sense leg
+* A short 2u/2u PMOS charges fsense within tens of nanoseconds. Against an
+* eighth of M1 it leaves fsense at vdda while the loop runs, and the leg then
+* draws only that eighth.
 xfsense_sw fsense_top on_n vdda vdda sg13_lv_pmos w=0.5u l=0.5u
 xfsense_p fsense pbias fsense_top vdda sg13_lv_pmos w=2u l=2u
-xfsense_n fsense nbias vss vss sg13_lv_nmos w=0.3u l=8u
+xfsense_n fsense nbias vss vss sg13_lv_nmos w=1u l=32u
 xfsense_rst fsense on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * fast kick
@@ -41,9 +58,9 @@ xfkick_pb fkick on_n fkick_pmid vdda sg13_lv_pmos w=0.3u l=2u
 xfkick_na fkick fsense vss vss sg13_lv_nmos w=0.15u l=0.13u
 xfkick_nb fkick on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* fast injector on pbias
+* fast injector, a few uA through a 10 um device
 xfinj_a pbias fkick finj_mid vss sg13_lv_nmos w=0.15u l=10u
 xfinj_b finj_mid fkick vss vss sg13_lv_nmos w=0.15u l=0.13u
-xfinj_upa finj_up fkick vdda vdda sg13_lv_pmos w=0.15u l=10u
-xfinj_upb finj_mid on_n finj_up vdda sg13_lv_pmos w=0.15u l=10u
+xfinj_upa finj_up fkick vdda vdda sg13_lv_pmos w=0.15u l=1u
+xfinj_upb finj_mid on_n finj_up vdda sg13_lv_pmos w=0.15u l=1u
 .ends nitro_startup

@@ -8,17 +8,17 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* digital drivers, 5 ns edges through 1 kohm
-vclk clk_drive 0 pulse(0 {vddd} 0.5u 5n 5n 0.495u 1u)
+* digital drivers, 1 ns edges through 1 kohm
+vclk clk_drive 0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)
 rclk clk_drive clk 1k
-vrst rst_drive 0 pwl(0 0 2u 0 2.005u {vddd})
+vrst rst_drive 0 pwl(0 0 2u 0 2.001u {vddd})
 rrst rst_drive rst_n 1k
 
 * enable on for 60 us each time, off gaps 0.5 us, 1.5 us, 100 us
-ven en_drive 0 pwl(0 0 5u 0 5.005u {vddd} 65u {vddd} 65.005u 0
-+ 65.5u 0 65.505u {vddd} 125.5u {vddd} 125.505u 0
-+ 127u 0 127.005u {vddd} 187u {vddd} 187.005u 0
-+ 287u 0 287.005u {vddd})
+ven en_drive 0 pwl(0 0 5u 0 5.001u {vddd} 65u {vddd} 65.001u 0
++ 65.5u 0 65.501u {vddd} 125.5u {vddd} 125.501u 0
++ 127u 0 127.001u {vddd} 187u {vddd} 187.001u 0
++ 287u 0 287.001u {vddd})
 ren en_drive en 1k
 
 xdut vdda vddd 0 en clk rst_n vref ready nitro_top

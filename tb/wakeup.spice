@@ -9,12 +9,12 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* digital drivers, 5 ns edges through 1 kohm
-vclk clk_drive 0 pulse(0 {vddd} 0.5u 5n 5n 0.495u 1u)
+* digital drivers, 1 ns edges through 1 kohm
+vclk clk_drive 0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)
 rclk clk_drive clk 1k
-vrst rst_drive 0 pwl(0 0 2u 0 2.005u {vddd})
+vrst rst_drive 0 pwl(0 0 2u 0 2.001u {vddd})
 rrst rst_drive rst_n 1k
-ven en_drive 0 pwl(0 0 {t_en} 0 {t_en+5n} {vddd})
+ven en_drive 0 pwl(0 0 {t_en} 0 {t_en+1n} {vddd})
 ren en_drive en 1k
 
 xdut vdda vddd 0 en clk rst_n vref ready nitro_top

@@ -1,0 +1,68 @@
+# NITRO
+
+NITRO is a duty-cycled, resistorless voltage reference macro in IHP SG13G2 for a battery-powered sensor chip.
+The chip turns it on for each ADC conversion and off again, so it wakes within 50 us and draws under 400 nA
+while on and almost nothing while off. Its output sits near the NMOS threshold voltage extrapolated to 0 K,
+following "CMOS Voltage Reference Based on Threshold Voltage of a MOSFET" (Ueno, Hirose, Asai, Amemiya),
+sections 3.1 to 3.3. Subthreshold MOSFETs make the voltages, and NMOS devices deep in triode replace every
+resistor. Every device is sg13_lv, on a 1.08 to 1.32 V supply over 0 to 70 C, with 2 pF on the output.
+
+```
+          vdda ─────────┬──────────────────────┬────────────┐
+                  ┌─────┴──────┐        ┌──────┴──────┐     │
+   en ───────────►│nitro_power │ pbias  │ nitro_bias  │     │
+   boost ────────►│ receivers, ├───────►│ M1/M2, MR1, │     │
+                  │ clamps,    │ nbias  │ PMOS mirror │     │
+                  │ precharge  │◄──────►└──────┬──────┘     │
+                  └─────┬──────┘               │ pbias,nbias│
+                  ┌─────┴───────┐       ┌──────┴──────┐     │
+                  │nitro_startup├──────►│ nitro_core  ├─────┴──► vref (2 pF)
+                  │ injector    │ pbias │ M4, MR2,    │
+                  └─────────────┘       │ M3/M6,M5/M7 │◄── vref to MR1, MR2 gates
+                                        └─────────────┘
+   clk, rst_n, en ──► nitro_seq (SystemVerilog, sg13g2_stdcell) ──► boost, ready
+```
+
+A self-biased loop (M1, M2 and the triode string MR1) sets the bias current I_P, about 15 nA. The core
+stacks the diode-connected M4 on MR2 and adds the two subthreshold pairs M3/M6 and M5/M7, whose PTAT steps
+cancel the falling V_GS of M4. When en rises, the sequencer raises boost, a replica diode precharges vref and
+an injector kicks the bias loop, which the power-down clamps hold at zero current while en is low. After six
+clock periods boost falls, and after forty ready rises.
+
+## Results
+
+Schematic figures at the specification's corners, from `signoff sim signoff/nitro.toml BENCH --corner C`
+(plain ngspice decks in `tb/`, sequencer at transistor level, estimated wire loads on the long nets).
+Nothing is drawn yet, so no figure comes from an extracted layout.
+
+RESULTS_TABLE
+
+## Set-up and use
+
+NITRO needs ngspice 45, Yosys with read_slang, Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT`, and it
+needs `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure
+to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Until then
+`signoff/pending` lists, row by row, what is not met or not built yet.
+
+On a fresh machine, the first command builds the sequencer netlist and runs the main job, one wake-up at the
+typical corner, and prints its figures. The second builds everything, runs the project's own tests and the
+whole sign-off, and prints the open list.
+
+```
+make wakeup
+make test
+```
+
+CI runs `.ci/run`, which calls `make test`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `spice/` | hand-written subcircuits, one block a file |
+| `rtl/nitro_seq.sv` | wake-up sequencer |
+| `scripts/` | synthesis of the sequencer and the writer of its transistor netlist |
+| `tb/` | ngspice benches and `measure.py`, which turns their data into figures |
+| `signoff/` | sign-off configuration, the locked limits and the open list |
+| `tests/` | tests of the measurement and netlist scripts, with their inputs in `tests/cases/` |
+| `doc/` | design review and design notes |
