@@ -112,3 +112,38 @@ Findings on the plan
      - VREF range restated as 0.35 to 0.70 V at typical. The unit length of M4 and the MR devices is read
        from the models, and M4 uses the MR unit width.
      - VREF at every corner in the datasheet (not built yet); vref_mv printed by tc
+
+Cases from a second reading of the plan
+---------------------------------------
+
+A second reading of the plan and the specification, with no simulation, raised two more cases. Both held
+for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - One configuration of kind models judges wake-up and TC, so its benches read the schematic. Once the
+       macro is drawn, an LVS error or 0.5 pF of wiring on vref and the bias lines would go unseen, and the
+       plan also drops the estimated wire loads at that point.
+     - When nitro_ref is drawn it gets a second configuration of kind analog with DRC, LVS and the wakeup
+       and tc benches on the extracted netlist. Every run that stays on the schematic keeps its estimated
+       wire loads.
+     - the analog configuration (not built yet, listed as pending)
+   * - S2
+     - serious
+     - The wake-up budget leaves out the bias loop's own restart. The injector releases at a fraction of
+       I_P, and the loop then settles through a slow mode, so vref can still move after ready rises. The
+       wakeup bench at ss_cold shows it: I_P falls to 0.55 of its settled value after boost and needs 15 to
+       20 us per time constant to recover, vref settles 45 us after en, and ready at 41.5 us is early.
+     - A fast sense leg and a second injector drive pbias much nearer its settled level during boost, which
+       brings typical wake-up to 15 us. At ss_cold the precharge still lands 47 mV low, which holds I_P down
+       during boost. Open at ss_cold and ff_hot.
+     - wakeup and ready_margin at every corner; the wakeup bench prints I_P at its end

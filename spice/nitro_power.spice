@@ -1,4 +1,4 @@
-* nitro_power: enable and boost receivers, power-down clamps, vref precharge
+* nitro_power: enable and boost receivers, power-down clamps, boost precharge of vref and the bias lines
 .subckt nitro_power vdda vss en boost on on_n pbias nbias vref
 
 * enable receiver
@@ -52,14 +52,12 @@ xclamp_va vref on_n clamp_vmid vss sg13_lv_nmos w=0.15u l=0.13u
 xclamp_vb clamp_vmid on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xclamp_vup clamp_vmid on_n vdda vdda sg13_lv_pmos w=0.15u l=1u
 
-* replica current reference
+* first boost reference
 * A wide PMOS diode on a triode NMOS string gated by pre sets about 0.3 uA at
-* tt. It moves by -25% to +17% over the corners, which is less than a
-* saturated source with its gate at vss would, and the feed stays saturated at
-* 1.08 V because the diode runs near threshold.
+* tt. It moves by -27% (ss, 0 C) and +16% (ff, 70 C), mostly with vdda.
 xref_sw ref_top pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
 xref_p ref_gate ref_gate ref_top vdda sg13_lv_pmos w=2u l=2u
-* holds the feed off between boosts
+* holds the feeds off between boosts
 xref_off ref_gate pre vdda vdda sg13_lv_pmos w=0.15u l=1u
 * string, 80 um of 0.15 um NMOS
 xref_r0 ref_gate pre ref_r1 vss sg13_lv_nmos w=0.15u l=10u
@@ -71,15 +69,48 @@ xref_r5 ref_r5 pre ref_r6 vss sg13_lv_nmos w=0.15u l=10u
 xref_r6 ref_r6 pre ref_r7 vss sg13_lv_nmos w=0.15u l=10u
 xref_r7 ref_r7 pre vss vss sg13_lv_nmos w=0.15u l=10u
 
-* replica feed, four units of the reference diode, each with its switch
+* second boost reference
+* The V_GS of one M4 unit is forced across a copy of the same string, so the
+* current is about 0.23 uA at tt and moves by -12% (ss, 0 C) and -20% (ff,
+* 70 C). The M4 unit's V_GS falls with temperature and threshold faster than
+* the string's resistance does, which the first reference cannot offer.
+xcref_sw cref_top pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
+* wide, so the follower keeps 0.13 V of drain voltage at 1.08 V
+xcref_p cref_gate cref_gate cref_top vdda sg13_lv_pmos w=4u l=2u
+xcref_pg cref_drive cref_gate cref_top vdda sg13_lv_pmos w=4u l=2u
+xcref_follow cref_gate cref_drive cref_sense vss sg13_lv_nmos w=4u l=1u
+* one M4 unit
+xcref_sense cref_drive cref_sense vss vss sg13_lv_nmos w=0.15u l=8u
+xcref_r0 cref_sense pre cref_r1 vss sg13_lv_nmos w=0.15u l=10u
+xcref_r1 cref_r1 pre cref_r2 vss sg13_lv_nmos w=0.15u l=10u
+xcref_r2 cref_r2 pre cref_r3 vss sg13_lv_nmos w=0.15u l=10u
+xcref_r3 cref_r3 pre cref_r4 vss sg13_lv_nmos w=0.15u l=10u
+xcref_r4 cref_r4 pre cref_r5 vss sg13_lv_nmos w=0.15u l=10u
+xcref_r5 cref_r5 pre cref_r6 vss sg13_lv_nmos w=0.15u l=10u
+xcref_r6 cref_r6 pre cref_r7 vss sg13_lv_nmos w=0.15u l=10u
+xcref_r7 cref_r7 pre vss vss sg13_lv_nmos w=0.15u l=10u
+xcref_off cref_gate pre vdda vdda sg13_lv_pmos w=0.15u l=1u
+xcref_drive_off cref_drive pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+* The loop has a zero-current state. A 0.3 um copy of the first reference
+* (about 40 nA) starts it within 1 us and shifts its current by only a few percent.
+xcref_start cref_drive ref_gate cref_top vdda sg13_lv_pmos w=0.3u l=2u
+
+* replica feed, 1.22 uA at tt
+* Mostly from the second reference, whose spread over the corners keeps the
+* replica within 25 mV of the settled vref from ss, 0 C to ff, 70 C. The diodes
+* run near threshold, so the feed stays saturated at 1.08 V.
 xfeed_sw0 feed_top0 pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
-xfeed_p0 replica ref_gate feed_top0 vdda sg13_lv_pmos w=2u l=2u
+xfeed_p0 replica ref_gate feed_top0 vdda sg13_lv_pmos w=0.6u l=2u
 xfeed_sw1 feed_top1 pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
-xfeed_p1 replica ref_gate feed_top1 vdda sg13_lv_pmos w=2u l=2u
+xfeed_p1 replica cref_gate feed_top1 vdda sg13_lv_pmos w=4u l=2u
 xfeed_sw2 feed_top2 pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
-xfeed_p2 replica ref_gate feed_top2 vdda sg13_lv_pmos w=2u l=2u
+xfeed_p2 replica cref_gate feed_top2 vdda sg13_lv_pmos w=4u l=2u
 xfeed_sw3 feed_top3 pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
-xfeed_p3 replica ref_gate feed_top3 vdda sg13_lv_pmos w=2u l=2u
+xfeed_p3 replica cref_gate feed_top3 vdda sg13_lv_pmos w=4u l=2u
+xfeed_sw4 feed_top4 pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
+xfeed_p4 replica cref_gate feed_top4 vdda sg13_lv_pmos w=4u l=2u
+xfeed_sw5 feed_top5 pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
+xfeed_p5 replica cref_gate feed_top5 vdda sg13_lv_pmos w=4u l=2u
 
 * replica, three M4 units (0.15/8 um) in parallel
 * Three units put the diode at the settled vref of tt for the feed current.
@@ -88,11 +119,72 @@ xreplica1 replica replica vss vss sg13_lv_nmos w=0.15u l=8u
 xreplica2 replica replica vss vss sg13_lv_nmos w=0.15u l=8u
 
 * precharge switch
-* 1 um wide so that it still conducts at ss, 0 C with only 0.58 V of gate
-* drive above vref. Its middle node is pulled to vdda while on and not boosting,
-* for the same reason as in the clamps.
-xpass_a replica pre pass_mid vss sg13_lv_nmos w=1u l=0.13u
-xpass_b pass_mid pre vref vss sg13_lv_nmos w=1u l=0.13u
+* 4 um wide because at ss, 0 C it has only 0.45 V of gate drive above vref,
+* and a 1 um switch left vref 16 mV short of the replica when boost fell. Its
+* middle node is pulled to vdda while on and not boosting, as in the clamps.
+xpass_a replica pre pass_mid vss sg13_lv_nmos w=4u l=0.13u
+xpass_b pass_mid pre vref vss sg13_lv_nmos w=4u l=0.13u
 xpass_upa pass_up pre vdda vdda sg13_lv_pmos w=0.15u l=1u
 xpass_upb pass_mid on_n pass_up vdda sg13_lv_pmos w=0.15u l=1u
+
+* bias line precharge
+* While boost is high, nbias and pbias are driven from replicas at the current
+* density of I_P. Otherwise nbias charges from I_P alone into the tail gates,
+* and the loop takes 30 us or more to reach I_P at ss, 0 C.
+xbfeed_sw bfeed_top pre_n vdda vdda sg13_lv_pmos w=1u l=0.5u
+* about 5 I_P at tt
+xbfeed_p nrep cref_gate bfeed_top vdda sg13_lv_pmos w=1.2u l=2u
+
+* nbias replica, five M1 units
+xnrep0 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
+xnrep1 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
+xnrep2 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
+xnrep3 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
+xnrep4 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
+* one width unit per M1 unit, as in nitro_bias
+xnrep_sw nrep_foot pre vss vss sg13_lv_nmos w=0.75u l=0.5u
+xnrep_off nrep pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* pbias replica, eight mirror units on seven M1 units
+xprep_sw prep_top pre_n vdda vdda sg13_lv_pmos w=1u l=0.5u
+xprep0 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
+xprep1 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
+xprep2 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
+xprep3 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
+xprep4 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
+xprep5 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
+xprep6 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
+xprep7 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
+* The cascode, gated by the replica, holds the sinks' drains near nbias. At the
+* drain voltage of pbias these M1 units carry 30% more than I_P and held pbias
+* 30 mV low. Seven sinks on eight units take out the rest of that error.
+xpcas prep replica psink_drain vss sg13_lv_nmos w=2u l=1u
+xpsink0 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
+xpsink1 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
+xpsink2 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
+xpsink3 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
+xpsink4 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
+xpsink5 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
+xpsink6 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
+* stacked, because prep floats in power-down
+xpsink_swa psink_foot pre psink_sw_mid vss sg13_lv_nmos w=2.1u l=0.5u
+xpsink_swb psink_sw_mid pre vss vss sg13_lv_nmos w=2.1u l=0.5u
+
+* nbias switch
+* Minimum size, because nbias sits at only 76 mV at ff, 70 C, so the negative
+* gate-source voltage from the parked middle node is small. Longer devices leak
+* more here (0.28 nA at 0.3/0.5 um against 0.03 nA at 0.15/0.13 um).
+xnpass_a nrep pre npass_mid vss sg13_lv_nmos w=0.15u l=0.13u
+xnpass_b npass_mid pre nbias vss sg13_lv_nmos w=0.15u l=0.13u
+xnpass_upa npass_up pre vdda vdda sg13_lv_pmos w=0.15u l=1u
+xnpass_upb npass_mid on_n npass_up vdda sg13_lv_pmos w=0.15u l=1u
+
+* pbias switch
+* The middle node is pulled to vss while on and not boosting, so the device on
+* pbias sees its gate above its source. It floats in power-down, because a 1 um
+* pair with the middle node held leaked 2 to 3 nA from the clamped pbias.
+xppass_a prep pre_n ppass_mid vdda sg13_lv_pmos w=0.3u l=0.5u
+xppass_b ppass_mid pre_n pbias vdda sg13_lv_pmos w=0.3u l=0.5u
+xppass_dna ppass_mid pre_n ppass_dn vss sg13_lv_nmos w=0.15u l=0.13u
+xppass_dnb ppass_dn on vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends nitro_power

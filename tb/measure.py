@@ -201,12 +201,17 @@ def wakeup(folder):
     t_ready = first_crossing(time, ready, logic_level(en), "rise", after=t_en)
     target = value_at(time, settled, step)
     drift = abs(target - value_at(time, settled, step - 50e-6)) / target * 100
-    wake = settle_time(time, vref, target, 0.005, t_en, end)
+    # An output still outside the band at the end has a wake-up of at least the whole window.
+    try:
+        wake, settled_flag = settle_time(time, vref, target, 0.005, t_en, end), 1
+    except MeasureError:
+        wake, settled_flag = end - t_en, 0
     at_ready = value_at(time, vref, t_ready)
     at_boost = value_at(time, vref, t_boost)
     tau = step_time_constant(time, settled, step, end)
     return {
         "wakeup_us": wake * 1e6,
+        "settled": settled_flag,
         "ready_us": (t_ready - t_en) * 1e6,
         "ready_margin_us": (t_ready - t_en - wake) * 1e6,
         "ready_error_pct": abs(at_ready - target) / target * 100,

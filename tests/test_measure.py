@@ -130,6 +130,7 @@ def test_wakeup_known_answer(tmp_path):
     assert found["tau_us"] == pytest.approx(4.0, rel=0.03)
     assert found["ip_na"] == pytest.approx(15.0)
     assert found["ip_settled_na"] == pytest.approx(16.0)
+    assert found["settled"] == 1
 
 
 def test_wakeup_early_ready_gives_negative_margin(tmp_path):
@@ -137,6 +138,17 @@ def test_wakeup_early_ready_gives_negative_margin(tmp_path):
     found = figures(run_measure("wakeup", tmp_path).stdout)
     assert found["ready_margin_us"] < 0
     assert found["ready_error_pct"] > 0.5
+
+
+def test_wakeup_never_settled_reports_the_window(tmp_path):
+    wakeup_case(tmp_path)
+    table = measure.read_table(os.path.join(tmp_path, "wakeup.dat"))
+    table["vref"] = [0.40] * len(table["time"])
+    write_table(os.path.join(tmp_path, "wakeup.dat"), table)
+    found = figures(run_measure("wakeup", tmp_path).stdout)
+    assert found["settled"] == 0
+    assert found["wakeup_us"] == pytest.approx(150.0, abs=0.2)
+    assert found["ready_margin_us"] < 0
 
 
 def test_wakeup_missing_data_fails(tmp_path):

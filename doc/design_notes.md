@@ -59,9 +59,11 @@ larger (25 pA a unit at tt, 67 pA at ff_hot) and is part of every simulated figu
 
 ## Injector disabled (R5)
 
-With both injectors disconnected, the boosted wake-up at tt leaves vref at 0.513 V after 300 us against a
-settled 0.546 V, so it never comes within 0.5% and the wakeup row fails, as it must (scratch deck of the
-macro with the injector removed, settled value from an independent started instance).
+`tests/faults/injector_disabled.patch` disconnects both injectors from pbias. Applied to a copy of the
+project and run with `signoff sim signoff/nitro.toml wakeup --corner tt` (schematic), the bias current is
+0.02 nA at the end of the run against 15.5 nA in the settled instance. The precharge leaves vref at 0.536 V
+at 20 us, and it then sags to 0.443 V by 155 us, so the output never enters its band: wakeup_us reads the
+whole 150 us window with settled = 0, and ready rises with a 5.6% error. The wakeup row fails, as it must.
 
 ## Open points
 
