@@ -58,8 +58,8 @@ Findings on the plan
        releases as soon as the precharge lifts it.
      - Settled values come from an independent started instance in the same deck, every transient bench
        prints the bias current at its end, and the injector senses the bias current.
-     - wakeup, cycle and startup (ip_na and the settled instance); a run with the injector disabled, in the
-       design notes
+     - wakeup, cycle and startup (ip_na and the settled instance); runs with the injectors and the
+       bias-line precharge disconnected, in the design notes
    * - R6
      - serious
      - Dropping one row's substrate tie can't break LU.b, because the neighbouring ties lie within a row
@@ -102,9 +102,10 @@ Findings on the plan
      - minor
      - A DC sweep of a self-biased circuit can start on its zero-current or injector-held state and carry
        it along, giving false TC and line figures in mismatch samples.
-     - Every sweep point is a transient started at the operating point, and the least I_P of the sweep is
-       printed.
-     - tc and line (ip_min_na)
+     - The tc sweep starts from a settled started transient and steps on from each point, a second started
+       transient checks its far end, and the least I_P of the sweep is printed. Each line point is a
+       settled transient from the bias operating point.
+     - tc and line (ip_min_na, vref_started_0c_mv, vref_started_70c_mv)
    * - R13
      - minor
      - At a 10 um unit length the NMOS threshold is about 0.20 V, which puts VREF at 0.37 to 0.45 V, under
@@ -143,7 +144,7 @@ for the plan.
        I_P, and the loop then settles through a slow mode, so vref can still move after ready rises. The
        wakeup bench at ss_cold shows it: I_P falls to 0.55 of its settled value after boost and needs 15 to
        20 us per time constant to recover, vref settles 45 us after en, and ready at 41.5 us is early.
-     - A fast sense leg and a second injector drive pbias much nearer its settled level during boost, which
-       brings typical wake-up to 15 us. At ss_cold the precharge still lands 47 mV low, which holds I_P down
-       during boost. Open at ss_cold and ff_hot.
-     - wakeup and ready_margin at every corner; the wakeup bench prints I_P at its end
+     - While boost is high, replicas at the current density of I_P drive pbias and nbias, and a second boost
+       reference makes the vref precharge track the corners. The slow injector lets go below the settled
+       I_P.
+     - wakeup, ready_margin and function at every corner; the wakeup bench prints I_P at its end

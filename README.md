@@ -35,7 +35,30 @@ Schematic figures at the specification's corners, from `signoff sim signoff/nitr
 (plain ngspice decks in `tb/`, sequencer at transistor level, estimated wire loads on the long nets).
 Nothing is drawn yet, so no figure comes from an extracted layout.
 
-RESULTS_TABLE
+| Row (limit) | tt (1.2 V, 27 C) | ss_cold (1.08 V, 0 C) | ff_hot (1.32 V, 70 C) |
+|---|---|---|---|
+| Wake-up to within 0.5%, 2 pF (at most 50 us) | 19.2 us | 26.0 us | 7.8 us |
+| Enable to ready (at most 50 us) | 41.5 us | 41.5 us | 41.5 us |
+| Ready after settling (at least 0 us) | 22.3 us | 15.5 us | 33.7 us |
+| Output error at ready (at most 0.5%) | 0.10% | 0.16% | 0.04% |
+| Worst error at ready over four enable cycles (at most 0.5%) | 0.09% | | |
+| Box TC, 0 to 70 C (at most 200 ppm/C) | 43.0 ppm/C | 36.4 ppm/C | 51.9 ppm/C |
+| Box TC, worst of 30 mismatch samples (at most 400 ppm/C) | 58.8 ppm/C | | |
+| Line, 1.08 to 1.32 V at 27 C (at most 8 mV) | 1.14 mV | 1.30 mV | 1.10 mV |
+| Supply current on (at most 400 nA at tt) | 241 nA | 231 nA | 296 nA |
+| Supply current off (at most 20 nA) | 0.66 nA | 0.13 nA | 5.3 nA |
+| Start-up error 500 us after a 10 us ramp (at most 0.5%) | 0.009% | 0.004% | 0.022% |
+| PSRR at 100 Hz (stretch, at least 34 dB) | 46.5 dB | | |
+| Settled output | 545.7 mV | 630.3 mV | 457.7 mV |
+| Bias current I_P | 15.4 nA | 15.0 nA | 16.7 nA |
+| Output time constant, 1 nA step | 4.7 us | 4.4 us | 4.9 us |
+| Precharge error at boost release | 13.0 mV | 23.0 mV | 0.2 mV |
+
+Every figure above is from the schematic. The TC rows come from `tb/tc.spice` as committed, run with
+`signoff sim signoff/nitro.toml tc` at each corner (30 fixed seeds for mismatch). All other rows come from
+one whole `signoff run signoff/nitro.toml` in a clean clone, where that run took 31 minutes on eight cores.
+The real-number model, the sequencer's own benches and flow, the layout and the datasheet are not built
+yet, and `signoff/pending` lists them.
 
 ## Set-up and use
 

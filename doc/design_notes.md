@@ -21,6 +21,14 @@ Where a figure comes from a scratch deck rather than a bench in `tb/`, the note 
 | Injecting into nbias held a false operating point (vref 1.03 V) | the tails fought the M7 leg | inject on pbias only |
 | An NMOS gate capacitor on the sense node tunnelled 6 nA at ff_hot | thin-oxide gate current | an accumulation capacitor with source and drain at vdda |
 | Precharge took 5.5 us at ss_cold | two 0.3/0.13 um NMOS in the precharge switch see only 0.58 V of drive | 1 um wide switch; 3.4 us |
+| Wake-up of 45 us at ss_cold, with ready 3.6 us early and a 0.64% error at ready | the single replica diode tracked only half of vref's corner spread (47 mV low at ss_cold), and nbias charged from I_P alone into about 1 pF of tail gates, so I_P fell to 0.55 of its settled value after boost and recovered through the loop's slow mode | a second boost reference built on an M4 unit and a triode string, which feeds most of the vref replica, and replicas of nbias and pbias at the current density of I_P that drive the bias lines while boost is high |
+| A constant replica feed alone (a scratch check with an ideal source) still left 33 to 40 us | the bias current, not vref, was the slow part | the bias-line precharge above |
+| After boost, I_P overshot to 1.8 to 2 times its settled value | the slow injector stayed on through boost and let go only above the settled I_P | slow injector and its kick mirror cut to a quarter (40 um and 52 um long) |
+| Bias replicas fed from the first reference missed I_P by up to a factor of 2 at the corners | that reference moves by -27% and +16% over the corners | the replicas take their feed from the second reference |
+| The pbias replica held pbias 30 mV low | drain-induced threshold shift in its M1-type sinks at the drain voltage of pbias | a cascode gated by the replica node, and seven sinks on eight PMOS units |
+| vref stayed 16 mV short of the replica at ss_cold | the 1 um precharge switch has only 0.45 V of gate drive there | 4 um switch |
+| Power-down current rose to 10 nA at ff_hot with the bias precharge | a hold-up device leaked through the sinks, and a 1/0.13 um PMOS switch leaked from the clamped pbias | hold-up removed, the sink foot switch stacked, a 0.3/0.5 um switch whose middle node floats in power-down |
+| tc failed at ss_cold with 11450 ppm/C in CI: the point at 10 C read vref 0.17 V and I_P 0.08 nA | that point's operating point, found from a typical `.nodeset` through ngspice's transient fallback, sat near the zero-current state, and from there the loop needs about 1.1 ms to climb out without boost (scratch rerun of the point for 3 ms), longer than the 300 us of each point | tc is now a DC sweep that starts from a settled started transient at 0 C and steps on from each point, with a second started transient at 70 C that must match the sweep's last point (631.5 mV against 631.5 mV at ss_cold); I_P of every point is still printed |
 | ngspice stopped with "timestep too small" at clock edges of the sequencer, and the operating point at ss_cold failed with NaN node voltages | the PSP gate-current model of the kit's lv devices does not converge in ngspice 45 at the switching edges of the mapped cells | the sequencer's cells run on build-time copies of the lv devices with the gate current off (`scripts/logic_models.py`); the analog blocks keep the kit's own devices |
 | With the default charge tolerance the transistor-level counter miscounted (ready 20 to 50 us late) | the inner nodes of the kit's flops carry only device charge, so the truncation-error control let internal transitions through too coarsely | `chgtol=1e-16` in every run, which gives the right count at a quarter of the cost of a 2 ns step limit |
 | A clock with 5 ns edges exceeded the cells' 2.5 ns transition limit | bench stimulus | 1 ns edges through 1 kohm on clk, en and rst_n |
@@ -57,19 +65,32 @@ Every device is under the 0.1 nA allowance. Removing nitro_power and nitro_start
 vref by 0.49 mV at ff_hot, under the 1 mV allowance. Gate tunnelling into the sixteen MR gates on vref is
 larger (25 pA a unit at tt, 67 pA at ff_hot) and is part of every simulated figure.
 
-## Injector disabled (R5)
+## Loop restart disabled (R5)
 
-`tests/faults/injector_disabled.patch` disconnects both injectors from pbias. Applied to a copy of the
-project and run with `signoff sim signoff/nitro.toml wakeup --corner tt` (schematic), the bias current is
-0.02 nA at the end of the run against 15.5 nA in the settled instance. The precharge leaves vref at 0.536 V
-at 20 us, and it then sags to 0.443 V by 155 us, so the output never enters its band: wakeup_us reads the
-whole 150 us window with settled = 0, and ready rises with a 5.6% error. The wakeup row fails, as it must.
+The bias loop now has two ways to restart. While boost is high the bias-line precharge drives pbias and
+nbias to their replicas, and at any time the injectors kick pbias while the sensed bias current is low. Two
+planted patches, each applied by hand to a copy of the project and run with `signoff sim` on the schematic,
+show that the benches see a dead loop.
+
+| Patch | Bench at tt | Result |
+|---|---|---|
+| `tests/faults/injector_disabled.patch` (both injectors open) | startup | vref 60 mV and I_P 0.004 nA at 500 us after the ramp, error 89%, the row fails |
+| `tests/faults/loop_restart_disabled.patch` (injectors and bias-line precharge open) | wakeup | I_P 0.017 nA at the end of the run, vref never enters its band (wakeup_us reads the whole 150 us window, settled = 0), ready rises with a 3.0% error, the row fails |
+
+With the injectors open but the bias-line precharge in place, the boosted wake-up still settles (16.9 us at
+tt in a scratch deck), because the precharge restarts the loop. That run passing is expected.
 
 ## Open points
 
-- The replica precharge tracks only half of vref's spread over corners (settled 0.630, 0.546 and 0.458 V
-  against precharge 0.565, 0.544 and 0.506 V), so the precharge error is -66 mV at ss_cold and +48 mV at
-  ff_hot. That is inside the 70 mV budget but uses it all, and it sets a wake-up of about 44 us at those
-  corners.
-- Without boost, an en edge at ss_cold takes about 600 us to settle, because the cascodes gated by vref slow
-  the climb. The start-up row (10 us supply ramp) still settles in 70 us.
+- At ss_cold the precharge still lands about 23 mV low (scratch deck of the macro with boost from a PWL),
+  since neither boost reference rises at ss. That corner has the least wake-up margin.
+- The weaker slow injector makes the start-up on a supply ramp slower: 75 to 154 us to settle over the
+  corners, against the 500 us of the startup row.
+- The boost current is now 2.0 to 4.5 uA over the corners, during the 7.5 us of boost only.
+- The follower of the second boost reference keeps only 0.13 V of drain voltage at 1.08 V, against a
+  saturation voltage of 0.10 V.
+- No mismatch run covers the boost references or the bias replicas yet.
+- Without boost, an en edge at ss_cold takes about 600 us to settle (scratch deck, before the precharge
+  rework), because the cascodes gated by vref slow the climb. From a state near zero current at 10 C the
+  climb took 1.1 ms (scratch rerun of the tc point). The startup row, a supply ramp with en high, settles
+  within 154 us at every corner, but the slow injector is the weak part of the start-up.
