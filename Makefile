@@ -12,7 +12,7 @@ all: seq
 
 # tools and the one Python package the tests import
 setup:
-	@for tool in ngspice yosys iverilog signoff $(PYTHON); do \
+	@for tool in ngspice yosys signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -f $(STDCELL_SPICE) || { echo "missing kit: $(STDCELL_SPICE)" >&2; exit 1; }
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest

@@ -56,7 +56,7 @@ Nothing is drawn yet, so no figure comes from an extracted layout.
 
 Every figure above is from the schematic. The TC rows come from `tb/tc.spice` as committed, run with
 `signoff sim signoff/nitro.toml tc` at each corner (30 fixed seeds for mismatch). All other rows come from
-one whole `signoff run signoff/nitro.toml` in a clean clone, where that run took 31 minutes on eight cores.
+one whole `signoff run signoff/nitro.toml` in a clean clone, where the sign-off took 28 minutes on eight cores and ended SIGNOFF OPEN.
 The real-number model, the sequencer's own benches and flow, the layout and the datasheet are not built
 yet, and `signoff/pending` lists them.
 

@@ -80,6 +80,12 @@ show that the benches see a dead loop.
 With the injectors open but the bias-line precharge in place, the boosted wake-up still settles (16.9 us at
 tt in a scratch deck), because the precharge restarts the loop. That run passing is expected.
 
+## Receivers on a split supply (R11)
+
+With en driven from 1.08 V while vdda is 1.32 V at ff_hot, the running supply current of the macro rises by
+1.8 nA (296 nA against 294 nA with en at vdda), because each receiver pull-up is two 0.15/10 um PMOS in
+series (scratch deck of the macro, settled). This is not yet a row of the sign-off.
+
 ## Open points
 
 - At ss_cold the precharge still lands about 23 mV low (scratch deck of the macro with boost from a PWL),
