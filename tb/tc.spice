@@ -13,7 +13,7 @@ vprobe probe_dut 0 0.5
 * The transient at 0 C shows the loop started and settled. The sweep then steps the temperature from that
 * point, each point starting from the one before, and every point's bias current is printed, so a sweep
 * that slipped into the zero-current state shows as a low ip_min_na. A second started transient at 70 C
-* checks the far end.
+* is printed beside the sweep for comparison with its last point.
 .control
 save v(vref) i(vprobe)
 option temp=0
@@ -31,7 +31,7 @@ while index < count
   echo "point $&temperature $&vpoint $&ipoint" >> tc.txt
   let index = index + 1
 end
-* the far end again as a started transient, which the sweep's last point must match
+* the far end again as a started transient, for comparison with the last point
 option temp=70
 tran 1u 300u
 let vref_started_70c_mv = v(vref)[length(time) - 1] * 1000
