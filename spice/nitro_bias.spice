@@ -15,7 +15,8 @@ xm2_1 m2_drain nbias vr1 vss sg13_lv_nmos w=2u l=8u
 * In weak inversion these NMOS devices move their threshold by about 15 mV per
 * volt of drain voltage even at L = 8 um. The cascode on vref keeps vdda off
 * M2's drain, so V_R1 and I_P do not follow the supply.
-xmc2 pbias vref m2_drain vss sg13_lv_nmos w=10u l=1u
+xmc2_0 pbias vref m2_drain vss sg13_lv_nmos w=5u l=1u
+xmc2_1 pbias vref m2_drain vss sg13_lv_nmos w=5u l=1u
 
 * MR1, four MR units in series in deep triode
 * The unit length sets the threshold of M4 and so VREF. The minimum width keeps

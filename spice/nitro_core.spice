@@ -37,21 +37,25 @@ xmr2c_3 mr2c_3 vref mr2c_foot vss sg13_lv_nmos w=0.15u l=8u
 xsw_mr2c mr2c_foot on vss vss sg13_lv_nmos w=0.15u l=0.5u
 
 * First pair, I_3 = I_P and I_6 = 2 I_P
-* K3/K6 = 20 and K5/K7 = 32 follow equation 16 of CMOS Voltage Reference Based
-* on Threshold Voltage of a MOSFET, section 3.3, redone for V_R2 = V_R1, and
-* were trimmed in simulation. Every pair device has L = 4 um, so only W sets
-* the ratios.
+* The ratios follow equation 16 of CMOS Voltage Reference Based on Threshold
+* Voltage of a MOSFET, section 3.3, redone for V_R2 = V_R1, and were set in
+* simulation with the fingers as drawn. The kit's lv NMOS carries two to four
+* times more current per um in a 12 or 16 um finger than in a 1 um one, so a
+* pair's ratio depends on its finger width as well as its total width.
 xmp6_0 m6_gate pbias vdda vdda sg13_lv_pmos w=1u l=16u
 xmp6_1 m6_gate pbias vdda vdda sg13_lv_pmos w=1u l=16u
 xm6 m6_gate m6_gate pair1 vss sg13_lv_nmos w=1u l=4u
-xm3 m3_drain m4_gate pair1 vss sg13_lv_nmos w=20u l=4u
+* M3, two fingers either side of M6
+xm3_0 m3_drain m4_gate pair1 vss sg13_lv_nmos w=12u l=4u
+xm3_1 m3_drain m4_gate pair1 vss sg13_lv_nmos w=12u l=4u
 
 * M3 and M5 take their drain current straight from vdda. Cascodes gated by vref
 * hold their drains near 0.45 V, because a weak-inversion NMOS here moves its
-* threshold by about 15 mV per volt of drain voltage. The cascodes are wide and
-* leak a few nA at ff_hot while off, so PMOS switches cut them from vdda.
+* threshold by about 15 mV per volt of drain voltage. The wide cascodes leak a
+* few nA at ff_hot while off, so PMOS switches cut them from vdda.
 xsw_m3 m3_supply on_n vdda vdda sg13_lv_pmos w=0.3u l=0.5u
-xmc3 m3_supply vref m3_drain vss sg13_lv_nmos w=10u l=1u
+xmc3_0 m3_supply vref m3_drain vss sg13_lv_nmos w=5u l=1u
+xmc3_1 m3_supply vref m3_drain vss sg13_lv_nmos w=5u l=1u
 
 * First tail, 3 I_P as three M1 units, switch three units wide
 xmt1_0 pair1 nbias tail1_foot vss sg13_lv_nmos w=2u l=8u
@@ -64,9 +68,16 @@ xmp7_0 vref pbias vdda vdda sg13_lv_pmos w=1u l=16u
 xmp7_1 vref pbias vdda vdda sg13_lv_pmos w=1u l=16u
 xmp7_2 vref pbias vdda vdda sg13_lv_pmos w=1u l=16u
 xm7 vref vref pair2 vss sg13_lv_nmos w=1u l=4u
-xm5 m5_drain m6_gate pair2 vss sg13_lv_nmos w=32u l=4u
+* M5, two fingers either side of M7
+xm5_0 m5_drain m6_gate pair2 vss sg13_lv_nmos w=16u l=4u
+xm5_1 m5_drain m6_gate pair2 vss sg13_lv_nmos w=16u l=4u
 xsw_m5 m5_supply on_n vdda vdda sg13_lv_pmos w=0.3u l=0.5u
-xmc5 m5_supply vref m5_drain vss sg13_lv_nmos w=30u l=1u
+xmc5_0 m5_supply vref m5_drain vss sg13_lv_nmos w=5u l=1u
+xmc5_1 m5_supply vref m5_drain vss sg13_lv_nmos w=5u l=1u
+xmc5_2 m5_supply vref m5_drain vss sg13_lv_nmos w=5u l=1u
+xmc5_3 m5_supply vref m5_drain vss sg13_lv_nmos w=5u l=1u
+xmc5_4 m5_supply vref m5_drain vss sg13_lv_nmos w=5u l=1u
+xmc5_5 m5_supply vref m5_drain vss sg13_lv_nmos w=5u l=1u
 
 * Second tail, 6 I_P as six M1 units, switch six units wide
 xmt2_0 pair2 nbias tail2_foot vss sg13_lv_nmos w=2u l=8u

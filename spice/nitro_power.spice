@@ -2,8 +2,8 @@
 .subckt nitro_power vdda vss en boost on on_n pbias nbias vref
 
 * enable receiver
-* en comes from vddd, which can sit 0.24 V below vdda. The pull-up is two long
-* narrow PMOS in series so that it draws about 1 nA at ff, 70 C with en high.
+* en comes from vddd, which can sit 0.24 V below vdda, so the pull-up is two
+* long narrow PMOS in series (about 1 nA at ff, 70 C with en high).
 xrecv_pa recv_pmid en vdda vdda sg13_lv_pmos w=0.15u l=5u
 xrecv_pb recv_n en recv_pmid vdda sg13_lv_pmos w=0.15u l=5u
 * minimum length leaks least, stacked for power-down
@@ -11,8 +11,8 @@ xrecv_na recv_n en recv_nmid vss sg13_lv_nmos w=0.15u l=0.13u
 xrecv_nb recv_nmid en vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * on and on_n drivers
-* Pull-ups are kept to 0.3 um2 of gate, because an on PMOS tunnels about
-* 0.4 nA per um2 of gate at ff, 70 C and adds to the power-down current.
+* Pull-ups stay at 0.3 um2 of gate, because an on PMOS tunnels about 0.4 nA
+* per um2 at ff, 70 C into the power-down current.
 xon_p on recv_n vdda vdda sg13_lv_pmos w=0.3u l=1u
 xon_n on recv_n vss vss sg13_lv_nmos w=0.3u l=0.13u
 xon_n_p on_n on vdda vdda sg13_lv_pmos w=0.3u l=1u
@@ -21,7 +21,6 @@ xon_n_na on_n on on_n_mid vss sg13_lv_nmos w=0.3u l=0.13u
 xon_n_nb on_n_mid on vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * boost receiver, gated by on
-* weak pull-up for the 0.24 V supply offset, as in the enable receiver
 xbst_pa bst_pmid boost vdda vdda sg13_lv_pmos w=0.15u l=5u
 xbst_pb bst_n boost bst_pmid vdda sg13_lv_pmos w=0.15u l=5u
 xbst_pc bst_n on vdda vdda sg13_lv_pmos w=0.15u l=1u
@@ -36,15 +35,12 @@ xpre_nb pre_mid bst_n vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpre_n_p pre_n pre vdda vdda sg13_lv_pmos w=0.3u l=1u
 xpre_n_n pre_n pre vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* pbias clamp
-* A long PMOS leaks least (under 10 pA at ff, 70 C) and still pulls pbias up in
-* well under a microsecond.
+* pbias clamp, long for least leakage
 xclamp_p pbias on vdda vdda sg13_lv_pmos w=0.15u l=4u
 
 * nbias and vref clamps
-* While on, the middle node of each stack is pulled to vdda. The device on the
-* loop node then has a negative gate-source voltage, so a minimum-length NMOS,
-* which alone would leak 0.2 nA at ff, 70 C, puts almost nothing on the node.
+* While on, the middle node of each stack is pulled to vdda, so the device on
+* the loop node sees a negative gate-source voltage and leaks almost nothing.
 xclamp_na nbias on_n clamp_nmid vss sg13_lv_nmos w=0.15u l=0.13u
 xclamp_nb clamp_nmid on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xclamp_nup clamp_nmid on_n vdda vdda sg13_lv_pmos w=0.15u l=1u
@@ -52,9 +48,7 @@ xclamp_va vref on_n clamp_vmid vss sg13_lv_nmos w=0.15u l=0.13u
 xclamp_vb clamp_vmid on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xclamp_vup clamp_vmid on_n vdda vdda sg13_lv_pmos w=0.15u l=1u
 
-* first boost reference
-* A wide PMOS diode on a triode NMOS string gated by pre sets about 0.3 uA at
-* tt. It moves by -27% (ss, 0 C) and +16% (ff, 70 C), mostly with vdda.
+* first boost reference, about 0.3 uA at tt
 xref_sw ref_top pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
 xref_p ref_gate ref_gate ref_top vdda sg13_lv_pmos w=2u l=2u
 * holds the feeds off between boosts
@@ -69,11 +63,9 @@ xref_r5 ref_r5 pre ref_r6 vss sg13_lv_nmos w=0.15u l=10u
 xref_r6 ref_r6 pre ref_r7 vss sg13_lv_nmos w=0.15u l=10u
 xref_r7 ref_r7 pre vss vss sg13_lv_nmos w=0.15u l=10u
 
-* second boost reference
-* The V_GS of one M4 unit is forced across a copy of the same string, so the
-* current is about 0.23 uA at tt and moves by -12% (ss, 0 C) and -20% (ff,
-* 70 C). The M4 unit's V_GS falls with temperature and threshold faster than
-* the string's resistance does, which the first reference cannot offer.
+* second boost reference, about 0.23 uA at tt
+* The V_GS of one M4 unit is forced across a copy of the string, so the current
+* tracks the threshold of M4 across the corners.
 xcref_sw cref_top pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
 * wide, so the follower keeps 0.13 V of drain voltage at 1.08 V
 xcref_p cref_gate cref_gate cref_top vdda sg13_lv_pmos w=4u l=2u
@@ -91,14 +83,10 @@ xcref_r6 cref_r6 pre cref_r7 vss sg13_lv_nmos w=0.15u l=10u
 xcref_r7 cref_r7 pre vss vss sg13_lv_nmos w=0.15u l=10u
 xcref_off cref_gate pre vdda vdda sg13_lv_pmos w=0.15u l=1u
 xcref_drive_off cref_drive pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
-* The loop has a zero-current state. A 0.3 um copy of the first reference
-* (about 40 nA) starts it within 1 us and shifts its current by only a few percent.
+* start-up of the reference loop, about 40 nA
 xcref_start cref_drive ref_gate cref_top vdda sg13_lv_pmos w=0.3u l=2u
 
-* replica feed, 1.22 uA at tt
-* Mostly from the second reference, whose spread over the corners keeps the
-* replica within 25 mV of the settled vref from ss, 0 C to ff, 70 C. The diodes
-* run near threshold, so the feed stays saturated at 1.08 V.
+* replica feed, 1.22 uA at tt, mostly from the second reference
 xfeed_sw0 feed_top0 pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
 xfeed_p0 replica ref_gate feed_top0 vdda sg13_lv_pmos w=0.6u l=2u
 xfeed_sw1 feed_top1 pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
@@ -112,15 +100,13 @@ xfeed_p4 replica cref_gate feed_top4 vdda sg13_lv_pmos w=4u l=2u
 xfeed_sw5 feed_top5 pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
 xfeed_p5 replica cref_gate feed_top5 vdda sg13_lv_pmos w=4u l=2u
 
-* replica, three M4 units (0.15/8 um) in parallel
-* Three units put the diode at the settled vref of tt for the feed current.
+* replica, three M4 units in parallel
 xreplica0 replica replica vss vss sg13_lv_nmos w=0.15u l=8u
 xreplica1 replica replica vss vss sg13_lv_nmos w=0.15u l=8u
 xreplica2 replica replica vss vss sg13_lv_nmos w=0.15u l=8u
 
 * precharge switch
-* 4 um wide because at ss, 0 C it has only 0.45 V of gate drive above vref,
-* and a 1 um switch left vref 16 mV short of the replica when boost fell. Its
+* Wide, because at ss, 0 C it has only 0.45 V of gate drive above vref. The
 * middle node is pulled to vdda while on and not boosting, as in the clamps.
 xpass_a replica pre pass_mid vss sg13_lv_nmos w=4u l=0.13u
 xpass_b pass_mid pre vref vss sg13_lv_nmos w=4u l=0.13u
@@ -129,8 +115,7 @@ xpass_upb pass_mid on_n pass_up vdda sg13_lv_pmos w=0.15u l=1u
 
 * bias line precharge
 * While boost is high, nbias and pbias are driven from replicas at the current
-* density of I_P. Otherwise nbias charges from I_P alone into the tail gates,
-* and the loop takes 30 us or more to reach I_P at ss, 0 C.
+* density of I_P, because I_P alone charges the tail gates too slowly.
 xbfeed_sw bfeed_top pre_n vdda vdda sg13_lv_pmos w=1u l=0.5u
 * about 5 I_P at tt
 xbfeed_p nrep cref_gate bfeed_top vdda sg13_lv_pmos w=1.2u l=2u
@@ -155,9 +140,8 @@ xprep4 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
 xprep5 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
 xprep6 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
 xprep7 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
-* The cascode, gated by the replica, holds the sinks' drains near nbias. At the
-* drain voltage of pbias these M1 units carry 30% more than I_P and held pbias
-* 30 mV low. Seven sinks on eight units take out the rest of that error.
+* The cascode holds the sinks' drains near nbias, and seven sinks on eight
+* units take out the rest of their drain-voltage error.
 xpcas prep replica psink_drain vss sg13_lv_nmos w=2u l=1u
 xpsink0 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
 xpsink1 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
@@ -171,18 +155,16 @@ xpsink_swa psink_foot pre psink_sw_mid vss sg13_lv_nmos w=2.1u l=0.5u
 xpsink_swb psink_sw_mid pre vss vss sg13_lv_nmos w=2.1u l=0.5u
 
 * nbias switch
-* Minimum size, because nbias sits at only 76 mV at ff, 70 C, so the negative
-* gate-source voltage from the parked middle node is small. Longer devices leak
-* more here (0.28 nA at 0.3/0.5 um against 0.03 nA at 0.15/0.13 um).
+* Minimum size, because nbias sits at only 76 mV at ff, 70 C and a longer
+* device leaks more there.
 xnpass_a nrep pre npass_mid vss sg13_lv_nmos w=0.15u l=0.13u
 xnpass_b npass_mid pre nbias vss sg13_lv_nmos w=0.15u l=0.13u
 xnpass_upa npass_up pre vdda vdda sg13_lv_pmos w=0.15u l=1u
 xnpass_upb npass_mid on_n npass_up vdda sg13_lv_pmos w=0.15u l=1u
 
 * pbias switch
-* The middle node is pulled to vss while on and not boosting, so the device on
-* pbias sees its gate above its source. It floats in power-down, because a 1 um
-* pair with the middle node held leaked 2 to 3 nA from the clamped pbias.
+* The middle node is pulled to vss while on and not boosting, and floats in
+* power-down to keep leakage off the clamped pbias.
 xppass_a prep pre_n ppass_mid vdda sg13_lv_pmos w=0.3u l=0.5u
 xppass_b ppass_mid pre_n pbias vdda sg13_lv_pmos w=0.3u l=0.5u
 xppass_dna ppass_mid pre_n ppass_dn vss sg13_lv_nmos w=0.15u l=0.13u

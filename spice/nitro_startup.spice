@@ -1,26 +1,22 @@
 * nitro_startup: start-up injectors for the bias loop
 .subckt nitro_startup vdda vss on on_n pbias nbias
 
-* Two injectors pull pbias down while the loop is dead. The fast one releases
-* within a few hundred nanoseconds of the first bias current, so a boosted
-* wake-up does not overshoot. The slow one is current-limited and holds on
-* until M2 itself carries current, so the loop also starts from vref = 0.
+* Two injectors pull pbias down while the loop is dead. The fast one lets go
+* within a few hundred nanoseconds of the first bias current. The slow one is
+* current-limited and holds on until M2 itself carries current, so the loop
+* also starts from vref = 0.
 
-* slow sense leg
-* One PMOS mirror unit against a quarter of M1 (1u/16u against 2u/8u). The
-* kick mirror adds the injector's own current to the pull-down, so the leg
-* cannot be satisfied by the injector alone. Both the kick mirror and the
-* injector are kept to a few nA, so the leg lets go below the settled I_P. At
-* 10 to 30 nA it let go only once I_P reached about 20 nA, and the loop left
-* every boost 30% to 100% above I_P.
+* slow sense leg, one mirror unit against a quarter of M1
+* The kick mirror adds the injector's own current to the pull-down, so the
+* injector alone can't satisfy the leg. Both stay at a few nA, so the leg lets
+* go below the settled I_P.
 xsense_sw sense_top on_n vdda vdda sg13_lv_pmos w=0.5u l=0.5u
 xsense_p sense pbias sense_top vdda sg13_lv_pmos w=1u l=16u
 xsense_n sense nbias vss vss sg13_lv_nmos w=1u l=16u
 xsense_ka sense kick sense_kmid vss sg13_lv_nmos w=0.15u l=52u
 xsense_kb sense_kmid kick vss vss sg13_lv_nmos w=0.15u l=52u
 xsense_rst sense on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
-* Gate on sense, source and drain at vdda: this holds sense low while vdda
-* ramps, and draws no tunnelling current while sense sits at vdda.
+* holds sense low while vdda ramps; source and drain at vdda, so no tunnelling
 xsense_cap vdda sense vdda vss sg13_lv_nmos w=4u l=4u
 
 * slow kick bias, about 0.3 uA into the diode while on and the loop is dead
@@ -36,20 +32,16 @@ xflag_pb flag on_n flag_pmid vdda sg13_lv_pmos w=0.15u l=0.5u
 xflag_na flag sense vss vss sg13_lv_nmos w=0.15u l=0.13u
 xflag_nb flag on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* slow injector, about 6 nA at tt mirrored from the kick diode
-* Once released, inj_mid is pulled to vdda, so the device on pbias has a
-* negative gate-source voltage and leaks nothing into the loop. The foot switch
-* cuts the long devices' leakage from the clamped pbias in power-down.
+* slow injector, about 6 nA at tt
+* Once released, inj_mid is pulled to vdda, so the device on pbias leaks
+* nothing into the loop.
 xinj_a pbias kick inj_mid vss sg13_lv_nmos w=0.15u l=40u
 xinj_b inj_mid kick inj_foot vss sg13_lv_nmos w=0.15u l=40u
 xinj_sw inj_foot on vss vss sg13_lv_nmos w=0.15u l=0.13u
 xinj_upa inj_up flag vdda vdda sg13_lv_pmos w=0.15u l=1u
 xinj_upb inj_mid on_n inj_up vdda sg13_lv_pmos w=0.15u l=1u
 
-* fast sense leg
-* A short 2u/2u PMOS charges fsense within tens of nanoseconds. Against an
-* eighth of M1 it leaves fsense at vdda while the loop runs, and the leg then
-* draws only that eighth.
+* fast sense leg, a short PMOS against an eighth of M1
 xfsense_sw fsense_top on_n vdda vdda sg13_lv_pmos w=0.5u l=0.5u
 xfsense_p fsense pbias fsense_top vdda sg13_lv_pmos w=2u l=2u
 xfsense_n fsense nbias vss vss sg13_lv_nmos w=1u l=32u
