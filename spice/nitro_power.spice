@@ -100,10 +100,11 @@ xfeed_p4 replica cref_gate feed_top4 vdda sg13_lv_pmos w=4u l=2u
 xfeed_sw5 feed_top5 pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
 xfeed_p5 replica cref_gate feed_top5 vdda sg13_lv_pmos w=4u l=2u
 
-* replica, three M4 units in parallel
+* replica, four M4 units in parallel
 xreplica0 replica replica vss vss sg13_lv_nmos w=0.15u l=8u
 xreplica1 replica replica vss vss sg13_lv_nmos w=0.15u l=8u
 xreplica2 replica replica vss vss sg13_lv_nmos w=0.15u l=8u
+xreplica3 replica replica vss vss sg13_lv_nmos w=0.15u l=8u
 
 * precharge switch
 * Wide, because at ss, 0 C it has only 0.45 V of gate drive above vref. The
@@ -118,7 +119,7 @@ xpass_upb pass_mid on_n pass_up vdda sg13_lv_pmos w=0.15u l=1u
 * density of I_P, because I_P alone charges the tail gates too slowly.
 xbfeed_sw bfeed_top pre_n vdda vdda sg13_lv_pmos w=1u l=0.5u
 * about 5 I_P at tt
-xbfeed_p nrep cref_gate bfeed_top vdda sg13_lv_pmos w=1.2u l=2u
+xbfeed_p nrep cref_gate bfeed_top vdda sg13_lv_pmos w=1.05u l=2u
 
 * nbias replica, five M1 units
 xnrep0 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
