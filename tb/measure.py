@@ -284,8 +284,20 @@ def iq(folder):
     }
 
 
+def settled_points(path, sweep):
+    """Points 'point X vref vref_early ip' of a sweep whose every point is its own settled wake-up."""
+    points = read_points(path, (sweep, "vref", "vref_early", "ip"))
+    for point in points:
+        drift = abs(point["vref"] - point["vref_early"]) / point["vref"] * 100
+        if drift > 0.05:
+            raise MeasureError(f"{path}: the point at {sweep} {point[sweep]:g} moved {drift:.3f}% "
+                               "over its last 50 us, so it has not settled")
+        point["drift_pct"] = drift
+    return points
+
+
 def tc(folder):
-    points = read_points(os.path.join(folder, "tc.txt"), ("temp", "vref", "ip"))
+    points = settled_points(os.path.join(folder, "tc.txt"), "temp")
     temperatures = [point["temp"] for point in points]
     if min(temperatures) > 0 or max(temperatures) < 70:
         raise MeasureError("the sweep does not reach 0 and 70 C")
@@ -294,11 +306,12 @@ def tc(folder):
         "tc_ppm": box_tc_ppm(temperatures, values),
         "vref_mv": sum(values) / len(values) * 1e3,
         "ip_min_na": min(abs(point["ip"]) for point in points) * 1e9,
+        "drift_max_pct": max(point["drift_pct"] for point in points),
     }
 
 
 def line(folder):
-    points = read_points(os.path.join(folder, "line.txt"), ("vdd", "vref", "ip"))
+    points = settled_points(os.path.join(folder, "line.txt"), "vdd")
     supplies = [point["vdd"] for point in points]
     if min(supplies) > 1.08 + 1e-9 or max(supplies) < 1.32 - 1e-9:
         raise MeasureError("the sweep does not reach 1.08 and 1.32 V")
@@ -306,6 +319,7 @@ def line(folder):
     return {
         "line_mv": (max(values) - min(values)) * 1e3,
         "ip_min_na": min(abs(point["ip"]) for point in points) * 1e9,
+        "drift_max_pct": max(point["drift_pct"] for point in points),
     }
 
 

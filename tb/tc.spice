@@ -1,40 +1,40 @@
-* NITRO output against temperature, 0 to 70 C, a DC sweep that starts from a settled started transient
+* NITRO output against temperature, 0 to 70 C, each point a boosted wake-up that settles
 .include spice/nitro_ref.spice
 
+.param t_end=200u t_early=150u
+.csparam t_end={t_end}
+.csparam t_early={t_early}
+
+* supply, with en and boost as the sequencer gives them, 1 ns edges through 1 kohm
 vdda vdda 0 {vdd}
-xdut vdda 0 vdda 0 vref nitro_ref
+ven en_drive 0 pwl(0 0 1u 0 1.001u {vdd})
+ren en_drive en 1k
+vboost boost_drive 0 pwl(0 0 1u 0 1.001u {vdd} 8.5u {vdd} 8.501u 0)
+rboost boost_drive boost 1k
+xdut vdda 0 en boost vref nitro_ref
 cload vref 0 2p
-.nodeset v(xdut.pbias)={vdd-0.38} v(xdut.nbias)=0.14 v(vref)=0.55
 
 * bias current probe, a copy of one mirror unit
 xprobe probe_dut xdut.pbias vdda vdda sg13_lv_pmos w=1u l=16u
 vprobe probe_dut 0 0.5
 
-* The transient at 0 C shows the loop started and settled. The sweep then steps the temperature from that
-* point, each point starting from the one before, and every point's bias current is printed, so a sweep
-* that slipped into the zero-current state shows as a low ip_min_na. A second started transient at 70 C
-* is printed beside the sweep for comparison with its last point.
+* Every temperature starts from power-down and wakes on its own, so no point inherits a state from
+* the one before. vref is also taken 50 us before the end, so the measurement can refuse a point
+* that has not settled.
+* no logic runs here, so the default charge tolerance serves
+.option chgtol=1e-14
 .control
 save v(vref) i(vprobe)
-option temp=0
-tran 1u 300u
-let vref_started_0c_mv = v(vref)[length(time) - 1] * 1000
-print vref_started_0c_mv
 echo "" > tc.txt
-dc temp 0 70 10
-let count = length(v(vref))
-let index = 0
-while index < count
-  let temperature = index * 10
-  let vpoint = v(vref)[index]
-  let ipoint = i(vprobe)[index]
-  echo "point $&temperature $&vpoint $&ipoint" >> tc.txt
-  let index = index + 1
+foreach temperature 0 10 20 30 40 50 60 70
+  option temp=$temperature
+  tran 1u $&t_end
+  meas tran vearly find v(vref) at=$&t_early
+  let last = length(time) - 1
+  let vend = v(vref)[last]
+  let iend = i(vprobe)[last]
+  echo "point $temperature $&vend $&vearly $&iend" >> tc.txt
+  destroy all
 end
-* the far end again as a started transient, for comparison with the last point
-option temp=70
-tran 1u 300u
-let vref_started_70c_mv = v(vref)[length(time) - 1] * 1000
-print vref_started_70c_mv
 .endc
 .end

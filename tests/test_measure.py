@@ -228,20 +228,45 @@ def test_tc_from_points(tmp_path):
     # 0.4489 V (at 70 C) to 0.4532 V, mean 0.4515625 V
     assert found["tc_ppm"] == pytest.approx(0.0043 / (0.4515625 * 70) * 1e6, rel=1e-5)
     assert found["ip_min_na"] == pytest.approx(11.0, rel=1e-3)
+    assert found["drift_max_pct"] == pytest.approx(0.0001 / 0.45 * 100, rel=1e-3)
 
 
 def test_tc_short_sweep_fails(tmp_path):
     with open(os.path.join(tmp_path, "tc.txt"), "w") as handle:
-        handle.write("point 10 0.45 1e-8\npoint 70 0.451 1e-8\n")
+        handle.write("point 10 0.45 0.45 1e-8\npoint 70 0.451 0.451 1e-8\n")
+    assert run_measure("tc", tmp_path).returncode == 1
+
+
+@pytest.mark.parametrize("early", [0.4503, 0.4497])
+def test_tc_unsettled_point_fails_from_either_side(tmp_path, early):
+    lines = open(os.path.join(CASES, "tc_points.txt")).read().splitlines()
+    lines[3] = f"point 30 0.4522 {early} 1.4e-8"
+    with open(os.path.join(tmp_path, "tc.txt"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    result = run_measure("tc", tmp_path)
+    assert result.returncode == 1
+    assert "not settled" in result.stderr
+
+
+def test_tc_old_three_column_points_fail(tmp_path):
+    with open(os.path.join(tmp_path, "tc.txt"), "w") as handle:
+        handle.write("point 0 0.45 1e-8\npoint 70 0.451 1e-8\n")
     assert run_measure("tc", tmp_path).returncode == 1
 
 
 def test_line_known_answer(tmp_path):
     with open(os.path.join(tmp_path, "line.txt"), "w") as handle:
-        handle.write("point 1.08 0.4490 1.4e-8\npoint 1.2 0.4500 1.5e-8\npoint 1.32 0.4513 1.6e-8\n")
+        handle.write("point 1.08 0.4490 0.4490 1.4e-8\npoint 1.2 0.4500 0.45001 1.5e-8\n"
+                     "point 1.32 0.4513 0.4513 1.6e-8\n")
     found = figures(run_measure("line", tmp_path).stdout)
     assert found["line_mv"] == pytest.approx(2.3, rel=1e-3)
     assert found["ip_min_na"] == pytest.approx(14.0, rel=1e-3)
+
+
+def test_line_unsettled_point_fails(tmp_path):
+    with open(os.path.join(tmp_path, "line.txt"), "w") as handle:
+        handle.write("point 1.08 0.4490 0.4480 1.4e-8\npoint 1.32 0.4513 0.4513 1.6e-8\n")
+    assert run_measure("line", tmp_path).returncode == 1
 
 
 def test_unknown_bench_is_refused(tmp_path):
