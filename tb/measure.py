@@ -285,14 +285,16 @@ def iq(folder):
 
 
 def settled_points(path, sweep):
-    """Points 'point X vref vref_early ip' of a sweep whose every point is its own settled wake-up."""
+    """Points 'point X vref vref_early ip' of a sweep whose every point is its own wake-up.
+
+    Each point gets the drift of vref over its last 50 us in percent. A point that has not settled is
+    kept, so that its bench still gives figures, and the drift figure fails its own row.
+    """
     points = read_points(path, (sweep, "vref", "vref_early", "ip"))
     for point in points:
-        drift = abs(point["vref"] - point["vref_early"]) / point["vref"] * 100
-        if drift > 0.05:
-            raise MeasureError(f"{path}: the point at {sweep} {point[sweep]:g} moved {drift:.3f}% "
-                               "over its last 50 us, so it has not settled")
-        point["drift_pct"] = drift
+        if point["vref"] <= 0:
+            raise MeasureError(f"{path}: no positive output at {sweep} {point[sweep]:g}")
+        point["drift_pct"] = abs(point["vref"] - point["vref_early"]) / point["vref"] * 100
     return points
 
 

@@ -238,14 +238,14 @@ def test_tc_short_sweep_fails(tmp_path):
 
 
 @pytest.mark.parametrize("early", [0.4503, 0.4497])
-def test_tc_unsettled_point_fails_from_either_side(tmp_path, early):
+def test_tc_unsettled_point_shows_in_the_drift_from_either_side(tmp_path, early):
     lines = open(os.path.join(CASES, "tc_points.txt")).read().splitlines()
     lines[3] = f"point 30 0.4522 {early} 1.4e-8"
     with open(os.path.join(tmp_path, "tc.txt"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     result = run_measure("tc", tmp_path)
-    assert result.returncode == 1
-    assert "not settled" in result.stderr
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["drift_max_pct"] == pytest.approx(abs(0.4522 - early) / 0.4522 * 100, rel=1e-3)
 
 
 def test_tc_old_three_column_points_fail(tmp_path):
@@ -263,9 +263,16 @@ def test_line_known_answer(tmp_path):
     assert found["ip_min_na"] == pytest.approx(14.0, rel=1e-3)
 
 
-def test_line_unsettled_point_fails(tmp_path):
+def test_line_unsettled_point_shows_in_the_drift(tmp_path):
     with open(os.path.join(tmp_path, "line.txt"), "w") as handle:
         handle.write("point 1.08 0.4490 0.4480 1.4e-8\npoint 1.32 0.4513 0.4513 1.6e-8\n")
+    found = figures(run_measure("line", tmp_path).stdout)
+    assert found["drift_max_pct"] == pytest.approx(0.001 / 0.449 * 100, rel=1e-3)
+
+
+def test_sweep_with_no_output_fails(tmp_path):
+    with open(os.path.join(tmp_path, "line.txt"), "w") as handle:
+        handle.write("point 1.08 0.0 0.0 1.4e-8\npoint 1.32 0.4513 0.4513 1.6e-8\n")
     assert run_measure("line", tmp_path).returncode == 1
 
 
