@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup seq layout wakeup test unit signoff pending clean
+.PHONY: all setup seq layout rules wakeup test unit signoff pending clean
 
 all: seq layout
 
@@ -45,12 +45,16 @@ build/layout/nitro_ref.gds: layout/nitro_ref.tcl $(wildcard spice/nitro_*.spice)
 	@grep '^nitro_ref:' build/layout/magic.log
 	@test -f $@ || { echo "layout/nitro_ref.tcl wrote no GDS, see build/layout/magic.log" >&2; exit 1; }
 
+# our own LU.b and wide-metal measurement on the built GDS, stopping on any violation
+rules: layout
+	$(PYTHON_EXE) scripts/layout_rules.py --check build/layout/nitro_ref.gds nitro_ref
+
 # main job: one wake-up at the typical corner
 wakeup: setup seq layout
 	signoff sim signoff/nitro.toml wakeup --corner tt
 
 # own tests, then the whole sign-off; the open list is printed whatever the verdict
-test: setup seq layout unit
+test: setup seq layout unit rules
 	signoff run signoff/nitro_ref.toml; first=$$?; \
 	signoff run signoff/nitro.toml; second=$$?; \
 	$(MAKE) --no-print-directory pending; \

@@ -163,8 +163,11 @@ def wide_space(layout, cell, name, layers, width, run, space):
 
 
 def main(arguments):
+    check = arguments[:1] == ["--check"]
+    if check:
+        arguments = arguments[1:]
     if len(arguments) not in (1, 2):
-        fail("usage: layout_rules.py GDS [CELL]")
+        fail("usage: layout_rules.py [--check] GDS [CELL]")
     layout, cell = load(arguments[0], arguments[1] if len(arguments) == 2 else None)
 
     figures, problem = latchup(layout, cell)
@@ -175,6 +178,11 @@ def main(arguments):
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     if problem:
         fail(problem, status=1)
+
+    # With --check, any violation ends the run with status 1, so make can stop on it.
+    violated = [f"{name} = {value}" for name, value in figures if name.endswith("_violations") and value]
+    if check and violated:
+        fail("rules violated: " + ", ".join(violated), status=1)
 
 
 if __name__ == "__main__":

@@ -221,3 +221,15 @@ def test_broken_input_fails(run, name, extra, message):
     assert result.returncode == 2
     assert message in result.stderr
     assert result.stdout == ""
+
+
+# --check, as make runs it
+
+@pytest.mark.parametrize("name, status", [("m1_space_025", 0), ("m1_space_020", 1), ("lu_one_tie", 1),
+                                          ("lu_two_ties", 0)])
+def test_check_stops_on_a_violation(python_exe, folder, name, status):
+    result = subprocess.run([python_exe, SCRIPT, "--check", os.path.join(folder, name + ".gds")],
+                            capture_output=True, text=True)
+    assert result.returncode == status, result.stderr
+    assert ("rules violated" in result.stderr) == bool(status)
+    assert "lu_b_worst_um" in result.stdout
