@@ -1,29 +1,26 @@
 * NITRO analog supply current, settled on and then off
-.include spice/nitro_top.spice
+.include spice/nitro_ref.spice
 
-.param t_off=125u t_end=165u
+.param t_off=80u t_end=120u
 .csparam t_end={t_end}
 
-* supplies
+* en and boost as the sequencer drives them from vddd (boost for two synchroniser and six count
+* periods of the 1 MHz clock), 1 ns edges through 1 kohm
 vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-
-* digital drivers, 1 ns edges through 1 kohm
-vclk clk_drive 0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)
-rclk clk_drive clk 1k
-vrst rst_drive 0 pwl(0 0 2u 0 2.001u {vddd})
-rrst rst_drive rst_n 1k
-ven en_drive 0 pwl(0 0 5u 0 5.001u {vddd} {t_off} {vddd} {t_off+1n} 0)
+ven en_drive 0 pwl(0 0 1u 0 1.001u {vddd} {t_off} {vddd} {t_off+1n} 0)
 ren en_drive en 1k
-
-xdut vdda vddd 0 en clk rst_n vref ready nitro_top
+vboost boost_drive 0 pwl(0 0 1u 0 1.001u {vddd} 8.5u {vddd} 8.501u 0)
+rboost boost_drive boost 1k
+xdut vdda 0 en boost vref nitro_ref
 cload vref 0 2p
 
 * bias current probe on its own supply, so it stays out of the analog current
 vprobe_supply probe_supply 0 {vdd}
-xprobe probe_dut xdut.xref.pbias probe_supply probe_supply sg13_lv_pmos w=1u l=16u
+xprobe probe_dut xdut.pbias probe_supply probe_supply sg13_lv_pmos w=1u l=16u
 vprobe probe_dut 0 0.5
 
+* no logic runs here, so the default charge tolerance serves
+.option chgtol=1e-14
 .control
 set wr_singlescale
 set wr_vecnames
@@ -32,9 +29,9 @@ tran 0.1u $&t_end
 let idda = i(vdda)
 let ip = i(vprobe)
 wrdata iq.dat idda ip
-echo "on_from 105e-6" > iq.par
-echo "on_to 125e-6" >> iq.par
-echo "off_from 145e-6" >> iq.par
-echo "off_to 165e-6" >> iq.par
+echo "on_from 60e-6" > iq.par
+echo "on_to 80e-6" >> iq.par
+echo "off_from 100e-6" >> iq.par
+echo "off_to 120e-6" >> iq.par
 .endc
 .end
