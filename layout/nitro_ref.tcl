@@ -289,18 +289,34 @@ foreach net [lsort [concat {*}$row_nets]] {
         lappend trunks $net
     }
 }
-proc trunk_x {net} {
-    global trunks track
-    return [expr {([lsearch -exact $trunks $net] + 0.5) * $track}]
+
+# Bias lines and vref keep an empty track on each side, in every channel and among the trunks. Tracks at
+# the minimum pitch coupled the boost control lines into them, and each release of boost kicked the loop.
+set quiet {vref pbias nbias xcore.m4_gate xcore.m6_gate xcore.pair1 xcore.pair2 xbias.vr1 xcore.vr2}
+proc spaced {nets} {
+    global quiet
+    set slots {}
+    foreach net $nets {
+        set alone [expr {[lsearch -exact $quiet $net] >= 0}]
+        if {$alone && [llength $slots] > 0 && [lindex $slots end] ne ""} { lappend slots "" }
+        lappend slots $net
+        if {$alone} { lappend slots "" }
+    }
+    return $slots
 }
-set rows_x [expr {[llength $trunks] * $track + 2.0}]
+set trunk_slots [spaced $trunks]
+proc trunk_x {net} {
+    global trunk_slots track
+    return [expr {([lsearch -exact $trunk_slots $net] + 0.5) * $track}]
+}
+set rows_x [expr {[llength $trunk_slots] * $track + 2.0}]
 
 # tracks of each channel: trunk nets one a track, then row-local nets packed left to right
 set row_tracks {}
 foreach pins_in_row $channel_pins nets $row_nets {
     set tracks {}
-    foreach net $trunks {
-        if {[lsearch -exact $nets $net] >= 0} { lappend tracks [list $net] }
+    foreach net [spaced [lmap net $trunks {expr {[lsearch -exact $nets $net] >= 0 ? $net : [continue]}}]] {
+        lappend tracks [expr {$net eq "" ? {} : [list $net]}]
     }
     set spans {}
     foreach net $nets {

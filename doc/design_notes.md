@@ -1,8 +1,10 @@
 # NITRO design notes
 
-These notes keep what we learned while building the first cut: each failure with its cause and fix, and the
-operating points and leakage figures that the design review asked for. Figures come from the schematic.
-Where a figure comes from a scratch deck rather than a bench in `tb/`, the note says so.
+These notes keep what we learned while building NITRO: each failure with its cause and fix, and the operating
+points and leakage figures that the design review asked for. Figures in the first table and in the operating
+point and leakage sections come from the first cut's schematic. Later sections say whether a figure comes from
+the schematic or the extracted layout, and which run made it. Where a figure comes from a scratch deck rather
+than a bench in `tb/`, the note says so.
 
 ## Design failures
 
@@ -33,6 +35,41 @@ Where a figure comes from a scratch deck rather than a bench in `tb/`, the note 
 | With the default charge tolerance the transistor-level counter miscounted (ready 20 to 50 us late) | the inner nodes of the kit's flops carry only device charge, so the truncation-error control let internal transitions through too coarsely | `chgtol=1e-16` in every run, which gives the right count at a quarter of the cost of a 2 ns step limit |
 | A clock with 5 ns edges exceeded the cells' 2.5 ns transition limit | bench stimulus | 1 ns edges through 1 kohm on clk, en and rst_n |
 | The settled reference instance drifted 0.24% over 50 us | it was started from rough `.ic` values and then crawled through the bias loop's slow mode | `.nodeset` at typical values, so the instance starts at its own exact operating point |
+
+## Drawing nitro_ref
+
+`layout/nitro_ref.tcl` reads the four block netlists, makes one cell for each device size with the kit's
+generator (`magic::gencell`, one finger, gate contact on top), and places the devices in fourteen rows. Each
+NMOS row sits on a substrate tie strip and each PMOS row on an n-well tie strip in one well, and supply pins
+strap straight down to their strip. Every other pin steps 0.45 um out of its device on Metal1, rises on Metal2
+to a Metal3 track in the channel above its row, and a net that leaves its row goes on to a Metal4 trunk at the
+left edge. Tracks of nets that stay in one row share a track where they don't overlap. The matched rows are
+written out by name: the two PMOS mirror rows with dummies, the tail sinks with M2, M1, M2 in the middle, the
+24 MR and M4 units interleaved over two rows, and the pairs row, centred, with M6 between the two M3 fingers
+and M7 between the two M5 fingers. The rest of each block fills rows of about equal length.
+
+The drawn macro is 185.6 um by 194.8 um (36115 um2 from LVS), against the plan's 0.02 mm2. Most of the height
+is channel, because every net that leaves its row takes its own track out to the trunks.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Splitting M3 (20 um) and M5 (32 um) into drawn fingers moved VREF from 545 mV to 438 mV and the TC to 168 ppm/C at tt (schematic, tc bench) | the kit's lv NMOS carries more current per um in a wider finger: at L = 4 um and V_GS = 0.2 V a 4 um finger carries 1.4 times, a 16 um finger 2.8 times and a 32 um finger 4.0 times the current per um of a 1 um finger (scratch deck, tt) | the schematic now holds the fingers as drawn, and the pairs were sized again on them: M3 as two 12 um fingers around M6, M5 as two 16 um fingers around M7. tc gives 47, 32 and 49 ppm/C at tt, ss_cold and ff_hot on the extracted netlist, with VREF at 511, 594 and 425 mV |
+| After that, the precharge landed 45 mV above the settled vref at tt and 31 mV at ff_hot, and the extracted wake-up at tt took 31.4 us | VREF fell by about 35 mV at every corner while the replica stayed sized for the old value | four M4 units in the replica and a 1.05 um bias-line feed (was 1.2 um), found with a scratch deck of nitro_ref alone: settling 8.6, 28.8 and 23.1 us after en at tt, ss_cold and ff_hot on the schematic |
+| KLayout DRC, M1.b: 354 notches of 0.17 um | a 0.2 um Metal1 band from a contact to a 0.3 um via pad left a notch beside the pad | band and pad are one 0.21 um strip |
+| KLayout DRC, M2.d and M3.d: 16 minimum-area errors | lone 0.3 um pads in the via stacks from the tie strips to the supply trunks | those pads are 0.3 by 0.5 um |
+| tc at ss_cold on the extracted netlist read 12556 ppm/C: the 0 C point sat at vref 0.17 V and I_P 4.5 nA | ngspice solves the first point of a DC sweep from scratch, not from the started transient before it, and there its gmin and source stepping failed | every tc and line point is now a boosted wake-up from power-down, 200 us long, and the drift of each point over its last 50 us is a figure with a row of its own (0.05% at most) |
+
+The own rule script measures LU.b at 16.8 um worst, from the top of the 16 um M5 fingers to their strip, and
+finds no Metal1 to Metal5 line wider than the wide-metal limits (`make rules`).
+
+## M6 and M7 at 4 um2
+
+M6 and M7 are 1 um by 4 um, under the plan's 16 um2 for matched devices. We tried them at 4 um by 4 um with
+M3 and M5 four times wider (first cut's schematic, tc bench at tt, 30 samples): the output's mismatch sigma fell
+from 4.1 mV to 3.4 mV, but VREF rose by 25 mV, the ff_hot TC rose from 52 to 119 ppm/C and the worst sample
+from 59 to 65 ppm/C. A 4.1 mV sigma is a third of the 35 mV three-sigma share of the precharge budget, and the
+TC spread is far inside its 400 ppm/C limit, so we kept them small. The devices that set current ratios (tail
+sinks, M1, M2 and the PMOS legs) are all 16 um2 or more.
 
 ## MR operating points (R1)
 
