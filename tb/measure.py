@@ -18,10 +18,13 @@ def read_table(path):
         raise MeasureError(f"{path}: missing")
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two data rows")
+    if not lines:
+        raise MeasureError(f"{path}: empty")
     names = lines[0]
-    columns = {name: [] for name in names}
+    if "time" not in names:
+        raise MeasureError(f"{path}: no time column")
+    where = names.index("time")
+    rows = []
     for number, row in enumerate(lines[1:], start=2):
         if len(row) != len(names):
             raise MeasureError(f"{path}:{number}: {len(row)} values for {len(names)} columns")
@@ -29,14 +32,17 @@ def read_table(path):
             values = [float(value) for value in row]
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number") from None
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    if "time" not in columns:
-        raise MeasureError(f"{path}: no time column")
-    time = columns["time"]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
-    return columns
+        if rows and values[where] < rows[-1][where]:
+            raise MeasureError(f"{path}:{number}: time decreases")
+        # At a breakpoint ngspice can write two points with one stamp. We keep the later one, because it is
+        # the solution that the run went on from, and two values at one time would break interpolation.
+        if rows and values[where] == rows[-1][where]:
+            rows[-1] = values
+        else:
+            rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 
 def read_params(path):
@@ -160,6 +166,16 @@ def mean_between(time, values, start, end):
     return area / (end - start)
 
 
+def drift_pct(time, values, start, end):
+    """Span of a waveform over a window, in percent of its value at the end."""
+    final = value_at(time, values, end)
+    if final == 0:
+        raise MeasureError("no output to refer the drift to")
+    inside = [value_at(time, values, start), final]
+    inside += [value for when, value in zip(time, values) if start < when < end]
+    return (max(inside) - min(inside)) / abs(final) * 100
+
+
 def step_time_constant(time, values, start, end):
     """Time to 63.2% of a step response that has settled by end."""
     initial = value_at(time, values, start)
@@ -182,6 +198,34 @@ def box_tc_ppm(temperatures, values):
 
 # benches
 
+# The independent instance must have settled and run at the macro's bias current where its output is taken.
+# A floor on its I_P catches a dead loop in both instances, which the ratio alone would pass.
+REFERENCE_WINDOW = 50e-6
+REFERENCE_DRIFT_PCT = 0.05
+REFERENCE_IP_RATIO = 0.10
+REFERENCE_IP_MIN = 5e-9
+
+
+def check_reference(table, when):
+    """Drift and bias currents of the settled instance at the time its output is taken."""
+    time = column(table, "time")
+    drift = drift_pct(time, column(table, "vref_settled"), when - REFERENCE_WINDOW, when)
+    macro = abs(value_at(time, column(table, "ip"), when))
+    reference = abs(value_at(time, column(table, "ip_settled"), when))
+    faults = []
+    if drift > REFERENCE_DRIFT_PCT:
+        faults.append(f"its vref moved {drift:.3g}% over the {REFERENCE_WINDOW * 1e6:g} us before "
+                      f"{when * 1e6:g} us (at most {REFERENCE_DRIFT_PCT:g}%)")
+    if reference < REFERENCE_IP_MIN:
+        faults.append(f"its I_P is {reference * 1e9:.3g} nA (at least {REFERENCE_IP_MIN * 1e9:g} nA)")
+    if abs(reference - macro) > REFERENCE_IP_RATIO * macro:
+        faults.append(f"its I_P of {reference * 1e9:.3g} nA is not within {REFERENCE_IP_RATIO:.0%} of "
+                      f"the macro's {macro * 1e9:.3g} nA")
+    if faults:
+        raise MeasureError("reference instance not settled: " + "; ".join(faults))
+    return {"settled_drift_pct": drift, "ip_na": macro * 1e9, "ip_settled_na": reference * 1e9}
+
+
 def logic_level(values):
     return 0.5 * max(values)
 
@@ -196,11 +240,11 @@ def wakeup(folder):
     if time[-1] < end * (1 - 1e-6):
         raise MeasureError(f"run ended at {time[-1]:g}, before {end:g}")
 
+    reference = check_reference(table, step)
     t_en = first_crossing(time, en, logic_level(en), "rise")
     t_boost = first_crossing(time, boost, logic_level(en), "fall", after=t_en)
     t_ready = first_crossing(time, ready, logic_level(en), "rise", after=t_en)
     target = value_at(time, settled, step)
-    drift = abs(target - value_at(time, settled, step - 50e-6)) / target * 100
     # An output still outside the band at the end has a wake-up of at least the whole window.
     try:
         wake, settled_flag = settle_time(time, vref, target, 0.005, t_en, end), 1
@@ -218,10 +262,8 @@ def wakeup(folder):
         "boost_us": (t_boost - t_en) * 1e6,
         "precharge_error_mv": abs(at_boost - target) * 1e3,
         "vref_settled_mv": target * 1e3,
-        "settled_drift_pct": drift,
         "tau_us": tau * 1e6,
-        "ip_na": abs(column(table, "ip")[-1]) * 1e9,
-        "ip_settled_na": abs(column(table, "ip_settled")[-1]) * 1e9,
+        **reference,
     }
 
 
@@ -232,11 +274,17 @@ def cycle(folder):
     en, ready = column(table, "en"), column(table, "ready")
     vref, settled = column(table, "vref"), column(table, "vref_settled")
     expected = int(need(params, "cycles"))
-    if time[-1] < need(params, "t_end") * (1 - 1e-6):
+    end = need(params, "t_end")
+    if time[-1] < end * (1 - 1e-6):
         raise MeasureError("run ended early")
+
+    # The reference runs on steady inputs, so its output at the end serves every cycle.
+    reference = check_reference(table, end)
+    target = value_at(time, settled, end)
 
     level = logic_level(en)
     enables = crossings(time, en, level, "rise")
+    releases = crossings(time, en, level, "fall")
     rises = crossings(time, ready, level, "rise")
     if len(enables) != expected or len(rises) != expected:
         raise MeasureError(f"{len(enables)} enables and {len(rises)} ready rises, {expected} expected")
@@ -244,14 +292,29 @@ def cycle(folder):
     for t_en, t_ready in zip(enables, rises):
         if t_ready < t_en:
             raise MeasureError("ready rose before its enable")
-        target = value_at(time, settled, t_ready)
         errors.append(abs(value_at(time, vref, t_ready) - target) / target * 100)
         delays.append((t_ready - t_en) * 1e6)
+
+    # state of the macro at the re-enable after the longest off gap
+    gaps = []
+    for t_en in enables[1:]:
+        before = [when for when in releases if when < t_en]
+        if not before:
+            raise MeasureError("a re-enable with no off gap before it")
+        gaps.append((t_en - before[-1], t_en))
+    gap, t_long = max(gaps)
+    # pbias is clamped to vdda, so it is given as its distance below vdda
+    vdda = value_at(time, column(table, "vdda"), t_long)
     return {
         "error_pct": max(errors),
         "cycles": len(rises),
         "ready_min_us": min(delays),
-        "ip_na": abs(column(table, "ip")[-1]) * 1e9,
+        "vref_settled_mv": target * 1e3,
+        "long_gap_us": gap * 1e6,
+        "vref_off_mv": value_at(time, vref, t_long) * 1e3,
+        "nbias_off_mv": value_at(time, column(table, "nbias"), t_long) * 1e3,
+        "pbias_off_mv": (vdda - value_at(time, column(table, "pbias"), t_long)) * 1e3,
+        **reference,
     }
 
 
@@ -262,12 +325,14 @@ def startup(folder):
     end = need(params, "t_end")
     if time[-1] < end * (1 - 1e-6):
         raise MeasureError("run ended early")
+    reference = check_reference(table, end)
     vref, settled = column(table, "vref"), column(table, "vref_settled")
     target = value_at(time, settled, end)
     return {
         "error_pct": abs(value_at(time, vref, end) - target) / target * 100,
         "vref_mv": value_at(time, vref, end) * 1e3,
-        "ip_na": abs(column(table, "ip")[-1]) * 1e9,
+        "vref_settled_mv": target * 1e3,
+        **reference,
     }
 
 

@@ -1,7 +1,8 @@
 * NITRO wake-up, sequencer in the loop, 2 pF on vref
 .include spice/nitro_top.spice
 
-.param t_en=5u t_step=105u t_end=155u
+.param t_en=5u t_step=125u t_end=175u
+.param t_ref=1u t_boost=8u
 .csparam t_step={t_step}
 .csparam t_end={t_end}
 
@@ -20,10 +21,17 @@ ren en_drive en 1k
 xdut vdda vddd 0 en clk rst_n vref ready nitro_top
 cload vref 0 2p
 
-* independent settled run, started from its operating point
-xsettled vdda 0 vdda 0 vref_settled nitro_ref
+* independent settled run
+* It wakes from power-down on its own en and boost (boost as long as the sequencer's), because the operating
+* point of the whole deck can leave a self-biased instance near zero current. The bias loop's slow mode takes
+* about 65 us to bring it within 0.05% at ss_cold, so its value is taken at t_step = 125 us, after the
+* measurement has checked its drift over the 50 us before.
+ven_settled en_settled_drive 0 pwl(0 0 {t_ref} 0 {t_ref+1n} {vddd})
+ren_settled en_settled_drive en_settled 1k
+vboost_settled boost_settled_drive 0 pwl(0 0 {t_ref} 0 {t_ref+1n} {vddd} {t_ref+t_boost} {vddd} {t_ref+t_boost+1n} 0)
+rboost_settled boost_settled_drive boost_settled 1k
+xsettled vdda 0 en_settled boost_settled vref_settled nitro_ref
 csettled vref_settled 0 2p
-.nodeset v(xsettled.pbias)={vdd-0.38} v(xsettled.nbias)=0.14 v(vref_settled)=0.55
 
 * small-step time constant: 1 nA into the settled output
 istep 0 vref_settled pwl(0 0 {t_step} 0 {t_step+10n} 1n)

@@ -90,9 +90,38 @@ def test_mean_between():
     assert measure.mean_between(time, values, 0.0, 3.0) == pytest.approx(4.0 / 3.0)
 
 
+# data files
+
+def test_equal_time_stamps_keep_the_later_row(tmp_path):
+    path = os.path.join(tmp_path, "table.dat")
+    write_table(path, {"time": [0.0, 1e-6, 1e-6, 2e-6], "vref": [0.0, 0.2, 0.4, 0.6]})
+    table = measure.read_table(path)
+    assert table["time"] == [0.0, 1e-6, 2e-6]
+    assert table["vref"] == [0.0, 0.4, 0.6]
+    assert measure.value_at(table["time"], table["vref"], 0.5e-6) == pytest.approx(0.2)
+    assert measure.value_at(table["time"], table["vref"], 1.5e-6) == pytest.approx(0.5)
+
+
+def test_decreasing_time_stamp_fails(tmp_path):
+    path = os.path.join(tmp_path, "table.dat")
+    write_table(path, {"time": [0.0, 1e-6, 0.9e-6, 2e-6], "vref": [0.0, 0.2, 0.4, 0.6]})
+    with pytest.raises(measure.MeasureError, match="time decreases"):
+        measure.read_table(path)
+
+
+def test_drift_is_the_span_of_the_window():
+    time = [index * 1e-6 for index in range(101)]
+    # rises by 0.1 mV, then falls back by 0.2 mV
+    values = [0.5 + 0.0001 * min(t, 20e-6) / 20e-6 - 0.0002 * max(t - 20e-6, 0) / 80e-6 for t in time]
+    expected = 0.0002 / 0.4999 * 100
+    assert measure.drift_pct(time, values, 0.0, 100e-6) == pytest.approx(expected, rel=1e-3)
+    assert measure.drift_pct(time, values, 50e-6, 100e-6) == pytest.approx(expected * 50 / 80, rel=1e-3)
+
+
 # whole benches
 
-def wakeup_case(folder, ready_at=47e-6):
+def wakeup_case(folder, ready_at=47e-6, drift=0.0, ip=15e-9, ip_settled=16e-9):
+    """Macro and reference with known figures; drift is the reference's fall over the 50 us before t_step."""
     time = [index * 1e-7 for index in range(1551)]
     vdd = 1.2
     en = [0.0 if t < 5e-6 else vdd for t in time]
@@ -109,15 +138,16 @@ def wakeup_case(folder, ready_at=47e-6):
         else:
             vref.append(target - 0.03 * math.exp(-(t - 13e-6) / 5e-6))
     settled = exponential(time, 105e-6, target, target + 0.002, 4e-6)
+    settled = [value + target * drift * max(105e-6 - t, 0) / 50e-6 for t, value in zip(time, settled)]
     write_table(os.path.join(folder, "wakeup.dat"), {
-        "time": time, "en": en, "boost": boost, "ready": ready, "vref": vref,
-        "vref_settled": settled, "ip": [-15e-9] * len(time), "ip_settled": [-16e-9] * len(time)})
+        "time": time, "en": en, "boost": boost, "ready": ready, "vref": vref, "vref_settled": settled,
+        "ip": [-ip] * len(time), "ip_settled": [-ip_settled] * len(time)})
     with open(os.path.join(folder, "wakeup.par"), "w") as handle:
         handle.write("t_step 1.05e-4\nt_end 1.55e-4\n")
 
 
 def test_wakeup_known_answer(tmp_path):
-    wakeup_case(tmp_path)
+    wakeup_case(tmp_path, drift=0.0003)
     result = run_measure("wakeup", tmp_path)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
@@ -128,9 +158,66 @@ def test_wakeup_known_answer(tmp_path):
     assert found["boost_us"] == pytest.approx(8.0, abs=0.1)
     assert found["precharge_error_mv"] == pytest.approx(30.0, rel=0.01)
     assert found["tau_us"] == pytest.approx(4.0, rel=0.03)
+    assert found["settled_drift_pct"] == pytest.approx(0.03, rel=0.01)
     assert found["ip_na"] == pytest.approx(15.0)
     assert found["ip_settled_na"] == pytest.approx(16.0)
     assert found["settled"] == 1
+
+
+def test_wakeup_drifting_reference_fails(tmp_path):
+    wakeup_case(tmp_path, drift=0.0006)
+    result = run_measure("wakeup", tmp_path)
+    assert result.returncode == 1
+    assert "reference instance not settled" in result.stderr
+    assert "0.06%" in result.stderr
+
+
+@pytest.mark.parametrize("ip, ip_settled", [(15e-9, 13.4e-9), (13.4e-9, 15e-9)])
+def test_wakeup_reference_current_apart_fails(tmp_path, ip, ip_settled):
+    wakeup_case(tmp_path, ip=ip, ip_settled=ip_settled)
+    result = run_measure("wakeup", tmp_path)
+    assert result.returncode == 1
+    assert "not within 10%" in result.stderr
+
+
+@pytest.mark.parametrize("ip, ip_settled", [(15e-9, 16.4e-9), (16.4e-9, 15e-9)])
+def test_wakeup_reference_current_close_passes(tmp_path, ip, ip_settled):
+    wakeup_case(tmp_path, ip=ip, ip_settled=ip_settled)
+    result = run_measure("wakeup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["ip_na"] == pytest.approx(ip * 1e9)
+    assert found["ip_settled_na"] == pytest.approx(ip_settled * 1e9)
+
+
+def test_wakeup_dead_reference_fails(tmp_path):
+    # both loops dead, so the ratio alone would pass
+    wakeup_case(tmp_path, ip=0.4e-9, ip_settled=0.4e-9)
+    result = run_measure("wakeup", tmp_path)
+    assert result.returncode == 1
+    assert "I_P is 0.4 nA" in result.stderr
+
+
+def test_wakeup_recorded_reference_stuck_near_zero_current_fails():
+    result = run_measure("wakeup", os.path.join(CASES, "sf_cold_stuck"))
+    assert result.returncode == 1
+    assert "reference instance not settled" in result.stderr
+    assert "not within 10%" in result.stderr
+
+
+def test_wakeup_repeated_time_stamp_keeps_the_figures(tmp_path):
+    wakeup_case(tmp_path)
+    plain = figures(run_measure("wakeup", tmp_path).stdout)
+    path = os.path.join(tmp_path, "wakeup.dat")
+    with open(path) as handle:
+        lines = handle.readlines()
+    # repeat the row at 28 us, as ngspice wrote it at a breakpoint
+    lines.insert(282, lines[281])
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    result = run_measure("wakeup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == plain
 
 
 def test_wakeup_early_ready_gives_negative_margin(tmp_path):
@@ -173,24 +260,48 @@ def test_garbled_table_fails(tmp_path):
     assert "wakeup.dat" in result.stderr
 
 
-def cycle_case(folder, errors):
+CYCLE_ON = 45e-6
+CYCLE_STEP = 5e-8
+
+
+def cycle_case(folder, errors, gaps=(0.5e-6, 1.5e-6, 5e-6), ip_settled=15.5e-9):
+    """Four enables with the given off gaps; off, vref, nbias and pbias decay with 2, 1 and 1.5 us."""
     vdd = 1.2
-    starts = [5e-6, 65.5e-6, 127e-6, 287e-6]
-    time = [index * 1e-7 for index in range(3461)]
-    en = [vdd if any(s <= t < s + 60e-6 for s in starts) else 0.0 for t in time]
-    ready = [vdd if any(s + 42e-6 <= t < s + 60e-6 for s in starts) else 0.0 for t in time]
-    vref = []
-    for t in time:
-        value = 0.45
-        for start, error in zip(starts, errors):
-            if start <= t < start + 60e-6:
-                value = 0.45 * (1 + error / 100)
-        vref.append(value)
+    # edges fall on samples, counted in steps
+    on_steps = round(CYCLE_ON / CYCLE_STEP)
+    ready_steps = round(41.5e-6 / CYCLE_STEP)
+    starts = [round(5e-6 / CYCLE_STEP)]
+    for gap in gaps:
+        starts.append(starts[-1] + on_steps + round(gap / CYCLE_STEP))
+    end = starts[-1] + on_steps
+    en, ready, vref, pbias, nbias = [], [], [], [], []
+    for step in range(end + 1):
+        on = [start for start in starts if start <= step < start + on_steps]
+        en.append(vdd if on else 0.0)
+        ready.append(vdd if on and step >= on[0] + ready_steps else 0.0)
+        # Power-down decay runs on from the last fall to a few samples past the next enable, so the
+        # sample pair around the enable edge lies on the decay.
+        falls = [start + on_steps for start in starts if start + on_steps <= step]
+        if falls and (not on or step < on[0] + 4):
+            since = (step - falls[-1]) * CYCLE_STEP
+            vref.append(0.45 * math.exp(-since / 2e-6))
+            nbias.append(0.14 * math.exp(-since / 1e-6))
+            pbias.append(vdd - 0.38 * math.exp(-since / 1.5e-6))
+        elif on:
+            vref.append(0.45 * (1 + errors[starts.index(on[0])] / 100))
+            nbias.append(0.14)
+            pbias.append(vdd - 0.38)
+        else:
+            vref.append(0.0)
+            nbias.append(0.0)
+            pbias.append(vdd)
+    time = [step * CYCLE_STEP for step in range(end + 1)]
     write_table(os.path.join(folder, "cycle.dat"), {
-        "time": time, "en": en, "ready": ready, "vref": vref,
-        "vref_settled": [0.45] * len(time), "ip": [-15e-9] * len(time)})
+        "time": time, "en": en, "ready": ready, "vref": vref, "vref_settled": [0.45] * len(time),
+        "ip": [-15e-9] * len(time), "ip_settled": [-ip_settled] * len(time), "vdda": [vdd] * len(time),
+        "pbias": pbias, "nbias": nbias})
     with open(os.path.join(folder, "cycle.par"), "w") as handle:
-        handle.write("cycles 4\nt_end 3.46e-4\n")
+        handle.write(f"cycles 4\nt_end {time[-1]:.9e}\n")
 
 
 @pytest.mark.parametrize("errors", [[0.1, -0.3, 0.05, 0.2], [0.2, 0.05, -0.3, 0.1]])
@@ -201,14 +312,69 @@ def test_cycle_takes_the_worst(tmp_path, errors):
     found = figures(result.stdout)
     assert found["error_pct"] == pytest.approx(0.3, rel=0.01)
     assert found["cycles"] == 4
-    assert found["ready_min_us"] == pytest.approx(42.0, abs=0.2)
+    assert found["ready_min_us"] == pytest.approx(41.5, abs=0.1)
+    assert found["ip_na"] == pytest.approx(15.0)
+    assert found["ip_settled_na"] == pytest.approx(15.5)
+    assert found["settled_drift_pct"] == 0
+
+
+@pytest.mark.parametrize("gaps", [(0.5e-6, 1.5e-6, 5e-6), (5e-6, 0.5e-6, 1.5e-6)])
+def test_cycle_off_state_after_the_long_gap(tmp_path, gaps):
+    cycle_case(tmp_path, [0.1] * 4, gaps)
+    result = run_measure("cycle", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    # taken half a sample before the enable edge
+    since = 5e-6 - CYCLE_STEP / 2
+    assert found["long_gap_us"] == pytest.approx(5.0, abs=1e-6)
+    assert found["vref_off_mv"] == pytest.approx(450 * math.exp(-since / 2e-6), rel=1e-3)
+    assert found["nbias_off_mv"] == pytest.approx(140 * math.exp(-since / 1e-6), rel=1e-3)
+    assert found["pbias_off_mv"] == pytest.approx(380 * math.exp(-since / 1.5e-6), rel=1e-3)
+
+
+def test_cycle_reference_current_apart_fails(tmp_path):
+    cycle_case(tmp_path, [0.1] * 4, ip_settled=17e-9)
+    result = run_measure("cycle", tmp_path)
+    assert result.returncode == 1
+    assert "not within 10%" in result.stderr
 
 
 def test_cycle_missing_ready_fails(tmp_path):
     cycle_case(tmp_path, [0.1, 0.1, 0.1, 0.1])
+    with open(os.path.join(tmp_path, "cycle.par")) as handle:
+        text = handle.read()
     with open(os.path.join(tmp_path, "cycle.par"), "w") as handle:
-        handle.write("cycles 5\nt_end 3.46e-4\n")
+        handle.write(text.replace("cycles 4", "cycles 5"))
     assert run_measure("cycle", tmp_path).returncode == 1
+
+
+def startup_case(folder, ip_settled=15.5e-9, drift=0.0):
+    time = [index * 1e-6 for index in range(511)]
+    vref = [0.45 * (1 - math.exp(-t / 100e-6)) for t in time]
+    settled = [0.452 * (1 + drift * max(510e-6 - t, 0) / 50e-6) for t in time]
+    write_table(os.path.join(folder, "startup.dat"), {
+        "time": time, "vref": vref, "vref_settled": settled,
+        "ip": [-15e-9] * len(time), "ip_settled": [-ip_settled] * len(time)})
+    with open(os.path.join(folder, "startup.par"), "w") as handle:
+        handle.write("t_end 5.1e-4\n")
+
+
+def test_startup_known_answer(tmp_path):
+    startup_case(tmp_path)
+    result = run_measure("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    final = 0.45 * (1 - math.exp(-5.1))
+    assert found["error_pct"] == pytest.approx((0.452 - final) / 0.452 * 100, rel=1e-3)
+    assert found["vref_mv"] == pytest.approx(final * 1e3, rel=1e-5)
+    assert found["ip_settled_na"] == pytest.approx(15.5)
+
+
+def test_startup_drifting_reference_fails(tmp_path):
+    startup_case(tmp_path, drift=0.001)
+    result = run_measure("startup", tmp_path)
+    assert result.returncode == 1
+    assert "reference instance not settled" in result.stderr
 
 
 def test_iq_keeps_on_and_off_apart(tmp_path):
