@@ -5,8 +5,8 @@
 .include nitro_startup.spice
 
 .subckt nitro_ref vdda vss en boost vref
-xpower vdda vss en boost on on_n pbias nbias vref nitro_power
+xpower vdda vss en boost on on_n pre pbias nbias vref nitro_power
 xbias vdda vss on on_n pbias nbias vref nitro_bias
 xcore vdda vss on on_n pbias nbias vref nitro_core
-xstartup vdda vss on on_n pbias nbias nitro_startup
+xstartup vdda vss on on_n pre pbias nbias nitro_startup
 .ends nitro_ref

@@ -1,20 +1,20 @@
 * nitro_startup: start-up injectors for the bias loop
-.subckt nitro_startup vdda vss on on_n pbias nbias
+.subckt nitro_startup vdda vss on on_n pre pbias nbias
 
 * Two injectors pull pbias down while the loop is dead. The fast one lets go
 * within a few hundred nanoseconds of the first bias current. The slow one is
 * current-limited and holds on until M2 itself carries current, so the loop
-* also starts from vref = 0.
+* also starts from vref = 0 without boost. It stays off during boost.
 
 * slow sense leg, one mirror unit against a quarter of M1
 * The kick mirror adds the injector's own current to the pull-down, so the
-* injector alone can't satisfy the leg. Both stay at a few nA, so the leg lets
-* go below the settled I_P.
+* injector alone can't satisfy the leg and lets go only once the loop's own
+* current passes about the injector's.
 xsense_sw sense_top on_n vdda vdda sg13_lv_pmos w=0.5u l=0.5u
 xsense_p sense pbias sense_top vdda sg13_lv_pmos w=1u l=16u
 xsense_n sense nbias vss vss sg13_lv_nmos w=1u l=16u
-xsense_ka sense kick sense_kmid vss sg13_lv_nmos w=0.15u l=52u
-xsense_kb sense_kmid kick vss vss sg13_lv_nmos w=0.15u l=52u
+xsense_ka sense kick sense_kmid vss sg13_lv_nmos w=0.15u l=26u
+xsense_kb sense_kmid kick vss vss sg13_lv_nmos w=0.15u l=26u
 xsense_rst sense on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 * holds sense low while vdda ramps; source and drain at vdda, so no tunnelling
 xsense_cap vdda sense vdda vss sg13_lv_nmos w=4u l=4u
@@ -25,6 +25,8 @@ xkick_pb kick on_n kick_pmid vdda sg13_lv_pmos w=0.15u l=20u
 xkick_d kick kick vss vss sg13_lv_nmos w=0.5u l=2u
 xkick_na kick sense vss vss sg13_lv_nmos w=0.15u l=0.13u
 xkick_nb kick on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+* off while boost precharges the bias lines, which then start the loop alone
+xkick_nc kick pre vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * full-swing copy of the slow kick
 xflag_pa flag_pmid sense vdda vdda sg13_lv_pmos w=0.15u l=0.5u
