@@ -118,8 +118,8 @@ xpass_upb pass_mid on_n pass_up vdda sg13_lv_pmos w=0.15u l=1u
 * While boost is high, nbias and pbias are driven from replicas at the current
 * density of I_P, because I_P alone charges the tail gates too slowly.
 xbfeed_sw bfeed_top pre_n vdda vdda sg13_lv_pmos w=1u l=0.5u
-* about 7 I_P at tt
-xbfeed_p nrep cref_gate bfeed_top vdda sg13_lv_pmos w=1.6u l=2u
+* about 5 I_P at tt
+xbfeed_p nrep cref_gate bfeed_top vdda sg13_lv_pmos w=1.2u l=2u
 
 * nbias replica, five M1 units
 xnrep0 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u

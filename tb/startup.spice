@@ -28,8 +28,6 @@ vprobe probe_dut 0 0.5
 xprobe_settled probe_settled xsettled.pbias vdda_settled vdda_settled sg13_lv_pmos w=1u l=16u
 vprobe_settled probe_settled 0 0.5
 
-* no logic runs here, so the default charge tolerance serves
-.option chgtol=1e-14
 .control
 set wr_singlescale
 set wr_vecnames

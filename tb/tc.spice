@@ -21,7 +21,8 @@ vprobe probe_dut 0 0.5
 * Every temperature starts from power-down and wakes on its own, so no point inherits a state from
 * the one before. vref is also taken 50 us before the end, so the measurement can refuse a point
 * that has not settled.
-* no logic runs here, so the default charge tolerance serves
+* These figures are settled values, which don't depend on how finely the loop's transient is followed,
+* so the default charge tolerance serves here.
 .option chgtol=1e-14
 .control
 save v(vref) i(vprobe)

@@ -34,7 +34,20 @@ than a bench in `tb/`, the note says so.
 | ngspice stopped with "timestep too small" at clock edges of the sequencer, and the operating point at ss_cold failed with NaN node voltages | the PSP gate-current model of the kit's lv devices does not converge in ngspice 45 at the switching edges of the mapped cells | the sequencer's cells run on build-time copies of the lv devices with the gate current off (`scripts/logic_models.py`); the analog blocks keep the kit's own devices |
 | With the default charge tolerance the transistor-level counter miscounted (ready 20 to 50 us late) | the inner nodes of the kit's flops carry only device charge, so the truncation-error control let internal transitions through too coarsely | `chgtol=1e-16` in every run, which gives the right count at a quarter of the cost of a 2 ns step limit |
 | A clock with 5 ns edges exceeded the cells' 2.5 ns transition limit | bench stimulus | 1 ns edges through 1 kohm on clk, en and rst_n |
-| The settled reference instance drifted 0.24% over 50 us | it was started from rough `.ic` values and then crawled through the bias loop's slow mode | `.nodeset` at typical values, so the instance starts at its own exact operating point |
+| The settled reference instance drifted 0.24% over 50 us | it was started from rough `.ic` values and then crawled through the bias loop's slow mode | `.nodeset` at typical values, so the instance starts at its own exact operating point (since replaced, see the bench repairs below) |
+
+## Bench repairs
+
+| What failed | Cause | Fix |
+|---|---|---|
+| At sf, 1.08 V, 0 C the settled instance sat at 0.12 V and 0.4 nA and reached only 0.27 V by 150 us, so wakeup read 150 us and the error at ready 164% (first cut's schematic) | `.nodeset` through the operating point of the whole deck, sequencer included, left it near its zero-current state | the instance wakes from power-down on its own en and boost (en at 1 us, boost for 8 us). The measurement fails when its vref spans more than 0.05% over the 50 us before its value is taken, when its I_P is more than 10% off the macro's, or when it is under 5 nA. The run is kept in `tests/cases/sf_cold_stuck` |
+| With its own boost the reference still drifted 0.065% over 55 to 105 us at ss_cold (scratch deck, first cut) | the bias loop's slow mode, about 14 us | the wakeup bench takes the settled value at 125 us |
+| At fs, 1.08 V, 0 C a wakeup file was refused ("time does not increase") | ngspice wrote two points with one stamp at a breakpoint | the reader keeps the later row, the solution the run continued from, and still refuses a decreasing stamp |
+| The cycle bench took 27 to 40 min at tt and was the critical path of the sign-off | 60 us on-times and a 100 us gap | 45 us on-times and a 5 us long gap, 192 us in all: 61 to 43 min with the machine loaded, 85k to 62k time points. vref and the bias lines reach their power-down levels within about 1.5 us, which the bench prints at the re-enable |
+
+Floating inner nodes (the M5/M6 gate node, the cascode supply nodes, prep) hold their charge for hundreds of
+microseconds after en falls, so neither a 100 us nor a 5 us gap re-enables from a cold state. Only the first
+enable of the cycle bench, and the wakeup bench, start cold.
 
 ## Drawing nitro_ref
 
@@ -54,9 +67,13 @@ is channel, because every net that leaves its row takes its own track out to the
 | What failed | Cause | Fix |
 |---|---|---|
 | Splitting M3 (20 um) and M5 (32 um) into drawn fingers moved VREF from 545 mV to 438 mV and the TC to 168 ppm/C at tt (schematic, tc bench) | the kit's lv NMOS carries more current per um in a wider finger: at L = 4 um and V_GS = 0.2 V a 4 um finger carries 1.4 times, a 16 um finger 2.8 times and a 32 um finger 4.0 times the current per um of a 1 um finger (scratch deck, tt) | the schematic now holds the fingers as drawn, and the pairs were sized again on them: M3 as two 12 um fingers around M6, M5 as two 16 um fingers around M7. tc gives 47, 32 and 49 ppm/C at tt, ss_cold and ff_hot on the extracted netlist, with VREF at 511, 594 and 425 mV |
-| After that, the precharge landed 45 mV above the settled vref at tt and 31 mV at ff_hot, and the extracted wake-up at tt took 31.4 us | VREF fell by about 35 mV at every corner while the replica stayed sized for the old value | four M4 units in the replica and a 1.05 um bias-line feed (was 1.2 um), found with a scratch deck of nitro_ref alone: settling 8.6, 28.8 and 23.1 us after en at tt, ss_cold and ff_hot on the schematic |
+| After that, the precharge landed 45 mV above the settled vref at tt and 31 mV at ff_hot, and the extracted wake-up at tt took 31.4 us | VREF fell by about 35 mV at every corner while the replica stayed sized for the old value | four M4 units in the replica (the precharge now lands 2 mV, 32 mV and 17 mV low at tt, ss_cold and ff_hot) |
+| The extracted wake-up at ff_hot took 44.2 us, 2.7 us after ready, with 0.59% error at ready (wakeup bench); nitro_ref alone with boost from a source settled in 42.9 us extracted against 23.1 us on the schematic | the first drawing ran pbias, nbias and vref on tracks 0.3 um from the boost control lines (pre, pre_n, on, on_n), which swing the full supply at boost release and kicked the loop. Extraction gave pbias 264 fF, nbias 236 fF and vref 289 fF of wiring, most of it coupling | an empty track on each side of vref, the bias lines and the core's loop nodes, in every channel and among the trunks. The same deck then settled in 18.6 us at ff_hot. The macro grew from 36115 to 44518 um2 |
+| On the 10 us supply ramp at ss_cold the extracted macro had not started after 500 us (vref 0.40 V, I_P 1.7 nA and creeping, startup bench); the schematic started | the slow injector let go once the loop's own current reached a few percent of its own, before vref could hold the loop up, and the loop then sank towards zero current | a kick mirror twice as strong (two 0.15/26 um devices), so the injector holds until the loop's current is about equal to its own. Because that held the injector on through boost and overshot vref by 33 to 44 mV, the slow kick is now off while pre is high, and the bias-line feed was tuned again (next row). Start-up error 2e-5 to 6e-4% at the three corners, extracted |
+| Bias-line feed after those changes, tuned first with a scratch deck at the default charge tolerance and 1 us steps: 1.6 um looked best, but the wakeup bench then overshot by 13 mV at tt, settled after ready, and its own reference drifted 0.083% over the 50 us before its settled point | with the default charge tolerance of 10 fC, which is several times the charge the nA loop moves in a microsecond, the truncation-error control let the overshoot through unseen | the scratch deck rerun at the benches' settings (chgtol 1e-16, 0.1 us): 1.0 um gave 27.5, 37.1 and 41.4 us at tt, ss_cold and ff_hot, 1.2 um gave 8.6, 21.5 and 29.5 us with at most 1.2 mV of overshoot, 1.6 um overshot 12.7 mV at tt. The feed is 1.2 um. Decks whose figures depend on the loop's dynamics (wakeup, cycle, startup) keep chgtol 1e-16 |
 | KLayout DRC, M1.b: 354 notches of 0.17 um | a 0.2 um Metal1 band from a contact to a 0.3 um via pad left a notch beside the pad | band and pad are one 0.21 um strip |
 | KLayout DRC, M2.d and M3.d: 16 minimum-area errors | lone 0.3 um pads in the via stacks from the tie strips to the supply trunks | those pads are 0.3 by 0.5 um |
+| The iq bench ran nitro_top for 165 us, tens of minutes a corner | the transistor-level sequencer forces small steps at every clock edge | iq runs nitro_ref alone for 120 us, with en and boost driven from vddd as the sequencer drives them (boost for eight clock periods), in about 20 s a corner |
 | tc at ss_cold on the extracted netlist read 12556 ppm/C: the 0 C point sat at vref 0.17 V and I_P 4.5 nA | ngspice solves the first point of a DC sweep from scratch, not from the started transient before it, and there its gmin and source stepping failed | every tc and line point is now a boosted wake-up from power-down, 200 us long, and the drift of each point over its last 50 us is a figure with a row of its own (0.05% at most) |
 
 The own rule script measures LU.b at 16.8 um worst, from the top of the 16 um M5 fingers to their strip, and
