@@ -6,7 +6,7 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 PYTHON ?= python3
 
-.PHONY: all setup seq wakeup test unit signoff pending clean
+.PHONY: all setup seq wakeup test unit signoff pending clean crossings crossing-runs wakeup-mismatch
 
 all: seq
 
@@ -17,8 +17,8 @@ setup:
 	@test -f $(STDCELL_SPICE) || { echo "missing kit: $(STDCELL_SPICE)" >&2; exit 1; }
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 
-# sequencer mapped to sg13g2_stdcell, then written as a transistor-level netlist
-seq: build/seq/nitro_seq.spice build/seq/sg13g2_stdcell_logic.spice
+# sequencer mapped to sg13g2_stdcell and written as a transistor-level netlist, and the benches' clock
+seq: build/seq/nitro_seq.spice build/seq/sg13g2_stdcell_logic.spice tb/bench_clock.spice
 
 build/seq/nitro_seq.v: rtl/nitro_seq.sv scripts/synth_seq.tcl
 	@mkdir -p build/seq
@@ -26,6 +26,10 @@ build/seq/nitro_seq.v: rtl/nitro_seq.sv scripts/synth_seq.tcl
 
 build/seq/nitro_seq.spice: build/seq/nitro_seq.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $(STDCELL_SPICE) -o $@
+
+# the benches' clock, committed beside its script
+tb/bench_clock.spice: scripts/bench_clock.py
+	$(PYTHON) scripts/bench_clock.py -o $@
 
 # run-time copies of the cells and devices with the gate current off (doc/design_notes.md)
 build/seq/sg13g2_stdcell_logic.spice: scripts/logic_models.py
@@ -41,6 +45,64 @@ test: setup seq unit
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# Crossings of the specification's ranges, each block's shortest bench once, outside CI. Each run gets its
+# own folder and log under build/crossings/CROSSING/, and a status file with signoff's exit code and the
+# wall time. A run that stops or leaves a row unmeasured is printed as FAILED, and the target then ends
+# non-zero.
+CROSSINGS := ss_cold_typ ff_hot_low ss_cold_high ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := wakeup iq startup line tc
+CROSSING_JOBS := 3
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossings/$(crossing)/$(bench).status))
+
+# Supply and temperature of each crossing, as in tb/crossings.toml. The iq bench is held at its crossing's
+# logic supply, so the split-supply row adds no run of its own, and the line bench, whose row is at 27 C,
+# runs at its crossing's temperature.
+CROSSING_VDD_ss_cold_typ := 1.08
+CROSSING_VDD_ff_hot_low := 1.08
+CROSSING_VDD_ss_cold_high := 1.32
+CROSSING_VDD_ss_cold_bcs := 1.08
+CROSSING_VDD_ff_hot_wcs := 1.32
+CROSSING_TEMP_ss_cold_typ := 0
+CROSSING_TEMP_ff_hot_low := 70
+CROSSING_TEMP_ss_cold_high := 0
+CROSSING_TEMP_ss_cold_bcs := 0
+CROSSING_TEMP_ff_hot_wcs := 70
+crossing_at = $(if $(filter iq,$(2)),--at vddd=$(CROSSING_VDD_$(1)))$(if $(filter line,$(2)),--at temp=$(CROSSING_TEMP_$(1)))
+
+crossings: setup seq
+	rm -rf build/crossings
+	-$(MAKE) --no-print-directory -j$(CROSSING_JOBS) crossing-runs
+	@failed=0; \
+	for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
+	  run=build/crossings/$$crossing/$$bench; \
+	  read status seconds < $$run.status 2>/dev/null || { status=missing; seconds=0; }; \
+	  if [ "$$status" = 0 ] && ! grep -q "not measured" $$run.log; then verdict=ran; \
+	  else verdict=FAILED; failed=$$((failed + 1)); fi; \
+	  echo "== $$bench at $$crossing: $$verdict, exit $$status, $$seconds s"; \
+	  grep -v "^Not a sign-off" $$run.log 2>/dev/null | cut -c1-400; \
+	done; done; \
+	echo "crossing runs without figures: $$failed of $(words $(CROSSING_RUNS))"; \
+	test $$failed = 0
+
+crossing-runs: $(CROSSING_RUNS)
+
+build/crossings/%.status:
+	@mkdir -p $(@D)
+	@echo "crossing run: $(*F) at $(*D)"
+	@start=$$(date +%s); \
+	signoff sim tb/crossings.toml $(*F) --corner $(*D) --samples 0 $(call crossing_at,$(*D),$(*F)) \
+	  --out build/crossings/$* > build/crossings/$*.log 2>&1; \
+	echo "$$? $$(($$(date +%s) - start))" > $@
+
+# Fixed-seed mismatch samples of the wake-up at ss_cold, each judged against the macro's own end value
+WAKEUP_SAMPLES := 8
+
+wakeup-mismatch: setup seq
+	-signoff sim signoff/nitro.toml wakeup --corner ss_cold --samples $(WAKEUP_SAMPLES) -j 3 \
+	  --out build/wakeup_mismatch > build/wakeup_mismatch.log 2>&1
+	$(PYTHON) scripts/wakeup_mismatch.py \
+	  $(foreach sample,$(shell seq $(WAKEUP_SAMPLES)),build/wakeup_mismatch/spec/wakeup/ss_cold_sample_$(sample))
 
 signoff:
 	signoff run signoff/nitro.toml
