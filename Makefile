@@ -6,7 +6,7 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 PYTHON ?= python3
 
-.PHONY: all setup seq wakeup test unit signoff pending clean crossings crossing-runs wakeup-mismatch
+.PHONY: all setup seq wakeup test unit signoff pending clean crossings crossing-runs crossing-report wakeup-mismatch
 
 all: seq
 
@@ -49,7 +49,7 @@ unit:
 # Crossings of the specification's ranges, each block's shortest bench once, outside CI. Each run gets its
 # own folder and log under build/crossings/CROSSING/, and a status file with signoff's exit code and the
 # wall time. A run that stops or leaves a row unmeasured is printed as FAILED, and the target then ends
-# non-zero.
+# non-zero. A missed row is printed and counted, and does not change the exit code.
 CROSSINGS := ss_cold_typ ff_hot_low ss_cold_high ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := wakeup iq startup line tc
 CROSSING_JOBS := 3
@@ -73,16 +73,23 @@ crossing_at = $(if $(filter iq,$(2)),--at vddd=$(CROSSING_VDD_$(1)))$(if $(filte
 crossings: setup seq
 	rm -rf build/crossings
 	-$(MAKE) --no-print-directory -j$(CROSSING_JOBS) crossing-runs
-	@failed=0; \
+	@$(MAKE) --no-print-directory crossing-report
+
+# A run has figures when signoff printed a row for it and left none unmeasured. signoff exits non-zero for
+# a missed row too, so its exit code alone can't tell a miss from a stop.
+crossing-report:
+	@failed=0; missed=0; \
 	for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
 	  run=build/crossings/$$crossing/$$bench; \
-	  read status seconds < $$run.status 2>/dev/null || { status=missing; seconds=0; }; \
-	  if [ "$$status" = 0 ] && ! grep -q "not measured" $$run.log; then verdict=ran; \
-	  else verdict=FAILED; failed=$$((failed + 1)); fi; \
-	  echo "== $$bench at $$crossing: $$verdict, exit $$status, $$seconds s"; \
+	  read status seconds < $$run.status 2>/dev/null || { status=none; seconds=0; }; \
+	  if [ "$$status" = none ] || ! grep -q "^row " $$run.log 2>/dev/null || grep -q "not measured" $$run.log; then \
+	    verdict="FAILED, no figures"; failed=$$((failed + 1)); \
+	  elif grep -q "^row .*, missed" $$run.log; then verdict="ran, missed a row"; missed=$$((missed + 1)); \
+	  else verdict="ran, every row met"; fi; \
+	  echo "== $$bench at $$crossing: $$verdict (exit $$status, $$seconds s)"; \
 	  grep -v "^Not a sign-off" $$run.log 2>/dev/null | cut -c1-400; \
 	done; done; \
-	echo "crossing runs without figures: $$failed of $(words $(CROSSING_RUNS))"; \
+	echo "crossing runs: $(words $(CROSSING_RUNS)), without figures: $$failed, with a missed row: $$missed"; \
 	test $$failed = 0
 
 crossing-runs: $(CROSSING_RUNS)

@@ -97,7 +97,7 @@ Findings on the plan
      - With vddd at 1.08 V and vdda at 1.32 V at ff and 70 C, an inv_1-sized receiver PMOS sits at
        VSG = 0.24 V and draws 0.3 to 1.5 uA.
      - The receiver PMOS devices are narrow, long or stacked.
-     - a split-supply run of iq at ff_hot, in the design notes (not yet a row)
+     - iq_on_split, the on-current at ff_hot with the logic supply at 1.08 V
    * - R12
      - minor
      - A DC sweep of a self-biased circuit can start on its zero-current or injector-held state and carry

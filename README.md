@@ -78,6 +78,12 @@ make test
 
 CI runs `.ci/run`, which calls `make test`.
 
+Two longer runs stay outside CI and are recorded in `doc/design_notes.md`, failures too. `make crossings`
+runs the tc, line, iq, startup and wakeup benches once at the crossings of the supply, temperature and
+passive ranges that the specification's corners leave out (`tb/crossings.toml`). `make wakeup-mismatch`
+runs eight fixed-seed mismatch samples of the wake-up at ss_cold and judges each against the macro's own
+settled output (`scripts/wakeup_mismatch.py`). Each keeps to three simulations at a time.
+
 ## Layout of the repository
 
 | Path | Contents |

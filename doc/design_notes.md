@@ -33,6 +33,7 @@ Where a figure comes from a scratch deck rather than a bench in `tb/`, the note 
 | With the default charge tolerance the transistor-level counter miscounted (ready 20 to 50 us late) | the inner nodes of the kit's flops carry only device charge, so the truncation-error control let internal transitions through too coarsely | `chgtol=1e-16` in every run, which gives the right count at a quarter of the cost of a 2 ns step limit |
 | A clock with 5 ns edges exceeded the cells' 2.5 ns transition limit | bench stimulus | 1 ns edges through 1 kohm on clk, en and rst_n |
 | The settled reference instance drifted 0.24% over 50 us | it was started from rough `.ic` values and then crawled through the bias loop's slow mode | `.nodeset` at typical values, so the instance starts at its own exact operating point |
+| The wakeup bench stopped with "timestep too small" at a rising clock edge: ss with best-case passives at 61.5 us, and mismatch samples 4 and 7 at ss_cold at 36.5 and 72.5 us | ngspice's PULSE source lost the breakpoint at the end of that rise, so one 10 ns step carried the whole edge, Newton ran away to NaN in the PSP devices, and every retry restarted from the NaN (see below) | the clock is a PWL source that lists every corner (`tb/bench_clock.spice`), in the iq bench now and proposed for wakeup and cycle |
 
 ## MR operating points (R1)
 
@@ -85,6 +86,120 @@ tt in a scratch deck), because the precharge restarts the loop. That run passing
 With en driven from 1.08 V while vdda is 1.32 V at ff_hot, the running supply current of the macro rises by
 1.8 nA (296 nA against 294 nA with en at vdda), because each receiver pull-up is two 0.15/10 um PMOS in
 series (scratch deck of the macro, settled). This is not yet a row of the sign-off.
+
+## Crossings
+
+The specification's corners pair slow with low supply and cold, and fast with high supply and hot.
+`make crossings` runs each block's shortest bench once at the other pairings that its ranges allow, from
+the corners in `tb/crossings.toml`, with the logic supply equal to the analog supply. The line bench sweeps
+the supply itself and runs at its crossing's temperature, where its row is at 27 C. Each run has its own
+folder and log under `build/crossings/`, and the target ends non-zero when a run gives no figures. We ran it
+once on the schematic, with at most three simulations at a time (75 minutes, 211 CPU minutes). The wakeup
+and iq benches at that time still had the PULSE clock in the wakeup deck and the listed clock in iq.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_typ | ss | 1.08 V | 0 C | typical |
+| ff_hot_low | ff | 1.08 V | 70 C | typical |
+| ss_cold_high | ss | 1.32 V | 0 C | typical |
+| ss_cold_bcs | ss | 1.08 V | 0 C | best case |
+| ff_hot_wcs | ff | 1.32 V | 70 C | worst case |
+
+| Figure (limit) | ss_cold_typ | ff_hot_low | ss_cold_high | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| Wake-up to within 0.5% (at most 50 us) | 26.0 us | 44.1 us | 150 us, bench reference dead | stopped at 61.5 us | 7.8 us |
+| Ready after settling (at least 0 us) | 15.5 us | **-2.6 us** | **-108.5 us**, bench reference dead | stopped | 33.7 us |
+| Enable to ready (at most 50 us) | 41.5 us | 41.5 us | 41.5 us | stopped | 41.5 us |
+| Output error at ready (at most 0.5%) | 0.16% | **0.60%** | **170%**, bench reference dead | stopped | 0.04% |
+| Precharge error at boost release, against the macro's own end value | -23.0 mV | -42.9 mV | +45.6 mV | stopped | +0.2 mV |
+| Wake-up against the macro's own end value | 26.0 us | 44.1 us | 33.2 us | stopped | 7.8 us |
+| Supply current on (at most 400 nA at tt) | 230.9 nA | 285.0 nA | 235.4 nA | 230.9 nA | 295.6 nA |
+| Supply current off (at most 20 nA) | 0.13 nA | 3.85 nA | 0.39 nA | 0.13 nA | 5.33 nA |
+| Start-up error (at most 0.5%) | 0.0037% | 0.023% | 0.0036% | 0.0037% | 0.022% |
+| Line, 1.08 to 1.32 V (at most 8 mV) | 1.22 mV at 0 C | 1.25 mV at 70 C | 1.22 mV at 0 C | 1.22 mV at 0 C | 1.25 mV at 70 C |
+| Box TC, 0 to 70 C (at most 200 ppm/C) | 36.4 ppm/C | 47.5 ppm/C | 39.8 ppm/C | 36.4 ppm/C | 51.9 ppm/C |
+| Settled output | 630.3 mV | 456.4 mV | 631.7 mV | 630.3 mV (tc) | 457.7 mV |
+| Bias current I_P at the end of the wakeup run | 15.0 nA | 16.5 nA | 15.3 nA | 15.0 nA (iq) | 16.7 nA |
+
+Wall time of each run, in seconds:
+
+| Bench | ss_cold_typ | ff_hot_low | ss_cold_high | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| wakeup | 1354 | 1460 | 1541 | 797 (stopped) | 1541 |
+| iq | 1053 | 1201 | 1166 | 1036 | 1147 |
+| startup | 58 | 67 | 53 | 58 | 50 |
+| line | 14 | 14 | 14 | 13 | 19 |
+| tc | 11 | 11 | 9 | 11 | 11 |
+
+Three wakeup runs did not pass, for three different reasons.
+
+- ff_hot_low, a miss of the block. The precharge lands 43 mV low, and settling from there takes 44.1 us,
+  so ready at 41.5 us comes 2.6 us early with a 0.60% error. The bench's reference instance is healthy
+  here (I_P 16.6 nA), and the macro's own end value gives the same wake-up. The precharge level follows the
+  supply much more than vref does. Against the macro's own end value it moves from -42.9 mV at 1.08 V to
+  +0.2 mV at 1.32 V at ff and 70 C, and from -23.0 mV to +45.6 mV at ss and 0 C, about 180 to 290 mV per
+  volt, while vref moves 1.2 mV over the whole range. The specification's corners put ss at 1.08 V and ff
+  at 1.32 V, which are the pairings where the precharge lands closest. Nothing in `spice/` was changed. The
+  case is listed in `signoff/pending` until the precharge replica is made to hold its level over the supply
+  range and the crossing becomes a row.
+- ss_cold_high, a failure of the bench. The independent reference instance settled near its zero-current
+  state (vref 235 mV, I_P 0.40 nA), the same fault that the first review found at sf, so the bench's
+  wake-up and error figures mean nothing here. The macro itself settles at 631.7 mV with I_P 15.3 nA and
+  is within 0.5% of that from 33.2 us on, 8.3 us before ready.
+- ss_cold_bcs stopped at 61.5 us with "timestep too small", the lost clock breakpoint described below. With
+  the listed clock the same deck runs through (26.0 us, 0.16% at ready, see the next section).
+
+Every iq, startup, line and tc run met its row. The split-supply on-current row adds no run at the
+crossings, since the iq bench runs there with the logic supply at its crossing's own value.
+
+## Lost clock breakpoints and "timestep too small"
+
+The wakeup bench stopped three times with "timestep too small" on the schematic, each time at the start of
+a rising clock edge: at ss, 1.08 V, 0 C with best-case resistors and capacitors (61.5 us, named node
+`xdut.xseq.count_2`), and in fixed-seed mismatch samples 4 and 7 at ss_cold (36.5 us, node `en`, and
+72.5 us, node `count_2`). The same decks without mismatch run at tt, ss_cold and ff_hot. We reran the three
+generated decks by hand with ngspice and found one chain of events behind all of them.
+
+1. ngspice 45 finds a PULSE source's next breakpoint by folding the accepted time into its period,
+   floor((t - td) / per). When the time point that lands on a rise start rounds to just under a whole
+   period, the source thinks it is at the end of the previous period and asks for a breakpoint about
+   1e-21 s ahead instead of the end of the rise 1 ns ahead. In plain double arithmetic 18 of the 155 rise
+   starts from 0.5 us to 154.5 us fold this way, 61.5 us among them. The exact landing time depends on the
+   whole step history, so any change to the analog part (a mismatch draw, a passive corner) moves which
+   edge is hit.
+2. The first step after the breakpoint is then a tenth of the 0.1 us step before it, 10 ns, and carries the
+   whole 1 ns edge. In each stopped run this was the only rise without a time point at its end (36.51 us,
+   61.51 us and 72.51 us were the first attempts). All ten flops switch inside one backward-Euler step.
+3. The PSP model is compiled through OSDI and has no Newton voltage limiting. In that step the iteration
+   ran away (flop inner nodes at -4.9 V, then node voltages of 25 to 350 V spreading into the macro) and
+   ended in NaN currents. We saw this with a logging shim around the PSP library in a scratch build.
+4. ngspice retries a failed step at an eighth of its size, but starts Newton from the last iterate, and
+   OSDI devices have no predictor of their own. Every retry from 1.25 ns down to the minimum step of 1e-18 s
+   (1e-11 of the 0.1 us maximum step) started from NaN and failed. The node that ngspice names is the last
+   one that failed a finite convergence test, so `en` and `count_2` are incidental.
+
+Raising the Newton limit to 100 iterations (`itl4=100`) gave the same stop at the same time point, as
+expected from a NaN start. Mismatch does not act on the sequencer here, since its cells run on device copies
+made from the kit's library without mismatch (`scripts/logic_models.py`). Only the analog devices vary,
+and they change the step history.
+
+A PWL source lands on each listed corner exactly (the difference of two nearby times is exact) and finds
+the next corner by comparison, so no period is folded. `scripts/bench_clock.py` writes the clock this way
+(`tb/bench_clock.spice`, the same waveform as the PULSE source: rise at 0.5 us, 1 ns edges, 1 us period, to
+400 us). With only the clock line changed, the three stopped decks ran to 155 us with a time point at every
+corner of every edge (scratch reruns, about 18 minutes each). The ss run with best-case passives then gave:
+
+| Figure | ss, 1.08 V, 0 C, best-case passives |
+|---|---|
+| Wake-up to within 0.5% | 26.0 us |
+| Ready after settling | 15.5 us |
+| Output error at ready | 0.16% |
+| Precharge error at boost release | 23.0 mV |
+| Settled output | 630.3 mV |
+| Bias current I_P | 15.0 nA |
+
+The iq bench uses the listed clock. The wakeup and cycle benches still use the PULSE source and need the
+same two lines (`.include tb/bench_clock.spice` and `xclock clk_drive 0 bench_clock` in place of `vclk`).
 
 ## Open points
 
