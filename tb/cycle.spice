@@ -11,7 +11,10 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * digital drivers, 1 ns edges through 1 kohm
-vclk clk_drive 0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)
+* The clock lists every corner, because a PULSE source can lose the breakpoint at the end of a rising edge
+* and then step across the whole edge (tb/bench_clock.spice).
+.include tb/bench_clock.spice
+xclock clk_drive 0 bench_clock
 rclk clk_drive clk 1k
 vrst rst_drive 0 pwl(0 0 2u 0 2.001u {vddd})
 rrst rst_drive rst_n 1k
