@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup seq layout rules wakeup test unit signoff pending clean crossings crossing-runs crossing-report wakeup-mismatch
+.PHONY: all setup seq layout rules picture wakeup test unit signoff pending clean crossings crossing-runs crossing-report wakeup-mismatch
 
 all: seq layout
 
@@ -52,6 +52,10 @@ build/layout/nitro_ref.gds: layout/nitro_ref.tcl $(wildcard spice/nitro_*.spice)
 # our own LU.b and wide-metal measurement on the built GDS, stopping on any violation
 rules: layout
 	$(PYTHON_EXE) scripts/layout_rules.py --check build/layout/nitro_ref.gds nitro_ref
+
+# the README's picture of the layout, committed beside its script
+picture: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/nitro_ref.gds doc/nitro_ref_layout.png 700
 
 # main job: one wake-up at the typical corner
 wakeup: setup seq layout

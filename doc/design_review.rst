@@ -66,13 +66,13 @@ Findings on the plan
        pitch.
      - The layout fault drops every tie of a whole NMOS group, and our own rule script prints the worst
        distance for the clean and the faulted layout.
-     - the layout fault entry (not built yet)
+     - the layout fault startup_ties_dropped in signoff/nitro_ref.toml, caught by ``make rules``
    * - R7
      - serious
      - An off gap of en shorter than one or two clock periods leaves the synchroniser high, so the counter
        restarts at once, ends boost and raises ready early.
      - Both synchroniser flops have D tied high and are cleared asynchronously while en or rst_n is low.
-     - cycle (off gaps of 0.5 us, 1.5 us and 100 us); seq_tb (not built yet)
+     - cycle (off gaps of 0.5 us, 1.5 us and 5 us); seq_tb (not built yet)
    * - R8
      - minor
      - Leakage grows about tenfold every 30 C and acts on vref through the slow output conductance, so each
@@ -102,10 +102,10 @@ Findings on the plan
      - minor
      - A DC sweep of a self-biased circuit can start on its zero-current or injector-held state and carry
        it along, giving false TC and line figures in mismatch samples.
-     - The tc sweep starts from a settled started transient and steps on from each point, a second started
-       transient checks its far end, and the least I_P of the sweep is printed. Each line point is a
-       settled transient from the bias operating point.
-     - tc and line (ip_min_na, vref_started_0c_mv, vref_started_70c_mv)
+     - Every tc and line point is its own boosted wake-up from power-down, so no point inherits a state.
+       The drift of each point over its last 50 us and the least I_P of the sweep are printed.
+     - tc and line (drift_max_pct with the rows tc_settled, tc_settled_mismatch and line_settled;
+       ip_min_na)
    * - R13
      - minor
      - At a 10 um unit length the NMOS threshold is about 0.20 V, which puts VREF at 0.37 to 0.45 V, under
@@ -137,7 +137,8 @@ for the plan.
      - When nitro_ref is drawn it gets a second configuration of kind analog with DRC, LVS and the wakeup
        and tc benches on the extracted netlist. Every run that stays on the schematic keeps its estimated
        wire loads.
-     - the analog configuration (not built yet, listed as pending)
+     - signoff/nitro_ref.toml (DRC, LVS, extraction, tc on the extracted netlist); the layout key of
+       nitro_ref in signoff/nitro.toml, so every locked row simulates the extracted netlist
    * - S2
      - serious
      - The wake-up budget leaves out the bias loop's own restart. The injector releases at a fraction of
@@ -145,6 +146,96 @@ for the plan.
        wakeup bench at ss_cold shows it: I_P falls to 0.55 of its settled value after boost and needs 15 to
        20 us per time constant to recover, vref settles 45 us after en, and ready at 41.5 us is early.
      - While boost is high, replicas at the current density of I_P drive pbias and nbias, and a second boost
-       reference makes the vref precharge track the corners. The slow injector lets go below the settled
-       I_P.
+       reference makes the vref precharge track the corners. The slow injector is held off while boost is
+       high.
      - wakeup, ready_margin and function at every corner; the wakeup bench prints I_P at its end
+
+Findings on the first cut
+-------------------------
+
+A review of the first cut ran its benches at corners the project had not used. Each finding was repaired
+before the macro was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - At sf, 1.08 V, 0 C the deck's operating point, sequencer included, left the settled reference
+       instance near zero current (vref 0.12 V, I_P 0.4 nA), so wakeup read 150 us and a 169% error at
+       ready for a macro that settled in 10 us. Four of six mismatch samples at ss_cold showed the same.
+     - The reference wakes from power-down on its own en and boost. The measurement fails when its vref
+       moves more than 0.05% over the 50 us before its value is taken, or its I_P is more than 10% off
+       the macro's or under 5 nA.
+     - ``tests/cases/sf_cold_stuck`` with its test in tests/test_measure.py; settled_drift_pct,
+       ip_na and ip_settled_na in every wakeup, cycle and startup run
+   * - F2
+     - serious
+     - At fs, 1.08 V, 0 C ngspice wrote two points with one time stamp at a breakpoint, and the reader
+       refused the file, so the run gave no value.
+     - The reader keeps the later of two equal stamps and still refuses a decreasing one.
+     - the equal and decreasing stamp tests in tests/test_measure.py
+   * - F3
+     - minor
+     - The sign-off took 28 minutes quiet and 40 loaded, with the cycle bench the critical path.
+     - The cycle bench has 45 us on-times and a 5 us long gap, and prints vref and the bias lines at the
+       re-enable. iq runs nitro_ref alone. tc and line, whose figures are settled values, run at the default
+       charge tolerance.
+     - the per-bench wall times in the README
+   * - F4
+     - minor
+     - M6 and M7 are 4 um2, under the plan's 16 um2 for matched devices.
+     - Kept, with the reason in the design notes: four times the area cut the output's sigma from 4.1 to
+       3.4 mV but raised the ff_hot TC from 52 to 119 ppm/C.
+     - tc_mismatch; the output's mismatch sigma printed in the README
+
+Findings while drawing
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - Drawn as fingers, the first cut's 20 um M3 and 32 um M5 carry less current per um, because the
+       kit's lv NMOS carries more per um in a wider finger. VREF fell from 545 to 438 mV and the TC rose to
+       168 ppm/C at tt.
+     - The schematic holds the fingers as drawn, and the pairs were sized again on them.
+     - tc and tc_mismatch on the extracted netlist; LVS
+   * - D2
+     - serious
+     - Tracks of the boost control lines at minimum spacing beside pbias, nbias and vref kicked the loop at
+       every boost release, and the extracted wake-up at ff_hot settled after ready.
+     - An empty track on each side of vref, the bias lines and the core's loop nodes.
+     - wakeup, ready_margin and function at every corner, on the extracted netlist
+   * - D3
+     - serious
+     - On the extracted netlist at ss_cold the macro did not start on the 10 us supply ramp within 500 us,
+       because the slow injector let go before vref could hold the loop up.
+     - A stronger kick mirror, the slow kick held off during boost, and the bias-line feed tuned again.
+     - startup at every corner, on the extracted netlist
+   * - D4
+     - serious
+     - The first point of the tc DC sweep was solved from scratch and landed near zero current at ss_cold
+       on the extracted netlist (12556 ppm/C).
+     - Every point is its own wake-up (R12).
+     - tc, tc_settled
+   * - D5
+     - minor
+     - signoff refuses the figures of a command bench that reads no netlist, so the own LU.b and
+       wide-metal figures can't be rows.
+     - The rows stay, pending with a 'tool:' reason, and ``make rules`` runs the same script in CI and
+       stops on a violation.
+     - ``make rules``; tests/test_layout_rules.py
