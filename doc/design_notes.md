@@ -257,15 +257,15 @@ same two lines (`.include tb/bench_clock.spice` and `xclock clk_drive 0 bench_cl
 
 ## Open points
 
-- At ss_cold the precharge still lands about 23 mV low (scratch deck of the macro with boost from a PWL),
-  since neither boost reference rises at ss. That corner has the least wake-up margin.
-- The weaker slow injector makes the start-up on a supply ramp slower: 75 to 154 us to settle over the
-  corners, against the 500 us of the startup row.
-- The boost current is now 2.0 to 4.5 uA over the corners, during the 7.5 us of boost only.
+- The precharge lands 39 mV low at ss_cold and 18 mV low at ff_hot, and 3 mV from the settled output at tt
+  (wakeup bench, extracted), since the replica follows the corners less than VREF does. The loop then
+  closes the gap in 26 and 29 us, so ss_cold and ff_hot keep the least wake-up margin (12 to 16 us).
+- After boost the loop settles through a slow mode of about 20 us, which leaves about 0.1% of drift 50 us
+  after en. The wakeup bench therefore takes its settled value at 125 us.
+- The boost current is 2.0 to 4.5 uA over the corners (first cut's schematic), during the 7.5 us of boost
+  only.
 - The follower of the second boost reference keeps only 0.13 V of drain voltage at 1.08 V, against a
   saturation voltage of 0.10 V.
-- No mismatch run covers the boost references or the bias replicas yet.
-- Without boost, an en edge at ss_cold takes about 600 us to settle (scratch deck, before the precharge
-  rework), because the cascodes gated by vref slow the climb. From a state near zero current at 10 C the
-  climb took 1.1 ms (scratch rerun of the tc point). The startup row, a supply ramp with en high, settles
-  within 154 us at every corner, but the slow injector is the weak part of the start-up.
+- The macro is 0.045 mm2, more than twice the plan's 0.02 mm2, mostly in routing channels: every net that
+  leaves its row has its own track out to the trunks, and the loop nodes keep empty tracks beside them.
+- The cycle bench, with the transistor-level counter in it, is the critical path of the sign-off.
