@@ -46,6 +46,7 @@ Nothing is drawn yet, so no figure comes from an extracted layout.
 | Box TC, worst of 30 mismatch samples (at most 400 ppm/C) | 58.8 ppm/C | | |
 | Line, 1.08 to 1.32 V at 27 C (at most 8 mV) | 1.14 mV | 1.30 mV | 1.10 mV |
 | Supply current on (at most 400 nA at tt) | 241 nA | 231 nA | 296 nA |
+| Supply current on, logic supply at 1.08 V (at most 400 nA) | | | 297 nA |
 | Supply current off (at most 20 nA) | 0.66 nA | 0.13 nA | 5.3 nA |
 | Start-up error 500 us after a 10 us ramp (at most 0.5%) | 0.009% | 0.004% | 0.022% |
 | PSRR at 100 Hz (stretch, at least 34 dB) | 46.5 dB | | |
@@ -55,7 +56,8 @@ Nothing is drawn yet, so no figure comes from an extracted layout.
 | Precharge error at boost release | 13.0 mV | 23.0 mV | 0.2 mV |
 
 Every figure above is from the schematic. The TC rows come from `tb/tc.spice` as committed, run with
-`signoff sim signoff/nitro.toml tc` at each corner (30 fixed seeds for mismatch). All other rows come from
+`signoff sim signoff/nitro.toml tc` at each corner (30 fixed seeds for mismatch). The split-supply row comes from
+`signoff sim signoff/nitro.toml iq --corner ff_hot`, with the listed-corner clock in the iq bench. All other rows come from
 one whole `signoff run signoff/nitro.toml` in a clean clone, where the sign-off took 28 minutes on eight cores and ended SIGNOFF OPEN.
 The real-number model, the sequencer's own benches and flow, the layout and the datasheet are not built
 yet, and `signoff/pending` lists them.

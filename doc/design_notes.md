@@ -83,9 +83,11 @@ tt in a scratch deck), because the precharge restarts the loop. That run passing
 
 ## Receivers on a split supply (R11)
 
-With en driven from 1.08 V while vdda is 1.32 V at ff_hot, the running supply current of the macro rises by
-1.8 nA (296 nA against 294 nA with en at vdda), because each receiver pull-up is two 0.15/10 um PMOS in
-series (scratch deck of the macro, settled). This is not yet a row of the sign-off.
+With en and boost driven from a 1.08 V logic supply while vdda is 1.32 V at ff and 70 C, the receivers'
+PMOS sit at a source-gate voltage of 0.24 V with their inputs high. Each receiver pull-up is two 0.15/10 um
+PMOS in series, so the macro's running supply current rises by only 1.8 nA, from 295.6 nA with the logic
+supply at vdda to 297.4 nA (`signoff sim signoff/nitro.toml iq --corner ff_hot`, schematic, which runs both).
+The row iq_on_split holds this current to the specification's 400 nA at ff_hot with vddd at 1.08 V.
 
 ## Crossings
 
@@ -95,7 +97,7 @@ the corners in `tb/crossings.toml`, with the logic supply equal to the analog su
 the supply itself and runs at its crossing's temperature, where its row is at 27 C. Each run has its own
 folder and log under `build/crossings/`, and the target ends non-zero when a run gives no figures. We ran it
 once on the schematic, with at most three simulations at a time (75 minutes, 211 CPU minutes). The wakeup
-and iq benches at that time still had the PULSE clock in the wakeup deck and the listed clock in iq.
+deck still had its PULSE clock, and the iq deck had the listed clock.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -152,6 +154,33 @@ Three wakeup runs did not pass, for three different reasons.
 Every iq, startup, line and tc run met its row. The split-supply on-current row adds no run at the
 crossings, since the iq bench runs there with the logic supply at its crossing's own value.
 
+## Wake-up under mismatch
+
+Under mismatch the bench's independent reference instance draws its own devices, so its settled output
+differs from the macro's by about 1% at one sigma and can't judge a 0.5% band. `make wakeup-mismatch` runs
+eight fixed-seed samples of the wakeup bench at ss_cold (`-j 3`) and `scripts/wakeup_mismatch.py` takes
+each sample's own vref at 155 us as its settled value. It refuses a sample whose output still moves more
+than 0.05% over its last 50 us or whose I_P is under 5 nA, and counts a run that stopped or left no data
+as a failed sample. We ran it once on the schematic (72 minutes, 191 CPU minutes), with the PULSE clock
+still in the wakeup deck.
+
+| Sample | Precharge error | Wake-up | Settled output | Drift over last 50 us | I_P |
+|---|---|---|---|---|---|
+| 1 | -15.7 mV (-2.52%) | 18.2 us | 624.8 mV | 0.0010% | 14.97 nA |
+| 2 | -20.4 mV (-3.25%) | 26.4 us | 627.6 mV | 0.0020% | 15.63 nA |
+| 3 | -17.2 mV (-2.73%) | 18.5 us | 632.6 mV | 0.0010% | 14.50 nA |
+| 4 | stopped at 36.5 us | | | | |
+| 5 | -20.7 mV (-3.29%) | 27.7 us | 628.8 mV | 0.0021% | 16.00 nA |
+| 6 | -23.1 mV (-3.69%) | 28.5 us | 626.3 mV | 0.0024% | 15.32 nA |
+| 7 | stopped at 72.5 us | | | | |
+| 8 | -23.3 mV (-3.72%) | 21.1 us | 627.8 mV | 0.0017% | 14.00 nA |
+
+Two of eight samples failed, both with the lost clock breakpoint. Rerun by hand with only the clock line
+changed to the listed clock, sample 4 gave -22.5 mV, 27.4 us, 627.1 mV and 15.36 nA, and sample 7 gave
+-30.8 mV, 26.5 us, 633.4 mV and 15.97 nA. Over the eight samples the longest wake-up is then 28.5 us and
+the largest precharge error 30.8 mV, against ready at 41.5 us and the 70 mV precharge budget. The nominal
+ss_cold run of the same target gave 26.0 us and -23.0 mV.
+
 ## Lost clock breakpoints and "timestep too small"
 
 The wakeup bench stopped three times with "timestep too small" on the schematic, each time at the start of
@@ -203,6 +232,8 @@ same two lines (`.include tb/bench_clock.spice` and `xclock clk_drive 0 bench_cl
 
 ## Open points
 
+- The precharge level follows the supply by about 180 to 290 mV per volt against vref, so at ff, 1.08 V
+  and 70 C it lands 43 mV low and ready rises 2.6 us early (Crossings).
 - At ss_cold the precharge still lands about 23 mV low (scratch deck of the macro with boost from a PWL),
   since neither boost reference rises at ss. That corner has the least wake-up margin.
 - The weaker slow injector makes the start-up on a supply ramp slower: 75 to 154 us to settle over the
@@ -210,7 +241,8 @@ same two lines (`.include tb/bench_clock.spice` and `xclock clk_drive 0 bench_cl
 - The boost current is now 2.0 to 4.5 uA over the corners, during the 7.5 us of boost only.
 - The follower of the second boost reference keeps only 0.13 V of drain voltage at 1.08 V, against a
   saturation voltage of 0.10 V.
-- No mismatch run covers the boost references or the bias replicas yet.
+- The boost references and the bias replicas are covered under mismatch only by the eight wake-up
+  samples at ss_cold, where the precharge lands 15.7 to 30.8 mV low.
 - Without boost, an en edge at ss_cold takes about 600 us to settle (scratch deck, before the precharge
   rework), because the cascodes gated by vref slow the climb. From a state near zero current at 10 C the
   climb took 1.1 ms (scratch rerun of the tc point). The startup row, a supply ramp with en high, settles
