@@ -32,7 +32,7 @@ than a bench in `tb/`, the note says so.
 | Power-down current rose to 10 nA at ff_hot with the bias precharge | a hold-up device leaked through the sinks, and a 1/0.13 um PMOS switch leaked from the clamped pbias | hold-up removed, the sink foot switch stacked, a 0.3/0.5 um switch whose middle node floats in power-down |
 | tc failed at ss_cold with 11450 ppm/C in CI: the point at 10 C read vref 0.17 V and I_P 0.08 nA | that point's operating point, found from a typical `.nodeset` through ngspice's transient fallback, sat near the zero-current state, and from there the loop needs about 1.1 ms to climb out without boost (scratch rerun of the point for 3 ms), longer than the 300 us of each point | tc is now a DC sweep that starts from a settled started transient at 0 C and steps on from each point, with a second started transient at 70 C that must match the sweep's last point (631.5 mV against 631.5 mV at ss_cold); I_P of every point is still printed |
 | ngspice stopped with "timestep too small" at clock edges of the sequencer, and the operating point at ss_cold failed with NaN node voltages | the PSP gate-current model of the kit's lv devices does not converge in ngspice 45 at the switching edges of the mapped cells | the sequencer's cells run on build-time copies of the lv devices with the gate current off (`scripts/logic_models.py`); the analog blocks keep the kit's own devices |
-| With the default charge tolerance the transistor-level counter miscounted (ready 20 to 50 us late) | the inner nodes of the kit's flops carry only device charge, so the truncation-error control let internal transitions through too coarsely | `chgtol=1e-16` in every run, which gives the right count at a quarter of the cost of a 2 ns step limit |
+| With the default charge tolerance the transistor-level counter miscounted (ready 20 to 50 us late) | the inner nodes of the kit's flops carry only device charge, so the truncation-error control let internal transitions through too coarsely | `chgtol=1e-16` in every run, which gives the right count at a quarter of the cost of a 2 ns step limit (now 1e-15, see the bench repairs) |
 | A clock with 5 ns edges exceeded the cells' 2.5 ns transition limit | bench stimulus | 1 ns edges through 1 kohm on clk, en and rst_n |
 | The settled reference instance drifted 0.24% over 50 us | it was started from rough `.ic` values and then crawled through the bias loop's slow mode | `.nodeset` at typical values, so the instance starts at its own exact operating point (since replaced, see the bench repairs below) |
 | The wakeup bench stopped with "timestep too small" at a rising clock edge: ss with best-case passives at 61.5 us, and mismatch samples 4 and 7 at ss_cold at 36.5 and 72.5 us | ngspice's PULSE source lost the breakpoint at the end of that rise, so one 10 ns step carried the whole edge, Newton ran away to NaN in the PSP devices, and every retry restarted from the NaN (see below) | the clock is a PWL source that lists every corner (`tb/bench_clock.spice`), in the wakeup and cycle benches |
@@ -45,6 +45,8 @@ than a bench in `tb/`, the note says so.
 | With its own boost the reference still drifted 0.065% over 55 to 105 us at ss_cold (scratch deck, first cut) | the bias loop's slow mode, about 14 us | the wakeup bench takes the settled value at 125 us |
 | At fs, 1.08 V, 0 C a wakeup file was refused ("time does not increase") | ngspice wrote two points with one stamp at a breakpoint | the reader keeps the later row, the solution the run continued from, and still refuses a decreasing stamp |
 | The cycle bench took 27 to 40 min at tt and was the critical path of the sign-off | 60 us on-times and a 100 us gap | 45 us on-times and a 5 us long gap, 192 us in all: 61 to 43 min with the machine loaded, 85k to 62k time points. vref and the bias lines reach their power-down levels within about 1.5 us, which the bench prints at the re-enable |
+
+| The cycle bench on the extracted netlist took 54 min at tt with the machine loaded, and wakeup 31 to 34 min a corner | 62k time points, most of them while the transistor-level counter runs | chgtol 1e-15 in place of 1e-16: the cycle bench gave 0.121% against 0.119%, every ready at 41.5 us, with 37k time points, and the boosted wake-up of nitro_ref alone (scratch deck, extracted) settled in 8.6 and 29.1 us at tt and ff_hot against 8.6 and 29.5 us |
 
 Floating inner nodes (the M5/M6 gate node, the cascode supply nodes, prep) hold their charge for hundreds of
 microseconds after en falls, so neither a 100 us nor a 5 us gap re-enables from a cold state. Only the first
