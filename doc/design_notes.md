@@ -45,7 +45,6 @@ than a bench in `tb/`, the note says so.
 | With its own boost the reference still drifted 0.065% over 55 to 105 us at ss_cold (scratch deck, first cut) | the bias loop's slow mode, about 14 us | the wakeup bench takes the settled value at 125 us |
 | At fs, 1.08 V, 0 C a wakeup file was refused ("time does not increase") | ngspice wrote two points with one stamp at a breakpoint | the reader keeps the later row, the solution the run continued from, and still refuses a decreasing stamp |
 | The cycle bench took 27 to 40 min at tt and was the critical path of the sign-off | 60 us on-times and a 100 us gap | 45 us on-times and a 5 us long gap, 192 us in all: 61 to 43 min with the machine loaded, 85k to 62k time points. vref and the bias lines reach their power-down levels within about 1.5 us, which the bench prints at the re-enable |
-
 | The cycle bench on the extracted netlist took 54 min at tt with the machine loaded, and wakeup 31 to 34 min a corner | 62k time points, most of them while the transistor-level counter runs | chgtol 1e-15 in place of 1e-16: the cycle bench gave 0.121% against 0.119%, every ready at 41.5 us, with 37k time points, and the boosted wake-up of nitro_ref alone (scratch deck, extracted) settled in 8.6 and 29.1 us at tt and ff_hot against 8.6 and 29.5 us |
 
 Floating inner nodes (the M5/M6 gate node, the cascode supply nodes, prep) hold their charge for hundreds of
