@@ -185,8 +185,7 @@ before the macro was drawn.
      - minor
      - The sign-off took 28 minutes quiet and 40 loaded, with the cycle bench the critical path.
      - The cycle bench has 45 us on-times and a 5 us long gap, and prints vref and the bias lines at the
-       re-enable. iq runs nitro_ref alone. tc and line, whose figures are settled values, run at the default
-       charge tolerance.
+       re-enable. iq runs nitro_ref alone. The charge tolerance is 1e-15, checked against 1e-16.
      - the per-bench wall times in the README
    * - F4
      - minor

@@ -19,9 +19,6 @@ vprobe_supply probe_supply 0 {vdd}
 xprobe probe_dut xdut.pbias probe_supply probe_supply sg13_lv_pmos w=1u l=16u
 vprobe probe_dut 0 0.5
 
-* These figures are settled values, which don't depend on how finely the loop's transient is followed,
-* so the default charge tolerance serves here.
-.option chgtol=1e-14
 .control
 set wr_singlescale
 set wr_vecnames

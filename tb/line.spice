@@ -18,9 +18,6 @@ cload vref 0 2p
 xprobe probe_dut xdut.pbias vdda vdda sg13_lv_pmos w=1u l=16u
 vprobe probe_dut 0 0.5
 
-* These figures are settled values, which don't depend on how finely the loop's transient is followed,
-* so the default charge tolerance serves here.
-.option chgtol=1e-14
 .control
 save v(vref) i(vprobe)
 echo "" > line.txt

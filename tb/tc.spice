@@ -21,9 +21,6 @@ vprobe probe_dut 0 0.5
 * Every temperature starts from power-down and wakes on its own, so no point inherits a state from
 * the one before. vref is also taken 50 us before the end, so the measurement can refuse a point
 * that has not settled.
-* These figures are settled values, which don't depend on how finely the loop's transient is followed,
-* so the default charge tolerance serves here.
-.option chgtol=1e-14
 .control
 save v(vref) i(vprobe)
 echo "" > tc.txt

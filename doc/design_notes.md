@@ -75,6 +75,7 @@ is channel, because every net that leaves its row takes its own track out to the
 | Bias-line feed after those changes, tuned first with a scratch deck at the default charge tolerance and 1 us steps: 1.6 um looked best, but the wakeup bench then overshot by 13 mV at tt, settled after ready, and its own reference drifted 0.083% over the 50 us before its settled point | with the default charge tolerance of 10 fC, which is several times the charge the nA loop moves in a microsecond, the truncation-error control let the overshoot through unseen | the scratch deck rerun at the benches' settings (chgtol 1e-16, 0.1 us): 1.0 um gave 27.5, 37.1 and 41.4 us at tt, ss_cold and ff_hot, 1.2 um gave 8.6, 21.5 and 29.5 us with at most 1.2 mV of overshoot, 1.6 um overshot 12.7 mV at tt. The feed is 1.2 um. Decks whose figures depend on the loop's dynamics (wakeup, cycle, startup) keep chgtol 1e-16 |
 | KLayout DRC, M1.b: 354 notches of 0.17 um | a 0.2 um Metal1 band from a contact to a 0.3 um via pad left a notch beside the pad | band and pad are one 0.21 um strip |
 | KLayout DRC, M2.d and M3.d: 16 minimum-area errors | lone 0.3 um pads in the via stacks from the tie strips to the supply trunks | those pads are 0.3 by 0.5 um |
+| tc at ss, 1.08 V, 0 C (crossing run) stopped with "timestep too small" at 11 us of its 10 C point | the tc, line and iq decks ran at the default charge tolerance, to save time, and one 1 us step carried a fast switching event in the start-up circuit, after which Newton ran away (as with the lost clock breakpoint below) | those decks run at the sign-off's charge tolerance like every other; the same tc run then gave 32.2 ppm/C |
 | The iq bench ran nitro_top for 165 us, tens of minutes a corner | the transistor-level sequencer forces small steps at every clock edge | iq runs nitro_ref alone for 120 us, with en and boost driven from vddd as the sequencer drives them (boost for eight clock periods), in about 20 s a corner |
 | tc at ss_cold on the extracted netlist read 12556 ppm/C: the 0 C point sat at vref 0.17 V and I_P 4.5 nA | ngspice solves the first point of a DC sweep from scratch, not from the started transient before it, and there its gmin and source stepping failed | every tc and line point is now a boosted wake-up from power-down, 200 us long, and the drift of each point over its last 50 us is a figure with a row of its own (0.05% at most) |
 
