@@ -72,7 +72,7 @@ is channel, because every net that leaves its row takes its own track out to the
 | After that, the precharge landed 45 mV above the settled vref at tt and 31 mV at ff_hot, and the extracted wake-up at tt took 31.4 us | VREF fell by about 35 mV at every corner while the replica stayed sized for the old value | four M4 units in the replica (the precharge now lands 2 mV, 32 mV and 17 mV low at tt, ss_cold and ff_hot) |
 | The extracted wake-up at ff_hot took 44.2 us, 2.7 us after ready, with 0.59% error at ready (wakeup bench); nitro_ref alone with boost from a source settled in 42.9 us extracted against 23.1 us on the schematic | the first drawing ran pbias, nbias and vref on tracks 0.3 um from the boost control lines (pre, pre_n, on, on_n), which swing the full supply at boost release and kicked the loop. Extraction gave pbias 264 fF, nbias 236 fF and vref 289 fF of wiring, most of it coupling | an empty track on each side of vref, the bias lines and the core's loop nodes, in every channel and among the trunks. The same deck then settled in 18.6 us at ff_hot. The macro grew from 36115 to 44518 um2 |
 | On the 10 us supply ramp at ss_cold the extracted macro had not started after 500 us (vref 0.40 V, I_P 1.7 nA and creeping, startup bench); the schematic started | the slow injector let go once the loop's own current reached a few percent of its own, before vref could hold the loop up, and the loop then sank towards zero current | a kick mirror twice as strong (two 0.15/26 um devices), so the injector holds until the loop's current is about equal to its own. Because that held the injector on through boost and overshot vref by 33 to 44 mV, the slow kick is now off while pre is high, and the bias-line feed was tuned again (next row). Start-up error 2e-5 to 6e-4% at the three corners, extracted |
-| Bias-line feed after those changes, tuned first with a scratch deck at the default charge tolerance and 1 us steps: 1.6 um looked best, but the wakeup bench then overshot by 13 mV at tt, settled after ready, and its own reference drifted 0.083% over the 50 us before its settled point | with the default charge tolerance of 10 fC, which is several times the charge the nA loop moves in a microsecond, the truncation-error control let the overshoot through unseen | the scratch deck rerun at the benches' settings (chgtol 1e-16, 0.1 us): 1.0 um gave 27.5, 37.1 and 41.4 us at tt, ss_cold and ff_hot, 1.2 um gave 8.6, 21.5 and 29.5 us with at most 1.2 mV of overshoot, 1.6 um overshot 12.7 mV at tt. The feed is 1.2 um. Decks whose figures depend on the loop's dynamics (wakeup, cycle, startup) keep chgtol 1e-16 |
+| Bias-line feed after those changes, tuned first with a scratch deck at the default charge tolerance and 1 us steps: 1.6 um looked best, but the wakeup bench then overshot by 13 mV at tt, settled after ready, and its own reference drifted 0.083% over the 50 us before its settled point | with the default charge tolerance of 10 fC, which is several times the charge the nA loop moves in a microsecond, the truncation-error control let the overshoot through unseen | the scratch deck rerun at the benches' settings (chgtol 1e-16, 0.1 us): 1.0 um gave 27.5, 37.1 and 41.4 us at tt, ss_cold and ff_hot, 1.2 um gave 8.6, 21.5 and 29.5 us with at most 1.2 mV of overshoot, 1.6 um overshot 12.7 mV at tt. The feed is 1.2 um, and every deck now runs at the sign-off's tolerance |
 | KLayout DRC, M1.b: 354 notches of 0.17 um | a 0.2 um Metal1 band from a contact to a 0.3 um via pad left a notch beside the pad | band and pad are one 0.21 um strip |
 | KLayout DRC, M2.d and M3.d: 16 minimum-area errors | lone 0.3 um pads in the via stacks from the tie strips to the supply trunks | those pads are 0.3 by 0.5 um |
 | tc at ss, 1.08 V, 0 C (crossing run) stopped with "timestep too small" at 11 us of its 10 C point | the tc, line and iq decks ran at the default charge tolerance, to save time, and one 1 us step carried a fast switching event in the start-up circuit, after which Newton ran away (as with the lost clock breakpoint below) | those decks run at the sign-off's charge tolerance like every other; the same tc run then gave 32.2 ppm/C |
