@@ -142,73 +142,52 @@ tt in a scratch deck), because the precharge restarts the loop. That run passing
 With en and boost driven from a 1.08 V logic supply while vdda is 1.32 V at ff and 70 C, the receivers'
 PMOS sit at a source-gate voltage of 0.24 V with their inputs high. Each receiver pull-up is two 0.15/10 um
 PMOS in series, so the macro's running supply current rises by only 1.8 nA, from 295.6 nA with the logic
-supply at vdda to 297.4 nA (`signoff sim signoff/nitro.toml iq --corner ff_hot`, schematic, which runs both).
-The row iq_on_split holds this current to the specification's 400 nA at ff_hot with vddd at 1.08 V.
+supply at vdda to 297.4 nA on the first cut's schematic. On the drawn macro, with iq on nitro_ref alone,
+it rises from 267.0 nA to 268.9 nA (`signoff sim signoff/nitro.toml iq --corner ff_hot --at vddd=1.08`,
+extracted). The row iq_on_split holds this current to the specification's 400 nA at ff_hot with vddd at
+1.08 V.
 
 ## Crossings
 
 The specification's corners pair slow with low supply and cold, and fast with high supply and hot.
 `make crossings` runs each block's shortest bench once at the other pairings that its ranges allow, from
 the corners in `tb/crossings.toml`, with the logic supply equal to the analog supply. The line bench sweeps
-the supply itself and runs at its crossing's temperature, where its row is at 27 C. Each run has its own
-folder and log under `build/crossings/`, and the target ends non-zero when a run gives no figures. We ran it
-once on the schematic, with at most three simulations at a time (75 minutes, 211 CPU minutes). The wakeup
-deck still had its PULSE clock, and the iq deck had the listed clock.
+the supply itself and runs at its crossing's temperature. Each run has its own folder and log under
+`build/crossings/`, and the target ends non-zero when a run gives no figures. The figures below are from one
+run on the extracted netlist of the drawn macro, as committed, with four simulations at a time; the two tc
+runs at ss and 1.08 V were repeated after the fix in the table of the drawing section, and the iq runs still
+had the default charge tolerance.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
 | ss_cold_typ | ss | 1.08 V | 0 C | typical |
-| ff_hot_low | ff | 1.08 V | 70 C | typical |
-| ss_cold_high | ss | 1.32 V | 0 C | typical |
+| ff_hot_low | ff | 1.08 V | 70 C | best case |
+| ss_cold_high | ss | 1.32 V | 0 C | worst case |
 | ss_cold_bcs | ss | 1.08 V | 0 C | best case |
 | ff_hot_wcs | ff | 1.32 V | 70 C | worst case |
 
-| Figure (limit) | ss_cold_typ | ff_hot_low | ss_cold_high | ss_cold_bcs | ff_hot_wcs |
-|---|---|---|---|---|---|
-| Wake-up to within 0.5% (at most 50 us) | 26.0 us | 44.1 us | 150 us, bench reference dead | stopped at 61.5 us | 7.8 us |
-| Ready after settling (at least 0 us) | 15.5 us | **-2.6 us** | **-108.5 us**, bench reference dead | stopped | 33.7 us |
-| Enable to ready (at most 50 us) | 41.5 us | 41.5 us | 41.5 us | stopped | 41.5 us |
-| Output error at ready (at most 0.5%) | 0.16% | **0.60%** | **170%**, bench reference dead | stopped | 0.04% |
-| Precharge error at boost release, against the macro's own end value | -23.0 mV | -42.9 mV | +45.6 mV | stopped | +0.2 mV |
-| Wake-up against the macro's own end value | 26.0 us | 44.1 us | 33.2 us | stopped | 7.8 us |
-| Supply current on (at most 400 nA at tt) | 230.9 nA | 285.0 nA | 235.4 nA | 230.9 nA | 295.6 nA |
-| Supply current off (at most 20 nA) | 0.13 nA | 3.85 nA | 0.39 nA | 0.13 nA | 5.33 nA |
-| Start-up error (at most 0.5%) | 0.0037% | 0.023% | 0.0036% | 0.0037% | 0.022% |
-| Line, 1.08 to 1.32 V (at most 8 mV) | 1.22 mV at 0 C | 1.25 mV at 70 C | 1.22 mV at 0 C | 1.22 mV at 0 C | 1.25 mV at 70 C |
-| Box TC, 0 to 70 C (at most 200 ppm/C) | 36.4 ppm/C | 47.5 ppm/C | 39.8 ppm/C | 36.4 ppm/C | 51.9 ppm/C |
-| Settled output | 630.3 mV | 456.4 mV | 631.7 mV | 630.3 mV (tc) | 457.7 mV |
-| Bias current I_P at the end of the wakeup run | 15.0 nA | 16.5 nA | 15.3 nA | 15.0 nA (iq) | 16.7 nA |
+| Corner | Wake-up | Ready after settling | Error at ready | Precharge error | iq on / off | TC | Line | Start-up error |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_typ | 25.7 us | 15.8 us | 0.16% | 39.1 mV | 196.8 / 0.16 nA | 32.2 ppm/C | 1.35 mV | 2e-5% |
+| ff_hot_low | no figures (52.8 us) | (-11.3 us) | (1.04%) | (-56.6 mV) | 257.9 / 5.68 nA | 44.0 ppm/C | 1.22 mV | 1.5e-4% |
+| ss_cold_high | no figures (39.0 us) | (2.5 us) | (0.42%) | (+28.2 mV) | 202.6 / 0.43 nA | 30.0 ppm/C | 1.35 mV | 4e-5% |
+| ss_cold_bcs | 25.7 us | 15.8 us | 0.16% | 39.1 mV | 196.8 / 0.16 nA | 32.2 ppm/C | 1.35 mV | 2e-5% |
+| ff_hot_wcs | 29.3 us | 12.2 us | 0.22% | 18.3 mV | 267.8 / 7.11 nA | 48.8 ppm/C | 1.22 mV | 9e-8% |
 
-Wall time of each run, in seconds:
+The passive corners change nothing, because nitro_ref has no kit resistor or capacitor and its extracted
+wiring capacitance does not follow the cap corner.
 
-| Bench | ss_cold_typ | ff_hot_low | ss_cold_high | ss_cold_bcs | ff_hot_wcs |
-|---|---|---|---|---|---|
-| wakeup | 1354 | 1460 | 1541 | 797 (stopped) | 1541 |
-| iq | 1053 | 1201 | 1166 | 1036 | 1147 |
-| startup | 58 | 67 | 53 | 58 | 50 |
-| line | 14 | 14 | 14 | 13 | 19 |
-| tc | 11 | 11 | 9 | 11 | 11 |
-
-Three wakeup runs did not pass, for three different reasons.
-
-- ff_hot_low, a miss of the block. The precharge lands 43 mV low, and settling from there takes 44.1 us,
-  so ready at 41.5 us comes 2.6 us early with a 0.60% error. The bench's reference instance is healthy
-  here (I_P 16.6 nA), and the macro's own end value gives the same wake-up. The precharge level follows the
-  supply much more than vref does. Against the macro's own end value it moves from -42.9 mV at 1.08 V to
-  +0.2 mV at 1.32 V at ff and 70 C, and from -23.0 mV to +45.6 mV at ss and 0 C, about 180 to 290 mV per
-  volt, while vref moves 1.2 mV over the whole range. The specification's corners put ss at 1.08 V and ff
-  at 1.32 V, which are the pairings where the precharge lands closest. Nothing in `spice/` was changed. The
-  case is listed in `signoff/pending` until the precharge replica is made to hold its level over the supply
-  range and the crossing becomes a row.
-- ss_cold_high, a failure of the bench. The independent reference instance settled near its zero-current
-  state (vref 235 mV, I_P 0.40 nA), the same fault that the first review found at sf, so the bench's
-  wake-up and error figures mean nothing here. The macro itself settles at 631.7 mV with I_P 15.3 nA and
-  is within 0.5% of that from 33.2 us on, 8.3 us before ready.
-- ss_cold_bcs stopped at 61.5 us with "timestep too small", the lost clock breakpoint described below. With
-  the listed clock the same deck runs through (26.0 us, 0.16% at ready, see the next section).
-
-Every iq, startup, line and tc run met its row. The split-supply on-current row adds no run at the
-crossings, since the iq bench runs there with the logic supply at its crossing's own value.
+Two wakeup runs gave no figures, because the bench's reference instance had not settled: its vref moved
+0.125% at ff_hot_low and 0.057% at ss_cold_high over the 50 us before 125 us. The figures in brackets are
+the macro's own, against its vref at 125 us, read from the same run. At ff, 1.08 V, 70 C the macro settles
+52.8 us after en, 11 us after ready, and is 1.04% off when ready rises. At ss, 1.32 V, 0 C it settles in
+39.0 us, 2.5 us before ready. Both come from the precharge, which follows the supply: the vref replica and
+the bias-line replicas are fed from triode strings gated by pre, which sits at vdda while boost is high, so
+their currents follow vdda - V_TH. Against the settled output the precharge moves by about 160 mV per volt at
+ff, 70 C (-56.6 mV at 1.08 V, -16.9 mV at 1.32 V, scratch deck of nitro_ref alone) and 270 mV per volt at ss,
+0 C. The wake-up then has to close the gap through the loop's slow mode. Both cases are listed in
+`signoff/pending`. A feed whose strings are gated by a level that does not follow the supply would mend
+them, and that needs a supply-independent node that exists while the loop is still off.
 
 ## Wake-up under mismatch
 
@@ -272,9 +251,10 @@ A PWL source lands on each listed corner exactly (the difference of two nearby t
 the next corner by comparison, so no period is folded. `scripts/bench_clock.py` writes the clock this way
 (`tb/bench_clock.spice`, the same waveform as the PULSE source: rise at 0.5 us, 1 ns edges, 1 us period, to
 400 us). With only the clock line changed, the three stopped decks ran to 155 us with a time point at every
-corner of every edge (scratch reruns, about 18 minutes each). The ss run with best-case passives then gave:
+corner of every edge (scratch reruns of the first cut's schematic, about 18 minutes each). The ss run with
+best-case passives then gave:
 
-| Figure | ss, 1.08 V, 0 C, best-case passives |
+| Figure | ss, 1.08 V, 0 C, best-case passives, first cut |
 |---|---|
 | Wake-up to within 0.5% | 26.0 us |
 | Ready after settling | 15.5 us |
@@ -283,8 +263,8 @@ corner of every edge (scratch reruns, about 18 minutes each). The ss run with be
 | Settled output | 630.3 mV |
 | Bias current I_P | 15.0 nA |
 
-The iq bench uses the listed clock. The wakeup and cycle benches still use the PULSE source and need the
-same two lines (`.include tb/bench_clock.spice` and `xclock clk_drive 0 bench_clock` in place of `vclk`).
+The wakeup and cycle benches now use the listed clock. The iq bench has no clock any more, since it runs
+nitro_ref alone.
 
 ## Open points
 
