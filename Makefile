@@ -61,12 +61,9 @@ picture: layout
 wakeup: setup seq layout
 	signoff sim signoff/nitro.toml wakeup --corner tt
 
-# own tests, then the whole sign-off; the open list is printed whatever the verdict
+# Own tests, then the whole sign-off; the open list is printed whatever the verdict.
 test: setup seq layout unit rules
-	signoff run signoff/nitro_ref.toml; first=$$?; \
-	signoff run signoff/nitro.toml; second=$$?; \
-	$(MAKE) --no-print-directory pending; \
-	exit $$(( first > second ? first : second ))
+	@$(MAKE) --no-print-directory signoff; rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -136,9 +133,21 @@ wakeup-mismatch: setup seq layout
 	$(PYTHON) scripts/wakeup_mismatch.py \
 	  $(foreach sample,$(shell seq $(WAKEUP_SAMPLES)),build/wakeup_mismatch/spec/wakeup/ss_cold_sample_$(sample))
 
+# The two sign-off runs go side by side, because the macro's own run (DRC, LVS, extraction, tc) is short
+# beside the cycle bench, the critical path of the other. signoff/nitro.toml prints as it runs;
+# signoff/nitro_ref.toml writes to build/logs/nitro_ref.log, printed in full after. Each ends with its exit
+# code and wall time, and a missing or unread exit code counts as a failure.
 signoff:
-	signoff run signoff/nitro_ref.toml
-	signoff run signoff/nitro.toml
+	@mkdir -p build/logs; rm -f build/logs/nitro_ref.*
+	@( start=$$(date +%s); signoff run signoff/nitro_ref.toml > build/logs/nitro_ref.log 2>&1; \
+	   echo $$? > build/logs/nitro_ref.rc; echo $$(( $$(date +%s) - start )) > build/logs/nitro_ref.seconds ) & \
+	start=$$(date +%s); signoff run signoff/nitro.toml; second=$$?; \
+	echo "== signoff/nitro.toml: exit $$second, $$(( $$(date +%s) - start )) s"; \
+	wait; \
+	echo "== signoff run signoff/nitro_ref.toml"; cat build/logs/nitro_ref.log; \
+	first=$$(cat build/logs/nitro_ref.rc 2>/dev/null); case "$$first" in ''|*[!0-9]*) first=99;; esac; \
+	echo "== signoff/nitro_ref.toml: exit $$first, $$(cat build/logs/nitro_ref.seconds 2>/dev/null) s"; \
+	exit $$(( first > second ? first : second ))
 
 pending:
 	@echo "== signoff/pending =="

@@ -185,7 +185,10 @@ before the macro was drawn.
      - minor
      - The sign-off took 28 minutes quiet and 40 loaded, with the cycle bench the critical path.
      - The cycle bench has 45 us on-times and a 5 us long gap, and prints vref and the bias lines at the
-       re-enable. iq runs nitro_ref alone. The charge tolerance is 1e-15, checked against 1e-16.
+       re-enable. iq runs nitro_ref alone. The charge tolerance is 1e-15, checked against 1e-16. The two
+       sign-off runs go side by side. The cycle bench is still the critical path, and the clean-clone CI
+       stays above 30 minutes (README); ngspice's KLU solver took 5% off it but stopped two tc mismatch
+       samples, so it is not used.
      - the per-bench wall times in the README
    * - F4
      - minor
@@ -238,3 +241,37 @@ Findings while drawing
      - The rows stay, pending with a 'tool:' reason, and ``make rules`` runs the same script in CI and
        stops on a violation.
      - ``make rules``; tests/test_layout_rules.py
+
+Findings at the crossings
+-------------------------
+
+``make crossings`` ran each block's shortest bench once at the pairings of supply, temperature and
+passives that the corners leave out (figures in the design notes, Crossings).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - serious, open
+     - At ff, 1.08 V, 70 C the macro settles 52.8 us after en, after ready, because the boost strings are
+       gated by pre at vdda and the precharge of vref and the bias lines follows the supply (56.6 mV low).
+       At ss, 1.32 V, 0 C the same slope puts the precharge 28.2 mV high and the macro settles 2.5 us
+       before ready.
+     - Not mended. Six attempts in a scratch deck on the extracted netlist show that a fixed gate level
+       for the strings would mend both, and that no supply-independent level exists while the reference
+       is off.
+     - crossing_ff_hot_low and crossing_ss_cold_high in signoff/pending; ``make crossings``
+   * - X2
+     - serious
+     - The wakeup bench at ss, 1.08 V, 0 C with best-case passives, and two of eight wake-up mismatch
+       samples, stopped with "timestep too small" at a clock edge.
+     - The bench clock lists every edge as a PWL source instead of a PULSE (tb/bench_clock.spice), so no
+       breakpoint at the end of an edge can be lost.
+     - ``make crossings`` and ``make wakeup-mismatch``, both with no stopped run; tests of
+       scripts/bench_clock.py

@@ -40,7 +40,66 @@ mirror and tail rows have dummies at their ends.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-25 (8 cores),
+both configurations side by side. An earlier clean-clone run of the same circuits and benches gave the
+same figures in 2170 s, and a later one, after the sign-off recipe moved into `make signoff` and with the
+specification's lock beside the clone, gave them again in 2502 s with the lock check passed. "Extracted" means nitro_ref simulated from the netlist that
+signoff extracted from the built layout, with the transistor-level sequencer in the loop where the bench
+has one. The corners are tt
+(1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, worst-case passives) and ff_hot (ff, 1.32 V, 70 C, best-case
+passives).
+
+| Row | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| wakeup: en to within 0.5% for good | at most 50 us | 8.6 us | 25.7 us | 28.8 us | extracted, wakeup bench |
+| ready_margin: ready after settling | at least 0 us | 32.9 us | 15.8 us | 12.7 us | extracted, wakeup bench |
+| ready_time | at most 50 us | 41.5 us | 41.5 us | 41.5 us | extracted, wakeup bench |
+| function: error at ready | at most 0.5% | 0.117% | 0.164% | 0.213% | extracted, wakeup bench |
+| function_typical: error at ready over four enable cycles | at most 0.5% | 0.121% | | | extracted, cycle bench |
+| tc, box method 0 to 70 C | at most 200 ppm/C | 47.1 ppm/C | 32.2 ppm/C | 48.8 ppm/C | extracted, tc bench |
+| tc_typical | at most 100 ppm/C | 47.1 ppm/C | | | extracted, tc bench |
+| tc_mismatch: worst of 30 fixed-seed samples | at most 400 ppm/C | 82.9 ppm/C | | | extracted, tc bench |
+| output under mismatch, 30 samples at tt | (no row) | sigma 6.0 mV, 498.0 to 521.6 mV | | | extracted, tc bench |
+| line, 1.08 to 1.32 V at 27 C | at most 8 mV | 1.13 mV | 1.18 mV | 1.07 mV | extracted, line bench |
+| psrr | at least 34 dB | 46.3 dB | | | extracted, psrr bench |
+| iq_on, analog supply, settled | at most 400 nA | 209.6 nA | | | extracted, iq bench |
+| iq_off, power-down | at most 20 nA | 0.80 nA | 0.16 nA | 7.11 nA | extracted, iq bench |
+| startup: error after a 10 us supply ramp with en high | at most 0.5% | 7.0e-4% | 1.1e-5% | 3.9e-7% | extracted, startup bench |
+| iq_on_split: logic supply at 1.08 V (own row) | at most 400 nA | | | 269.7 nA | extracted, iq bench |
+| tc_settled, line_settled: largest drift over the last 50 us of any point (own rows) | at most 0.05% | 0.0014%, 0.0006% | 0.0035%, 0.0008% | 0.0017%, 0.0009% | extracted, tc and line benches |
+| tc_settled_mismatch (own row) | at most 0.05% | 0.0024% worst of 30 | | | extracted, tc bench |
+| VREF settled | (no row) | 511.0 mV | 593.7 mV | 424.8 mV | extracted, wakeup bench |
+| precharge error at the end of boost | (no row) | 3.1 mV | 39.1 mV | 18.3 mV | extracted, wakeup bench |
+
+The layout, from `signoff run signoff/nitro_ref.toml` in the same run: DRC without a violation, LVS with 214
+devices and 5 ports matched, 2839 fF of extracted wiring, an area of 44518 um2 from LVS,
+tc on the extracted macro alone as above, and the planted layout fault caught. `make rules` in the same run
+measured LU.b at 16.8 um worst (149 N+ regions, 9 substrate ties, no violation) and found no metal line wide
+enough for the wide-metal spacing rules.
+
+Open: the real-number model, the sequencer's own benches and flow, their two planted faults and the
+datasheet are not built yet. At two crossings of the specification's ranges that the corners leave out
+(ff at 1.08 V and 70 C, ss at 1.32 V and 0 C) the precharge follows the supply, and at the first the macro
+settles 52.8 us after en, after ready (`doc/design_notes.md`, Crossings). The mismatch run of the wake-up
+at ss_cold (eight samples, outside CI) gave 37.4 us at worst. `signoff/pending` lists every open row.
+
+Wall times of that run: 2233 s (37.2 min) in all, above the 30 minute aim. Set-up, the sequencer and layout
+builds, the unit tests and `make rules` took under a minute; `signoff/nitro_ref.toml` took 163 s beside
+the other run; `signoff/nitro.toml` took 2215 s, of which the benches took 2116 s and the m3_m6 fault
+99 s after them. By bench (one simulation a core, longest single run and the sum of all runs):
+
+| Bench | Runs | Longest run | Sum of runs |
+|---|---|---|---|
+| cycle | 1 | 2112 s | 2112 s |
+| wakeup | 3 | 1333 s | 3852 s |
+| tc | 33 (3 corners, 30 samples) | 144 s | 2846 s |
+| startup | 3 | 94 s | 266 s |
+| line | 3 | 64 s | 184 s |
+| iq | 4 | 25 s | 86 s |
+| psrr | 1 | 6 s | 6 s |
+
+The cycle bench alone sets the time: its transistor-level counter costs about 150 time points a clock
+period over 192 clock periods (`doc/design_notes.md`, Bench repairs).
 
 ## Set-up and use
 
@@ -61,9 +120,10 @@ make test
 
 CI runs `.ci/run`, which calls `make test`. That runs the project's own tests, `make rules` (our own
 measurement of LU.b and the wide-metal spacing rules on the built GDS, which stops on a violation), and then
-`signoff run` on both configurations: `signoff/nitro_ref.toml` (kind analog: DRC, LVS, extraction, tc on the
+`make signoff`, which runs `signoff run` on both configurations side by side: `signoff/nitro_ref.toml` (kind analog: DRC, LVS, extraction, tc on the
 extracted netlist and the layout fault) and `signoff/nitro.toml` (every row of the specification, with
-nitro_ref simulated from its extracted netlist).
+nitro_ref simulated from its extracted netlist). The second prints as it runs; the first's output goes to
+`build/logs/nitro_ref.log` and is printed after, and each ends with its exit code and wall time.
 
 Two longer runs stay outside CI and are recorded in `doc/design_notes.md`, failures too. `make crossings`
 runs the tc, line, iq, startup and wakeup benches once at the crossings of the supply, temperature and

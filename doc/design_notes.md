@@ -46,6 +46,8 @@ than a bench in `tb/`, the note says so.
 | At fs, 1.08 V, 0 C a wakeup file was refused ("time does not increase") | ngspice wrote two points with one stamp at a breakpoint | the reader keeps the later row, the solution the run continued from, and still refuses a decreasing stamp |
 | The cycle bench took 27 to 40 min at tt and was the critical path of the sign-off | 60 us on-times and a 100 us gap | 45 us on-times and a 5 us long gap, 192 us in all: 61 to 43 min with the machine loaded, 85k to 62k time points. vref and the bias lines reach their power-down levels within about 1.5 us, which the bench prints at the re-enable |
 | The cycle bench on the extracted netlist took 54 min at tt with the machine loaded, and wakeup 31 to 34 min a corner | 62k time points, most of them while the transistor-level counter runs | chgtol 1e-15 in place of 1e-16: the cycle bench gave 0.121% against 0.119%, every ready at 41.5 us, with 37k time points, and the boosted wake-up of nitro_ref alone (scratch deck, extracted) settled in 8.6 and 29.1 us at tt and ff_hot against 8.6 and 29.5 us |
+| The CI run of the previous version took 2513 s (42 min), with the two sign-off runs one after the other | the counter's clock edges: about 150 time points a clock period (reltol 1e-4, 5 to 10 ps steps while the flops switch), 61 ms a time point with two extracted macros and the transistor-level sequencer in one matrix | the two sign-off runs go side by side, since the macro's own run takes about 3 min: 2170 s and 2233 s in two clean-clone runs since. The cycle bench, 2042 and 2112 s of them, stays the critical path (README) |
+| With ngspice's KLU solver (`klu` in the options of `signoff/nitro.toml`) tc mismatch samples 19 and 24 at tt stopped with "timestep too small" at 8.501 us, the end of the boost edge, on `vprobe#branch`, in a clean-clone run that was otherwise met; the cycle bench took 1948 s against 2042 s | not run down; with the default Sparse solver the same two samples ran in the clean-clone run before. Beforehand the first 30 us of the cycle deck had taken 333 s with KLU against 367 s, and tc, line, iq and startup at tt had agreed within 0.001 mV and 0.001 nA | back to the default solver: 5% off the critical path does not pay for two stopped samples |
 
 Floating inner nodes (the M5/M6 gate node, the cascode supply nodes, prep) hold their charge for hundreds of
 microseconds after en falls, so neither a 100 us nor a 5 us gap re-enables from a cold state. Only the first
@@ -90,6 +92,11 @@ from 4.1 mV to 3.4 mV, but VREF rose by 25 mV, the ff_hot TC rose from 52 to 119
 from 59 to 65 ppm/C. A 4.1 mV sigma is a third of the 35 mV three-sigma share of the precharge budget, and the
 TC spread is far inside its 400 ppm/C limit, so we kept them small. The devices that set current ratios (tail
 sinks, M1, M2 and the PMOS legs) are all 16 um2 or more.
+
+On the drawn macro the output's sigma is larger: 6.0 mV over the 30 samples of tc_mismatch at tt (498.0 to
+521.6 mV, extracted, clean-clone CI run in the README), with the worst sample at 82.9 ppm/C. The pairs were
+sized again on fingers while drawing (Drawing nitro_ref), and larger M6 and M7 were not tried again on the
+drawn macro. Three sigma, 18 mV, is still about half the 35 mV share of the precharge budget.
 
 ## MR operating points (R1)
 
@@ -189,6 +196,38 @@ ff, 70 C (-56.6 mV at 1.08 V, -16.9 mV at 1.32 V, scratch deck of nitro_ref alon
 `signoff/pending`. A feed whose strings are gated by a level that does not follow the supply would mend
 them, and that needs a supply-independent node that exists while the loop is still off.
 
+### Attempts on the precharge's supply slope
+
+Each attempt ran a scratch deck of nitro_ref alone on the extracted netlist of the drawn macro as committed
+(`signoff sim ... tc` gave the netlist; the changes were edited into a copy of it), at the two crossings
+and the three cases beside them: ff, 70 C at 1.08 and 1.32 V, ss, 0 C at 1.08 and 1.32 V, and tt, 27 C,
+1.2 V, with typical passives. en and boost rise at 1 us and boost falls at 8.5 us, as the sequencer drives
+them; the precharge error is vref at 8.4 us against vref at 150 us, and the wake-up is the last time vref
+is more than 0.5% from its value at 150 us, counted from en. On the unchanged macro this deck gives 50.9,
+29.0, 21.4, 37.0 and 8.5 us, within 2 to 4 us of the wakeup bench (52.8, 29.3, 25.7, 39.0, 8.6 us). None of
+the attempts went into the macro.
+
+| Attempt | ff 1.08 V | ff 1.32 V | ss 1.08 V | ss 1.32 V | tt 1.2 V |
+|---|---|---|---|---|---|
+| unchanged: the strings of both boost references gated by pre (vdda) | -55.5 mV, 50.9 us | -16.9 mV, 29.0 us | -35.3 mV, 21.4 us | +29.7 mV, 37.0 us | -1.8 mV, 8.5 us |
+| 1: the strings gated by an ideal 0.9 V while pre is high | -95.2 mV, 62.1 us | -95.3 mV, 60.1 us | -93.6 mV, 62.8 us | -97.4 mV, 64.3 us | -79.9 mV, 62.4 us |
+| 2: as 1 at 1.0 V | -71.6 mV, 56.0 us | -71.4 mV, 54.4 us | -60.4 mV, 42.7 us | -62.1 mV, 57.6 us | -51.1 mV, 49.7 us |
+| 3: as 2, string devices 6 um long instead of 10 um | +42.4 mV, 45.7 us | +42.8 mV, 44.5 us | +15.5 mV, 39.4 us | +19.6 mV, 33.8 us | +42.6 mV, 44.5 us |
+| 4: as 2, string devices 8 um long | -24.4 mV, 34.8 us | -24.2 mV, 33.8 us | -27.3 mV, 14.8 us | -27.2 mV, 27.6 us | -12.3 mV, 17.8 us |
+| 5: replica of eight M4 units over one 0.15/10 um triode device gated by pre | +89.8 mV, 29.9 us | +145.6 mV, 35.8 us | +36.8 mV, 22.6 us | +236.1 mV, 46.6 us | +208.0 mV, 46.2 us |
+| 6: replica of sixteen M4 units over one 0.15/2 um triode device gated by pre | -164.2 mV, 63.5 us | -135.4 mV, 50.9 us | -126.8 mV, 44.1 us | -74.3 mV, 14.4 us | -107.2 mV, 37.0 us |
+
+With a fixed gate level the supply slope goes away (under 4 mV between 1.08 and 1.32 V in attempts 1 to
+4), and ff and ss come out 3 to 27 mV apart at one supply, against 20 to 47 mV now. Attempt 4 puts every
+case under 35 us, with pbias and nbias within 5.3 mV of their settled levels. The ideal level is not a
+circuit, though: it needs a level held within some tens of mV over the corners and the supply, below
+1.08 V, while the reference itself is still off. A stack of diode-connected devices follows the threshold,
+which moves with the corner, so it was not tried. Attempts 5 and 6 put a triode device gated by pre under
+the replica, whose drop I R stays about constant when the supply moves both I and R. In attempt 5 the
+device left triode and the slope grew; attempt 6 cut the replica's slope by about a fifth (29 against 39 mV
+at ff, 52 against 65 mV at ss, from 1.08 to 1.32 V), and neither touches the bias-line replicas. The best
+circuit remains the committed one, and both crossings stay in `signoff/pending` with its figures.
+
 ## Wake-up under mismatch
 
 Under mismatch the bench's independent reference instance draws its own devices, so its settled output
@@ -196,25 +235,34 @@ differs from the macro's by about 1% at one sigma and can't judge a 0.5% band. `
 eight fixed-seed samples of the wakeup bench at ss_cold (`-j 3`) and `scripts/wakeup_mismatch.py` takes
 each sample's own vref at 155 us as its settled value. It refuses a sample whose output still moves more
 than 0.05% over its last 50 us or whose I_P is under 5 nA, and counts a run that stopped or left no data
-as a failed sample. We ran it once on the schematic (72 minutes, 191 CPU minutes), with the PULSE clock
-still in the wakeup deck.
+as a failed sample.
+
+The run below is on the extracted netlist of the drawn macro, with the listed-corner bench clock and the
+sign-off's charge tolerance (the committed state of `signoff/nitro.toml`). Samples 1 to 5 ran under the
+make target; the target was cut off by a restart of the machine while samples 6 to 8 were running, and
+those three were rerun from the same generated decks (same seeds, same `.spiceinit`) with ngspice by hand,
+then judged with the others by `scripts/wakeup_mismatch.py`. About 33 minutes a sample, three at a time.
 
 | Sample | Precharge error | Wake-up | Settled output | Drift over last 50 us | I_P |
 |---|---|---|---|---|---|
-| 1 | -15.7 mV (-2.52%) | 18.2 us | 624.8 mV | 0.0010% | 14.97 nA |
-| 2 | -20.4 mV (-3.25%) | 26.4 us | 627.6 mV | 0.0020% | 15.63 nA |
-| 3 | -17.2 mV (-2.73%) | 18.5 us | 632.6 mV | 0.0010% | 14.50 nA |
-| 4 | stopped at 36.5 us | | | | |
-| 5 | -20.7 mV (-3.29%) | 27.7 us | 628.8 mV | 0.0021% | 16.00 nA |
-| 6 | -23.1 mV (-3.69%) | 28.5 us | 626.3 mV | 0.0024% | 15.32 nA |
-| 7 | stopped at 72.5 us | | | | |
-| 8 | -23.3 mV (-3.72%) | 21.1 us | 627.8 mV | 0.0017% | 14.00 nA |
+| 1 | -39.6 mV (-6.63%) | 27.4 us | 597.2 mV | 0.0014% | 12.25 nA |
+| 2 | -38.0 mV (-6.34%) | 24.6 us | 600.1 mV | 0.0010% | 13.06 nA |
+| 3 | -49.2 mV (-8.27%) | 37.4 us | 595.6 mV | 0.0027% | 13.32 nA |
+| 4 | -44.7 mV (-7.51%) | 30.0 us | 594.6 mV | 0.0017% | 13.20 nA |
+| 5 | -39.3 mV (-6.53%) | 25.0 us | 601.7 mV | 0.0011% | 12.88 nA |
+| 6 | -35.8 mV (-6.06%) | 24.4 us | 591.1 mV | 0.0011% | 12.61 nA |
+| 7 | -39.3 mV (-6.56%) | 24.7 us | 599.6 mV | 0.0011% | 12.64 nA |
+| 8 | -36.9 mV (-6.20%) | 28.2 us | 594.7 mV | 0.0016% | 13.04 nA |
 
-Two of eight samples failed, both with the lost clock breakpoint. Rerun by hand with only the clock line
-changed to the listed clock, sample 4 gave -22.5 mV, 27.4 us, 627.1 mV and 15.36 nA, and sample 7 gave
--30.8 mV, 26.5 us, 633.4 mV and 15.97 nA. Over the eight samples the longest wake-up is then 28.5 us and
-the largest precharge error 30.8 mV, against ready at 41.5 us and the 70 mV precharge budget. The nominal
-ss_cold run of the same target gave 26.0 us and -23.0 mV.
+No sample stopped. The longest wake-up is 37.4 us (sample 3), 4.1 us before ready at 41.5 us, and the
+largest precharge error -49.2 mV, inside the plan's 70 mV budget. The nominal ss_cold run of the same
+target gave 25.7 us and a precharge 39.1 mV low. Over the samples the precharge error runs from -35.8 to
+-49.2 mV and the wake-up from 24.4 to 37.4 us; which devices set that spread was not run. Mismatch and
+the supply slope of the precharge (Crossings) draw on the same margin before ready.
+
+The first cut's run of this target, on the schematic with the PULSE clock, lost samples 4 and 7 to
+"timestep too small" at a clock edge; the next section has the cause. With the listed clock no sample
+stopped.
 
 ## Lost clock breakpoints and "timestep too small"
 
@@ -269,7 +317,8 @@ nitro_ref alone.
 ## Open points
 
 - The precharge lands 39 mV low at ss_cold and 18 mV low at ff_hot, and 3 mV from the settled output at tt
-  (wakeup bench, extracted), since the replica follows the corners less than VREF does. The loop then
+  (wakeup bench, extracted). Most of that is the supply: the boost strings are gated at vdda, and with
+  a fixed gate level ff and ss came out within 3 to 27 mV of each other (Crossings). The loop then
   closes the gap in 26 and 29 us, so ss_cold and ff_hot keep the least wake-up margin (12 to 16 us).
 - After boost the loop settles through a slow mode of about 20 us, which leaves about 0.1% of drift 50 us
   after en. The wakeup bench therefore takes its settled value at 125 us.
@@ -279,4 +328,7 @@ nitro_ref alone.
   saturation voltage of 0.10 V.
 - The macro is 0.045 mm2, more than twice the plan's 0.02 mm2, mostly in routing channels: every net that
   leaves its row has its own track out to the trunks, and the loop nodes keep empty tracks beside them.
-- The cycle bench, with the transistor-level counter in it, is the critical path of the sign-off.
+- The cycle bench, with the transistor-level counter in it, is the critical path of the sign-off: 2112 s of
+  the 2233 s clean-clone CI run in the README, so CI stays above its 30 minute aim.
+- At ff, 1.08 V, 70 C the macro settles after ready, because the boost precharge follows the supply
+  (Crossings); six attempts found no circuit that mends it.
