@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup seq layout rules picture wakeup test unit signoff pending clean crossings crossing-runs crossing-report wakeup-mismatch
+.PHONY: all setup seq layout rules picture wakeup test unit signoff pending clean crossings crossing-runs crossing-report wakeup-mismatch model-params monitor plots
 
 all: seq layout
 
@@ -132,6 +132,35 @@ wakeup-mismatch: setup seq layout
 	  --out build/wakeup_mismatch > build/wakeup_mismatch.log 2>&1
 	$(PYTHON) scripts/wakeup_mismatch.py \
 	  $(foreach sample,$(shell seq $(WAKEUP_SAMPLES)),build/wakeup_mismatch/spec/wakeup/ss_cold_sample_$(sample))
+
+# Model parameters at each corner from the model bench, copied to model/params/CORNER.txt, which the
+# sequencer's testbench reads. The files are generated and committed.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-params: setup seq layout
+	@mkdir -p build/model
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/nitro.toml model --corner $$corner --out build/model/$$corner > build/model/$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(MODEL_CORNERS); do \
+	  grep -v "^Not a sign-off" build/model/$$corner.log; \
+	  test -f build/model/$$corner/spec/model/$$corner/params.txt || { echo "no parameters at $$corner" >&2; exit 1; }; \
+	  cp build/model/$$corner/spec/model/$$corner/params.txt model/params/$$corner.txt; \
+	done
+
+# Settled output at the skewed corners sf and fs, outside CI (tb/monitor.toml)
+monitor: setup seq layout
+	@mkdir -p build/monitor
+	@for corner in sf fs; do \
+	  signoff sim tb/monitor.toml model --corner $$corner --out build/monitor/$$corner > build/monitor/$$corner.log 2>&1 & \
+	done; wait
+	@for corner in sf fs; do grep -v "^Not a sign-off" build/monitor/$$corner.log; \
+	  grep -q "^model $$corner: " build/monitor/$$corner.log || { echo "no figures at $$corner" >&2; exit 1; }; done
+
+# The datasheet's plots from a finished sign-off run (RUN names its build folder)
+RUN ?= build/signoff/nitro
+plots:
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) doc
 
 # The two sign-off runs go side by side, because the macro's own run (DRC, LVS, extraction, tc) is short
 # beside the cycle bench, the critical path of the other. signoff/nitro.toml prints as it runs;

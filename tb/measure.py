@@ -64,7 +64,7 @@ def read_params(path):
     return params
 
 
-def read_points(path, fields):
+def read_points(path, fields, least=2):
     """Lines 'point a b c' that a sweeping deck echoes, one for each point."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
@@ -80,8 +80,8 @@ def read_points(path, fields):
                 points.append(dict(zip(fields, (float(word) for word in words[1:]))))
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number") from None
-    if len(points) < 2:
-        raise MeasureError(f"{path}: fewer than two points")
+    if len(points) < least:
+        raise MeasureError(f"{path}: fewer than {least} points")
     return points
 
 
@@ -328,8 +328,15 @@ def startup(folder):
     reference = check_reference(table, end)
     vref, settled = column(table, "vref"), column(table, "vref_settled")
     target = value_at(time, settled, end)
+    # From the start of the supply ramp; an output still outside the band gives the whole run.
+    try:
+        settle, settled_flag = settle_time(time, vref, target, 0.005, time[0], end), 1
+    except MeasureError:
+        settle, settled_flag = end - time[0], 0
     return {
         "error_pct": abs(value_at(time, vref, end) - target) / target * 100,
+        "settle_us": settle * 1e6,
+        "settled": settled_flag,
         "vref_mv": value_at(time, vref, end) * 1e3,
         "vref_settled_mv": target * 1e3,
         **reference,

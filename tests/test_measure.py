@@ -348,10 +348,10 @@ def test_cycle_missing_ready_fails(tmp_path):
     assert run_measure("cycle", tmp_path).returncode == 1
 
 
-def startup_case(folder, ip_settled=15.5e-9, drift=0.0):
+def startup_case(folder, ip_settled=15.5e-9, drift=0.0, tau=100e-6, level=0.452):
     time = [index * 1e-6 for index in range(511)]
-    vref = [0.45 * (1 - math.exp(-t / 100e-6)) for t in time]
-    settled = [0.452 * (1 + drift * max(510e-6 - t, 0) / 50e-6) for t in time]
+    vref = [0.45 * (1 - math.exp(-t / tau)) for t in time]
+    settled = [level * (1 + drift * max(510e-6 - t, 0) / 50e-6) for t in time]
     write_table(os.path.join(folder, "startup.dat"), {
         "time": time, "vref": vref, "vref_settled": settled,
         "ip": [-15e-9] * len(time), "ip_settled": [-ip_settled] * len(time)})
@@ -368,6 +368,18 @@ def test_startup_known_answer(tmp_path):
     assert found["error_pct"] == pytest.approx((0.452 - final) / 0.452 * 100, rel=1e-3)
     assert found["vref_mv"] == pytest.approx(final * 1e3, rel=1e-5)
     assert found["ip_settled_na"] == pytest.approx(15.5)
+    assert found["settled"] == 0
+    assert found["settle_us"] == pytest.approx(510, rel=1e-6)
+
+
+def test_startup_settle_time_known_answer(tmp_path):
+    # 0.45 (1 - exp(-t / 50 us)) enters 0.5% of 0.45 at 50 us ln(200), 264.9 us
+    startup_case(tmp_path, tau=50e-6, level=0.45)
+    result = run_measure("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["settled"] == 1
+    assert found["settle_us"] == pytest.approx(50 * math.log(200), rel=2e-3)
 
 
 def test_startup_drifting_reference_fails(tmp_path):

@@ -1,0 +1,114 @@
+#!/usr/bin/env bash
+# nitro_seq through the stock ORFS flow on ihp-sg13g2, printing its routing and timing figures
+set -euo pipefail
+
+flow_home=${FLOW_HOME:-/opt/orfs/flow}
+design_dir=$PWD/flow/nitro_seq
+platform_lib=$flow_home/platforms/ihp-sg13g2/lib
+
+fail() {
+    echo "seq_flow: $*" >&2
+    exit 1
+}
+
+# Tools and inputs
+[ -n "${SIGNOFF_DIR:-}" ] || fail "SIGNOFF_DIR is not set"
+for tool in make openroad python3; do
+    command -v "$tool" >/dev/null || fail "missing tool: $tool"
+done
+for file in "$flow_home/Makefile" "$design_dir/config.mk" "$design_dir/constraint.sdc" rtl/nitro_seq.sv \
+    "$platform_lib/sg13g2_stdcell_slow_1p08V_125C.lib" "$platform_lib/sg13g2_stdcell_fast_1p32V_m40C.lib"; do
+    [ -f "$file" ] || fail "missing file: $file"
+done
+
+run_dir=$(realpath "$SIGNOFF_DIR")
+work=$run_dir/orfs
+results=$work/results/ihp-sg13g2/nitro_seq/base
+logs=$work/logs/ihp-sg13g2/nitro_seq/base
+reports=$work/reports/ihp-sg13g2/nitro_seq/base
+flow_log=$run_dir/flow.log
+
+# Flow
+# Every run starts from an empty work folder, because make would skip stages on stale results.
+rm -rf "$work"
+mkdir -p "$work"
+if ! make -j1 -C "$flow_home" DESIGN_CONFIG="$design_dir/config.mk" WORK_HOME="$work" NUM_CORES=1 \
+    > "$flow_log" 2>&1; then
+    tail -n 30 "$flow_log" >&2
+    fail "the flow stopped, see $flow_log"
+fi
+
+for file in "$logs/5_2_route.json" "$logs/6_report.json" "$reports/5_route_drc.rpt" \
+    "$results/6_final.odb" "$results/6_final.spef"; do
+    [ -f "$file" ] || fail "the flow left no $file"
+done
+
+# Routing violations
+# The metric is the detailed router's count after its last iteration. Its report lists
+# the same violations one by one, and the two must agree.
+drc=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"])' \
+    "$logs/5_2_route.json") || fail "no violation count in $logs/5_2_route.json"
+[[ $drc =~ ^[0-9]+$ ]] || fail "unreadable violation count: $drc"
+listed=$(grep -c '^ *violation type:' "$reports/5_route_drc.rpt" || true)
+[ "$drc" = "$listed" ] || fail "the router counted $drc violations but $reports/5_route_drc.rpt lists $listed"
+
+# Slack at each corner
+# The routed design is timed again with our own SDC and the flow's SPEF, one corner at a time,
+# because the flow's metrics give only the worst over both corners.
+sta_script=$run_dir/seq_sta.tcl
+cat > "$sta_script" <<EOF
+define_corners slow fast
+read_liberty -corner slow $platform_lib/sg13g2_stdcell_slow_1p08V_125C.lib
+read_liberty -corner fast $platform_lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+read_db $results/6_final.odb
+read_sdc $design_dir/constraint.sdc
+set_propagated_clock [all_clocks]
+read_spef $results/6_final.spef
+foreach corner {slow fast} {
+    puts "setup \$corner [sta::worst_slack -max -corner \$corner]"
+    puts "hold \$corner [sta::worst_slack -min -corner \$corner]"
+}
+report_checks -path_delay max -scenes slow -format full_clock_expanded
+report_checks -path_delay min -scenes fast -format full_clock_expanded
+EOF
+openroad -no_init -exit -threads 1 "$sta_script" > "$run_dir/seq_sta.log" 2>&1 ||
+    fail "the timing session stopped, see $run_dir/seq_sta.log"
+
+# Figures
+python3 - "$run_dir/seq_sta.log" "$logs/6_report.json" "$drc" <<'EOF' || fail "timing figures could not be read"
+import json
+import re
+import sys
+
+sta_log, report_json, drc = sys.argv[1:]
+
+slack = {}
+for line in open(sta_log):
+    match = re.fullmatch(r"(setup|hold) (slow|fast) (\S+)", line.strip())
+    if match:
+        slack[match[1], match[2]] = float(match[3])
+
+figures = {}
+for check in ("setup", "hold"):
+    for corner in ("slow", "fast"):
+        value = slack.get((check, corner))
+        # OpenSTA gives 1e30 where no path is constrained
+        if value is None or not abs(value) < 1e6:
+            sys.exit(f"seq_flow: no finite {check} slack for the {corner} corner in {sta_log}")
+        figures[f"{check}_slack_{corner}_ns"] = value
+    figures[f"{check}_slack_ns"] = min(figures[f"{check}_slack_slow_ns"], figures[f"{check}_slack_fast_ns"])
+
+# The flow's own final figure is the worst over its corners and must be ours.
+metrics = json.load(open(report_json))
+for check in ("setup", "hold"):
+    flow_value = metrics.get(f"finish__timing__{check}__ws")
+    if not isinstance(flow_value, (int, float)):
+        sys.exit(f"seq_flow: no finish__timing__{check}__ws in {report_json}")
+    if abs(flow_value - figures[f"{check}_slack_ns"]) > 0.002:
+        sys.exit(f"seq_flow: the flow's {check} slack {flow_value} differs from {figures[f'{check}_slack_ns']:.4f}")
+
+print(f"drc_violations = {drc}")
+for name in ("setup_slack_ns", "hold_slack_ns", "setup_slack_slow_ns", "setup_slack_fast_ns",
+             "hold_slack_slow_ns", "hold_slack_fast_ns"):
+    print(f"{name} = {figures[name]:.4f}")
+EOF
