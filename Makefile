@@ -160,6 +160,7 @@ monitor: setup seq layout
 # The datasheet's plots from a finished sign-off run (RUN names its build folder)
 RUN ?= build/signoff/nitro
 plots:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) scripts/datasheet_plots.py $(RUN) doc
 
 # The two sign-off runs go side by side, because the macro's own run (DRC, LVS, extraction, tc) is short

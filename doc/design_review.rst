@@ -3,8 +3,8 @@ NITRO design review
 
 The plan was read by reviewers who had no part in it, working concrete cases by hand at the worst corner.
 Every finding below was fixed in the plan before design work started, and no requirement was eased.
-The last column names the bench or run that now covers the case; where that bench does not exist yet,
-the case stands in ``signoff/pending``.
+The last column names the bench or run that now covers the case. A case that is still open stands in
+``signoff/pending``.
 
 Findings on the plan
 --------------------
@@ -50,7 +50,8 @@ Findings on the plan
        would never be caught.
      - Plant a fault that removes the precharge altogether (replica feed left open). The model slews at
        I_7 / C while far from its settled value. Every fault is run once before it is listed.
-     - the model fault entry (not built yet)
+     - the fault replica_feed_open on model_wakeup in signoff/nitro.toml (model wake-up 75.7 us at tt when
+       run once)
    * - R5
      - serious
      - A precharged vref on 2.4 pF drifts less than 0.1 mV in 150 us, so a loop that never restarts looks
@@ -72,7 +73,8 @@ Findings on the plan
      - An off gap of en shorter than one or two clock periods leaves the synchroniser high, so the counter
        restarts at once, ends boost and raises ready early.
      - Both synchroniser flops have D tied high and are cleared asynchronously while en or rst_n is low.
-     - cycle (off gaps of 0.5 us, 1.5 us and 5 us); seq_tb (not built yet)
+     - cycle (off gaps of 0.5 us, 1.5 us and 5 us); seq_tb (random off gaps shorter and longer than a
+       clock period, around the model)
    * - R8
      - minor
      - Leakage grows about tenfold every 30 C and acts on vref through the slow output conductance, so each
@@ -112,7 +114,7 @@ Findings on the plan
        the first planned range.
      - VREF range restated as 0.35 to 0.70 V at typical. The unit length of M4 and the MR devices is read
        from the models, and M4 uses the MR unit width.
-     - VREF at every corner in the datasheet (not built yet); vref_mv printed by tc
+     - VREF at every corner and at sf and fs in the datasheet; vref_mv printed by tc
 
 Cases from a second reading of the plan
 ---------------------------------------
@@ -275,3 +277,40 @@ passives that the corners leave out (figures in the design notes, Crossings).
        breakpoint at the end of an edge can be lost.
      - ``make crossings`` and ``make wakeup-mismatch``, both with no stopped run; tests of
        scripts/bench_clock.py
+
+Findings on the model and the sequencer's benches
+-------------------------------------------------
+
+The model and the sequencer's benches were checked against the transistors and the mapped netlist before
+they became rows (figures in the design notes, Real-number model and Sequencer benches and flow).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - serious
+     - A model with the precharge, the drive table and one loop time constant missed the transistors'
+       wake-up by 62% at tt. The release of boost steps vref by -3.8 mV and leaves the loop with a
+       current excess or deficit that decays.
+     - A release run with vref held at the precharge level gives the charge step and the excess, and the
+       model adds both. 14.1% at tt.
+     - model_agreement at tt
+   * - M2
+     - minor, open
+     - The model misses the transistors' wake-up by 20.7% at ff_hot and 43% at fs, because the loop has a
+       second, slow mode (15 to 17 us) that the model leaves out.
+     - Not mended. Three models with a second state were tried and each broke another corner (design
+       notes). The specification holds the agreement at typical only.
+     - model_agreement_corners (stretch, printed); ``make monitor``
+   * - M3
+     - serious
+     - With en low at the start, the reset test could not see a missing reset: the flops are cleared by
+       en as well as by rst_n, so the outputs were known whatever rst_n did.
+     - The test starts with en high.
+     - sequencer_reset, RTL and netlist

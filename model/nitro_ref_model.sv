@@ -1,9 +1,8 @@
-// Real-number model of nitro_ref, the NITRO analog macro. While en is low vref is clamped to vss. While
-// boost is high vref moves to the replica's precharge level with the replica's time constant. After boost
-// the loop pulls vref to its settled value. Far from it the loop's current into vref is the drive current
-// that I_7 allows, and near it the output's conductance times the error. Boost's release adds a charge
-// step and leaves the loop with a current excess (or, with a starved bias, a deficit) that decays. The settled value is a quadratic in temperature for each corner,
-// and every parameter comes from short nitro_ref runs at that corner (tb/model_bench.py).
+// Real-number model of nitro_ref. While en is low vref is clamped to vss, and while boost is high it
+// approaches the precharge level with the replica's time constant. At the release of boost vref takes a
+// charge step and the loop a decaying current excess, and after that the loop drives vref with the
+// smaller of its drive current at that level and its output conductance times the error. Each corner's
+// parameters come from short nitro_ref runs at that corner (tb/model_bench.py).
 
 `timescale 1ns / 1ps
 

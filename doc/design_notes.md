@@ -314,6 +314,107 @@ best-case passives then gave:
 The wakeup and cycle benches now use the listed clock. The iq bench has no clock any more, since it runs
 nitro_ref alone.
 
+## Real-number model
+
+`model/nitro_ref_model.sv` keeps nitro_ref's ports with a real vref and idda, and reads 23 parameters per
+corner from a text file (`+nitro_params=`). The settled output is a quadratic in temperature through the
+settled points at 0, 35 and 70 C. While boost is high vref approaches the precharge level with the
+replica's time constant. At the release of boost the charge that the switches inject steps vref, and the
+loop is left with a current excess (or, with a starved bias, a deficit) that decays. After that the current
+into vref is the smaller of the drive that I_7 allows at that level and the output conductance times the
+error, so the model slews far from the settled value and settles with the loop's time constant near it.
+
+`tb/model_bench.py` takes every parameter from short runs of nitro_ref alone at the bench's corner, on the
+netlist that signoff hands it (the extracted one, since nitro_ref has its layout key), and never from a
+wake-up time. The runs are in `tb/model/`.
+
+| Run | Parameters |
+|---|---|
+| settle: boosted wake-up at 0, 35 and 70 C, 300 us | settled output and its quadratic |
+| step: 1 nA into vref at 250 us, en low at 300 us | output conductance, time constant and capacitance from the 63% point, on- and off-current |
+| precharge: vref while boost is high | precharge level and its time constant from two points |
+| release: vref held at the precharge level | charge step at release, and the excess current and its decay |
+| drive: vref held at 0.1, 0.3, 0.6 and 0.9 of its settled value | drive current into vref at each level |
+| wake: boosted wake-up with 2 pF, en at 1 us, boost released at 8.5 us | the transistors' own wake-up, against which the model is compared |
+
+The bench then runs the model with the RTL of nitro_seq in Icarus (`tb/model_tb.sv`, en at 1 us), and
+prints both wake-up times and their difference. A run that ends early, a reference that has not settled
+(0.05% over its last 50 us, or I_P under 5 nA) and a parameter file with a missing or garbled line all fail.
+
+Figures of `make model-params` on the extracted netlist, which also writes `model/params/` for the
+sequencer's bench, and of `make monitor` at sf and fs (1.2 V, 27 C):
+
+| Corner | Model wake-up | Transistor wake-up | Difference | Precharge | Settled output |
+|---|---|---|---|---|---|
+| tt | 9.79 us | 8.58 us | 14.1% | 509.3 mV | 511.0 mV |
+| ss_cold | 21.5 us | 22.2 us | 3.0% | 558.9 mV | 593.6 mV |
+| ff_hot | 22.9 us | 28.9 us | 20.7% | 408.0 mV | 424.8 mV |
+| sf | 11.4 us | 10.2 us | 11.7% | | 553.2 mV |
+| fs | 7.8 us | 13.7 us | 43% | | 468.1 mV |
+
+The model's energy for one wake-up to 50 us at tt is 36.3 pJ against 39.6 pJ for the transistors.
+
+With the planted fault that leaves the replica feed open (`tests/faults/replica_feed_open.patch`, built into
+the layout and run once at tt in a copy), the precharge ended at 91.8 mV with a loop deficit of 17.8 nA, and
+the model gave a wake-up of 75.7 us against 100.8 us for the transistors, so model_wakeup fails.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The first model, with the precharge, the drive table and one loop time constant, missed the transistors' wake-up by 62% at tt | the release of boost steps vref by -3.8 mV at tt (charge from the switches) and leaves the loop with a current excess or deficit of 2 to 12 nA that decays over 0.5 to 16 us | the release run, with vref held at the precharge level, gives the charge step and the excess, and the model adds both |
+| The model leaves ff_hot at 20.7%, over the 20% that the specification sets at typical only, and fs at 43% | the step run shows two modes, a fast one of 3.1 to 3.6 us and a slow one of 15 to 17 us with 30 to 40% of the amplitude (the bias loop following vref through the MR gates), and the model has one. At ff_hot the precharge is 17 mV low and the slow mode sets the last 0.5% | open, see below |
+
+### Attempts on the slow mode
+
+Three models with a second state for the bias loop were tried in a Python copy of the model's equations
+(scratch script), on the parameter runs of `make model-params` above. The second state b moves the level
+that the output's conductance pulls toward: C dv/dt = g (v_set + b - v) and tau_b db/dt = kappa (v - v_set) - b.
+C, g, tau_b and kappa follow exactly from the two rates, the initial slope and the final value of a
+two-exponential fit to the 1 nA step (for example C = 2.38 pF, g = 688 nS, tau_b = 10.5 us and kappa = 0.24
+at ff_hot, 1.5 uV rms).
+
+| Attempt | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| committed model, one time constant | 14.1% | -3.0% | -20.7% |
+| b at its equilibrium for the precharge level at release | 12.6% | +36.2% | -1.6% |
+| b and the excess fitted to the release run | 8.2% | +345% | +17.5% |
+| b's equilibrium taken from the drive runs below 0.9 of the settled value, no drive limit | 14.9% | +227% | +52.0% |
+
+At ss_cold the precharge is 35 mV (6%) low and the loop is far from linear there: the held release run
+draws 14.4 nA against 18.4 nA for the linear terms, and the fit puts that shortfall into an excess that never
+decays. A second state that holds at ss_cold needs a large-signal description of the bias loop, which the
+short runs do not give today, so the committed model keeps one time constant. It meets the specification's
+agreement at typical. The other corners are printed by the stretch row model_agreement_corners, which gates
+nothing.
+
+## Sequencer benches and flow
+
+`tb/seq_tb.sv` runs nitro_seq with the model at the 1 MHz bench clock and tt parameters. 400 random events
+(seed 5113) give off gaps shorter and longer than a clock period, aborted boosts, a reset in the middle and a
+stopped clock. Once a clock period it checks that boost and ready follow the count of clock edges since en
+(boost for the first eight, ready from the forty-second, both low with en), and at every rise of ready and
+every step of vref while ready is high it checks that vref lies within 0.5% of the model's settled value. It printed 0 failures in
+392552 checks. With the planted fault that takes ready's compare from the boost count, it printed 49141
+failures.
+
+`tb/seq_reset.sv` checks after reset that no output is unknown, on the RTL and on the mapped netlist with the
+kit's cell models (`sg13g2_stdcell.v` with its `sg13g2_udp.v`). Both gave 0 unknown outputs.
+
+`scripts/seq_flow.sh` runs the stock ORFS flow on nitro_seq (`flow/nitro_seq/`) in about 70 s, then times
+the routed design again with its SPEF, one corner at a time, with a 5% derate. It gave 0 routing violations,
+598.75 ns of setup slack at the slow corner and 0.128 ns of hold slack at the fast corner. The flow placed
+four delay cells on the en and rst_n paths to meet removal at the fast corner with its 0.1 ns hold margin.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| `report_worst_slack -corner` stopped with STA-0562 | OpenSTA 3.1 rejects the option there | `sta::worst_slack -corner` in the timing script |
+| ABC read the wrong clock period | ABC takes the first -period value that it finds in the SDC text | the SDC writes -period 1000 literally |
+| Icarus refused the bench's first cut | a hierarchical reference in a localparam, and `case` on a string | plain parameters, and if/else on the string |
+| The first reset test could not see a missing reset | en started low, and the flops are cleared by en as well as by rst_n | the test starts with en high |
+| The netlist would not compile | the kit's cell models need the primitives in `sg13g2_udp.v` | both files are read |
+| A failed simulation left no log | `set -e` stopped the script before the log was printed | the script prints the log before it exits |
+| Times printed in ps | `%0t` follows the time precision | times printed in ns by hand |
+| Icarus printed "sorry" lines for the cells' ifnone specify paths | Icarus does not support them | those lines are filtered, and any other message still fails the test |
+
 ## Open points
 
 - The precharge lands 39 mV low at ss_cold and 18 mV low at ff_hot, and 3 mV from the settled output at tt
