@@ -25,7 +25,7 @@ def output_against_temperature(run, out):
     axes.set_ylabel("VREF (mV)")
     axes.set_title("Settled output, extracted nitro_ref (tc bench)")
     axes.grid(True, alpha=0.3)
-    axes.legend(loc="center right")
+    axes.legend(loc="center left", bbox_to_anchor=(1.0, 0.5))
     figure.tight_layout()
     figure.savefig(os.path.join(out, "vref_temperature.png"))
     plt.close(figure)

@@ -49,11 +49,12 @@ figures, pins and plots.
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-25 (8 cores),
-both configurations side by side. An earlier clean-clone run of the same circuits and benches gave the
-same figures in 2170 s, and a later one, after the sign-off recipe moved into `make signoff` and with the
-specification's lock beside the clone, gave them again in 2502 s with the lock check passed. "Extracted" means nitro_ref simulated from the netlist that
-signoff extracted from the built layout, with the transistor-level sequencer in the loop where the bench
-has one. The corners are tt
+both configurations side by side, which ended with exit code 0. `signoff/nitro.toml` gave SIGNOFF PASS, and
+`signoff/nitro_ref.toml` SIGNOFF OPEN with only the layout rule rows of `signoff/pending` open. "Extracted"
+means nitro_ref simulated from the netlist that signoff extracted from the built layout, with the
+transistor-level sequencer in the loop where the bench has one. signoff marks the wakeup and cycle rows
+"met on the schematic", because the sequencer in them has no layout. "Model" means the real-number model on
+parameters from the same run, and "logic" the sequencer's own benches and flow. The corners are tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, worst-case passives) and ff_hot (ff, 1.32 V, 70 C, best-case
 passives).
 
@@ -99,23 +100,28 @@ Open: at two crossings of the specification's ranges that the corners leave out
 settles 52.8 us after en, after ready (`doc/design_notes.md`, Crossings). The mismatch run of the wake-up
 at ss_cold (eight samples, outside CI) gave 37.4 us at worst. `signoff/pending` lists every open row.
 
-Wall times of that run: 2233 s (37.2 min) in all, above the 30 minute aim. Set-up, the sequencer and layout
-builds, the unit tests and `make rules` took under a minute; `signoff/nitro_ref.toml` took 163 s beside
-the other run; `signoff/nitro.toml` took 2215 s, of which the benches took 2116 s and the m3_m6 fault
-99 s after them. By bench (one simulation a core, longest single run and the sum of all runs):
+Wall times of that run: 1392 s (23.2 min) in all. Set-up, the sequencer and layout builds, the unit tests
+and `make rules` took under a minute; `signoff/nitro_ref.toml` took 97 s beside the other run;
+`signoff/nitro.toml` took 1376 s, of which the benches took 1291 s and the three faults 85 s after them. By
+bench (one simulation a core, longest single run and the sum of all runs, from the run folders' file times):
 
 | Bench | Runs | Longest run | Sum of runs |
 |---|---|---|---|
-| cycle | 1 | 2112 s | 2112 s |
-| wakeup | 3 | 1333 s | 3852 s |
-| tc | 33 (3 corners, 30 samples) | 144 s | 2846 s |
-| startup | 3 | 94 s | 266 s |
-| line | 3 | 64 s | 184 s |
-| iq | 4 | 25 s | 86 s |
-| psrr | 1 | 6 s | 6 s |
+| cycle | 1 | 1288 s | 1288 s |
+| wakeup | 3 | 837 s | 2331 s |
+| tc | 33 (3 corners, 30 samples) | 62 s | 1314 s |
+| model | 3 | 111 s | 317 s |
+| startup | 3 | 60 s | 174 s |
+| line | 3 | 33 s | 87 s |
+| iq | 4 | 17 s | 56 s |
+| psrr | 1 | 5 s | 5 s |
+| seq_flow | 1 | 96 s | 96 s |
+| seq_tb | 1 | 11 s | 11 s |
+| seq_reset | 1 | under 1 s | under 1 s |
 
 The cycle bench alone sets the time: its transistor-level counter costs about 150 time points a clock
-period over 192 clock periods (`doc/design_notes.md`, Bench repairs).
+period over 192 clock periods (`doc/design_notes.md`, Bench repairs). In two earlier clean-clone runs the same
+bench took 2042 and 2112 s.
 
 ## Set-up and use
 

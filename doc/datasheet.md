@@ -15,7 +15,8 @@ Every figure names its source:
 
 - **extracted**: nitro_ref simulated from the netlist that `signoff` extracts from the built layout, with
   the transistor-level sequencer in the loop where the bench has one. These come from the clean-clone run of
-  `.ci/run` (`make test`) on 2026-12-25 that the README's results table records.
+  `.ci/run` (`make test`) on 2026-12-25 that the README's results table records. signoff itself marks the
+  wakeup and cycle rows "met on the schematic", because the sequencer in those benches has no layout.
 - **model**: `model/nitro_ref_model.sv` in Icarus, on parameters that the model bench takes from extracted
   nitro_ref runs at the same corner, in the same run.
 - **logic**: the sequencer's own benches and flow, in the same run.

@@ -429,7 +429,11 @@ four delay cells on the en and rst_n paths to meet removal at the fast corner wi
   saturation voltage of 0.10 V.
 - The macro is 0.045 mm2, more than twice the plan's 0.02 mm2, mostly in routing channels: every net that
   leaves its row has its own track out to the trunks, and the loop nodes keep empty tracks beside them.
-- The cycle bench, with the transistor-level counter in it, is the critical path of the sign-off: 2112 s of
-  the 2233 s clean-clone CI run in the README, so CI stays above its 30 minute aim.
+- The cycle bench, with the transistor-level counter in it, is the critical path of the sign-off: 1288 s of
+  the 1392 s clean-clone CI run in the README, and 2042 and 2112 s in two earlier runs, against CI's aim of
+  30 minutes.
 - At ff, 1.08 V, 70 C the macro settles after ready, because the boost precharge follows the supply
   (Crossings); six attempts found no circuit that mends it.
+- The model has one loop time constant, so it misses the transistors' wake-up by 20.7% at ff_hot and 43% at
+  fs, where the bias loop's slow mode sets the last 0.5% (Real-number model). Three models with a second
+  state broke another corner.
