@@ -43,15 +43,6 @@ for file in "$logs/5_2_route.json" "$logs/6_report.json" "$reports/5_route_drc.r
     [ -f "$file" ] || fail "the flow left no $file"
 done
 
-# Routing violations
-# The metric is the detailed router's count after its last iteration. Its report lists
-# the same violations one by one, and the two must agree.
-drc=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"])' \
-    "$logs/5_2_route.json") || fail "no violation count in $logs/5_2_route.json"
-[[ $drc =~ ^[0-9]+$ ]] || fail "unreadable violation count: $drc"
-listed=$(grep -c '^ *violation type:' "$reports/5_route_drc.rpt" || true)
-[ "$drc" = "$listed" ] || fail "the router counted $drc violations but $reports/5_route_drc.rpt lists $listed"
-
 # Slack at each corner
 # The routed design is timed again with our own SDC and the flow's SPEF, one corner at a time,
 # because the flow's metrics give only the worst over both corners.
@@ -75,40 +66,5 @@ openroad -no_init -exit -threads 1 "$sta_script" > "$run_dir/seq_sta.log" 2>&1 |
     fail "the timing session stopped, see $run_dir/seq_sta.log"
 
 # Figures
-python3 - "$run_dir/seq_sta.log" "$logs/6_report.json" "$drc" <<'EOF' || fail "timing figures could not be read"
-import json
-import re
-import sys
-
-sta_log, report_json, drc = sys.argv[1:]
-
-slack = {}
-for line in open(sta_log):
-    match = re.fullmatch(r"(setup|hold) (slow|fast) (\S+)", line.strip())
-    if match:
-        slack[match[1], match[2]] = float(match[3])
-
-figures = {}
-for check in ("setup", "hold"):
-    for corner in ("slow", "fast"):
-        value = slack.get((check, corner))
-        # OpenSTA gives 1e30 where no path is constrained
-        if value is None or not abs(value) < 1e6:
-            sys.exit(f"seq_flow: no finite {check} slack for the {corner} corner in {sta_log}")
-        figures[f"{check}_slack_{corner}_ns"] = value
-    figures[f"{check}_slack_ns"] = min(figures[f"{check}_slack_slow_ns"], figures[f"{check}_slack_fast_ns"])
-
-# The flow's own final figure is the worst over its corners and must be ours.
-metrics = json.load(open(report_json))
-for check in ("setup", "hold"):
-    flow_value = metrics.get(f"finish__timing__{check}__ws")
-    if not isinstance(flow_value, (int, float)):
-        sys.exit(f"seq_flow: no finish__timing__{check}__ws in {report_json}")
-    if abs(flow_value - figures[f"{check}_slack_ns"]) > 0.002:
-        sys.exit(f"seq_flow: the flow's {check} slack {flow_value} differs from {figures[f'{check}_slack_ns']:.4f}")
-
-print(f"drc_violations = {drc}")
-for name in ("setup_slack_ns", "hold_slack_ns", "setup_slack_slow_ns", "setup_slack_fast_ns",
-             "hold_slack_slow_ns", "hold_slack_fast_ns"):
-    print(f"{name} = {figures[name]:.4f}")
-EOF
+python3 "$(dirname "$0")/seq_flow_figures.py" "$run_dir/seq_sta.log" "$logs/5_2_route.json" "$reports/5_route_drc.rpt" \
+    "$logs/6_report.json" || fail "no figures from the flow's reports"

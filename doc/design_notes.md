@@ -400,7 +400,9 @@ failures.
 kit's cell models (`sg13g2_stdcell.v` with its `sg13g2_udp.v`). Both gave 0 unknown outputs.
 
 `scripts/seq_flow.sh` runs the stock ORFS flow on nitro_seq (`flow/nitro_seq/`) in about 70 s, then times
-the routed design again with its SPEF, one corner at a time, with a 5% derate. It gave 0 routing violations,
+the routed design again with its SPEF, one corner at a time, with a 5% derate. `scripts/seq_flow_figures.py`
+reads the figures and fails when a corner's slack is missing or unconstrained, when the router's count and
+its report disagree, or when the flow's own worst slack differs from ours. It gave 0 routing violations,
 598.75 ns of setup slack at the slow corner and 0.128 ns of hold slack at the fast corner. The flow placed
 four delay cells on the en and rst_n paths to meet removal at the fast corner with its 0.1 ns hold margin.
 
