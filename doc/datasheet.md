@@ -6,8 +6,9 @@ ADC conversion, settles within 50 us with 2 pF on its output, and draws about 21
 follows the process corner. It is not trimmed, and every figure below is untrimmed.
 
 The macro has two parts. nitro_ref is the analog reference, drawn in Magic (194.5 um by 228.9 um). nitro_seq
-is the wake-up sequencer in sg13g2_stdcell, which raises boost for six clock periods after en and ready after
-forty, at a 1 MHz clock.
+is the wake-up sequencer in sg13g2_stdcell. It raises boost with en and counts six clock periods after its
+two-flop synchroniser before releasing it, and raises ready after forty, so at 1 MHz boost falls 7.5 us and
+ready rises 41.5 us after en.
 
 ## Where the figures come from
 
