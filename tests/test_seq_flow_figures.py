@@ -18,11 +18,11 @@ from seq_flow_figures import FigureError  # noqa: E402
 
 
 def case_files(folder=CASES):
-    return [os.path.join(folder, name) for name in ("sta.log", "route.json", "drc.rpt", "final.json")]
+    return [os.path.join(folder, name) for name in ("sta.txt", "route.json", "drc.rpt", "final.json")]
 
 
 def copy_cases(tmp_path):
-    for name in ("sta.log", "route.json", "drc.rpt", "final.json"):
+    for name in ("sta.txt", "route.json", "drc.rpt", "final.json"):
         shutil.copy(os.path.join(CASES, name), tmp_path / name)
     return case_files(str(tmp_path))
 
