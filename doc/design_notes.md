@@ -416,6 +416,7 @@ four delay cells on the en and rst_n paths to meet removal at the fast corner wi
 | A failed simulation left no log | `set -e` stopped the script before the log was printed | the script prints the log before it exits |
 | Times printed in ps | `%0t` follows the time precision | times printed in ns by hand |
 | Icarus printed "sorry" lines for the cells' ifnone specify paths | Icarus does not support them | those lines are filtered, and any other message still fails the test |
+| The figure reader's tests failed in a clean clone, while they passed in the working tree | their timing case was named `sta.log`, which `.gitignore` leaves out | the case is `tests/cases/seq_flow/sta.txt` |
 
 ## Open points
 
