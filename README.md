@@ -56,7 +56,8 @@ transistor-level sequencer in the loop where the bench has one. signoff marks th
 "met on the schematic", because the sequencer in them has no layout. "Model" means the real-number model on
 parameters from the same run, and "logic" the sequencer's own benches and flow. The corners are tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, worst-case passives) and ff_hot (ff, 1.32 V, 70 C, best-case
-passives).
+passives). A later clean-clone run, after the sequencer's flow figures moved into a script of their own, gave
+the same table in 1404 s.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
