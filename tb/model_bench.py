@@ -37,35 +37,24 @@ PARAMETERS = ("temp_c", "temp_ref_c", "vset_ref", "vset_slope", "vset_curve", "v
 # parameter fits
 
 def fit_quadratic(temperatures, values, reference):
-    """Least-squares v0 + a (T - Tref) + b (T - Tref)^2, exact through three points."""
-    if len(temperatures) < 3 or len(set(temperatures)) < 3:
-        raise MeasureError("a quadratic needs three temperatures")
-    sums = [[0.0] * 3 for _ in range(3)]
-    rhs = [0.0] * 3
-    for temperature, value in zip(temperatures, values):
-        powers = [(temperature - reference) ** k for k in range(3)]
-        for row in range(3):
-            rhs[row] += powers[row] * value
-            for col in range(3):
-                sums[row][col] += powers[row] * powers[col]
-    return solve3(sums, rhs)
+    """v0 + a (T - Tref) + b (T - Tref)^2 through exactly three points, by divided differences."""
+    if len(temperatures) != 3 or len(set(temperatures)) != 3:
+        raise MeasureError("a quadratic needs three distinct temperatures")
+    (x0, y0), (x1, y1), (x2, y2) = [(t - reference, v) for t, v in zip(temperatures, values)]
+    first = (y1 - y0) / (x1 - x0)
+    curve = ((y2 - y1) / (x2 - x1) - first) / (x2 - x0)
+    return [y0 - first * x0 + curve * x0 * x1, first - curve * (x0 + x1), curve]
 
 
-def solve3(matrix, rhs):
-    """Gaussian elimination with partial pivoting on a 3 x 3 system."""
-    rows = [list(matrix[k]) + [rhs[k]] for k in range(3)]
-    for col in range(3):
-        pivot = max(range(col, 3), key=lambda k: abs(rows[k][col]))
-        if rows[pivot][col] == 0:
-            raise MeasureError("singular fit")
-        rows[col], rows[pivot] = rows[pivot], rows[col]
-        for k in range(col + 1, 3):
-            factor = rows[k][col] / rows[col][col]
-            rows[k] = [a - factor * b for a, b in zip(rows[k], rows[col])]
-    solution = [0.0] * 3
-    for k in (2, 1, 0):
-        solution[k] = (rows[k][3] - sum(rows[k][j] * solution[j] for j in range(k + 1, 3))) / rows[k][k]
-    return solution
+def read_run(folder, name, end_key):
+    """A deck's NAME.dat and NAME.par, refused when the run stopped before the time named by end_key."""
+    table = read_table(os.path.join(folder, f"{name}.dat"))
+    params = read_params(os.path.join(folder, f"{name}.par"))
+    time = column(table, "time")
+    end = need(params, end_key)
+    if time[-1] < end * (1 - 1e-6):
+        raise MeasureError(f"{name} run ended at {time[-1]:g} s, before {end:g} s")
+    return table, params, time
 
 
 def settle_params(path):
@@ -85,12 +74,9 @@ def settle_params(path):
 
 def step_params(folder):
     """Settled output, small-step time constant and supply currents at the corner's temperature."""
-    table = read_table(os.path.join(folder, "step.dat"))
-    params = read_params(os.path.join(folder, "step.par"))
-    time, vref, idda = column(table, "time"), column(table, "vref"), column(table, "idda")
+    table, params, time = read_run(folder, "step", "t_end")
+    vref, idda = column(table, "vref"), column(table, "idda")
     t_step, t_off, t_end = need(params, "t_step"), need(params, "t_off"), need(params, "t_end")
-    if time[-1] < t_end * (1 - 1e-6):
-        raise MeasureError(f"step run ended at {time[-1]:g}, before {t_end:g}")
     drift = drift_pct(time, vref, t_step - 50e-6, t_step)
     if drift > SETTLED_DRIFT_PCT:
         raise MeasureError(f"step run: vref moved {drift:.3g}% over the 50 us before the step")
@@ -119,12 +105,9 @@ def precharge_params(folder):
     With a = exp(-T / 2 tau) over the boost time T, v(T/2) / v(T) = 1 / (1 + a), so the model's boost ends
     where the transistors' does.
     """
-    table = read_table(os.path.join(folder, "precharge.dat"))
-    params = read_params(os.path.join(folder, "precharge.par"))
-    time, vref, idda = column(table, "time"), column(table, "vref"), column(table, "idda")
+    table, params, time = read_run(folder, "precharge", "t_release")
+    vref, idda = column(table, "vref"), column(table, "idda")
     t_en, t_release = need(params, "t_en"), need(params, "t_release")
-    if time[-1] < t_release * (1 - 1e-6):
-        raise MeasureError("precharge run ended early")
     half = value_at(time, vref, 0.5 * (t_en + t_release))
     end = value_at(time, vref, t_release)
     if half <= 0 or end <= 0:
@@ -149,12 +132,9 @@ def release_params(folder, c_out):
     The current into the holding source gives the charge step at release and the loop's current excess
     or deficit against its value at the end of the run, which decays to zero.
     """
-    table = read_table(os.path.join(folder, "release.dat"))
-    params = read_params(os.path.join(folder, "release.par"))
-    time, current = column(table, "time"), column(table, "ihold")
+    table, params, time = read_run(folder, "release", "t_end")
+    current = column(table, "ihold")
     t_release, t_end = need(params, "t_release"), need(params, "t_end")
-    if time[-1] < t_end * (1 - 1e-6):
-        raise MeasureError("release run ended early")
     final = mean_between(time, current, t_end - 5e-6, t_end)
     after = value_at(time, current, t_release + KICK_WINDOW)
     charge = mean_between(time, current, t_release, t_release + KICK_WINDOW) * KICK_WINDOW - after * KICK_WINDOW
@@ -225,12 +205,9 @@ def energy(time, idda, vdd, start, end):
 
 def transistor_figures(folder, reference, vdd, ready):
     """Wake-up of nitro_ref alone against the settled value of the step run, and its energy up to ready."""
-    table = read_table(os.path.join(folder, "wake.dat"))
-    params = read_params(os.path.join(folder, "wake.par"))
-    time, vref = column(table, "time"), column(table, "vref")
+    table, params, time = read_run(folder, "wake", "t_end")
+    vref = column(table, "vref")
     t_en, t_end = need(params, "t_en"), need(params, "t_end")
-    if time[-1] < t_end * (1 - 1e-6):
-        raise MeasureError("wake run ended early")
     ip = abs(value_at(time, column(table, "ip"), t_end))
     if abs(ip - reference["ip"]) > IP_RATIO * reference["ip"]:
         raise MeasureError(f"wake run: I_P of {ip * 1e9:.3g} nA at the end is not within {IP_RATIO:.0%} "

@@ -193,3 +193,10 @@ def test_error_both_orders():
 def test_parameters_complete(tmp_path):
     with pytest.raises(MeasureError):
         model_bench.write_params(str(tmp_path / "params.txt"), {"temp_c": 27}, "tt", "cells.spice")
+
+
+def test_run_that_stopped_early_fails(tmp_path):
+    release_case(tmp_path, 2e-9, 8e-6)
+    write_par(tmp_path, "release.par", {"t_release": 8.5e-6, "t_end": 80e-6})
+    with pytest.raises(MeasureError, match="release run ended at 6e-05 s, before 8e-05 s"):
+        model_bench.release_params(str(tmp_path), 2.5e-12)

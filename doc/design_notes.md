@@ -415,7 +415,7 @@ four delay cells on the en and rst_n paths to meet removal at the fast corner wi
 | The netlist would not compile | the kit's cell models need the primitives in `sg13g2_udp.v` | both files are read |
 | A failed simulation left no log | `set -e` stopped the script before the log was printed | the script prints the log before it exits |
 | Times printed in ps | `%0t` follows the time precision | times printed in ns by hand |
-| Icarus printed "sorry" lines for the cells' ifnone specify paths | Icarus does not support them | those lines are filtered, and any other message still fails the test |
+| Icarus printed "sorry" lines for the cells' ifnone specify paths | Icarus does not support them | those lines are dropped from the compile log that the test shows, and every other line is still shown |
 | The figure reader's tests failed in a clean clone, while they passed in the working tree | their timing case was named `sta.log`, which `.gitignore` leaves out | the case is `tests/cases/seq_flow/sta.txt` |
 
 ## Open points
