@@ -119,6 +119,8 @@ set floorplan {
           xcore.xm5_1 dummy auto:xcore auto:xbias}
     {pmos auto:xpower}
     {nmos auto:xpower}
+    {pmos auto:xboost}
+    {nmos auto:xboost}
 }
 
 proc expand_rows {floorplan devices max_row pitch} {
