@@ -53,11 +53,17 @@ proc flatten {cells} {
                 lassign [split $pair =] key value
                 dict set params $key [size_of $value]
             }
+            # one finger of w by l is drawn for each device, in a row tied to its rail
+            set type [string map {sg13_lv_ ""} $model]
+            if {$type ni {nmos pmos}} { error "$block $name: $model is not drawn" }
+            dict for {key value} $params {
+                if {$key ni {w l} && !($key in {m nf} && $value == 1)} { error "$block $name: $key=$value is not drawn" }
+            }
+            if {$b ne [expr {$type eq "nmos" ? "vss" : "vdda"}]} { error "$block $name: body $b is not its row's rail" }
             set nets {}
             foreach net [list $d $g $s $b] {
                 lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : "[lindex $item 0].$net"}]
             }
-            regsub {sg13_lv_} $model {} type
             dict set devices [lindex $item 0].$name [list $type [dict get $params w] [dict get $params l] {*}$nets]
         }
     }
@@ -153,6 +159,7 @@ proc expand_rows {floorplan devices max_row pitch} {
             }
         }
         if {!$fill} { lappend rows [list $type $items $centre]; continue }
+        if {[llength $items] == 0} continue
 
         # rows that take automatic items wrap into rows of about equal length
         set sizes {}
@@ -190,6 +197,10 @@ set rows [expand_rows $floorplan $devices $max_row $pitch]
 
 set strip_height 0.30
 set device_base 0.90
+
+# Magic writes nBuLay under every tied NWell, and reading that GDS back it takes an NWell under
+# 2.28 um across for a PNP's base, so the PMOS in it lose their body. Every row well is kept larger.
+set well_min 2.5
 set ports {vdda vss en boost vref}
 
 proc rail {type} { return [expr {$type eq "nmos" ? "vss" : "vdda"}] }
@@ -258,6 +269,7 @@ foreach row $rows {
         set cursor [expr {$origin + $right + $pitch}]
         set top [expr {max($top, [lindex $bbox 3] + $lift, $gy + $lift + 0.6)}]
     }
+    if {$type eq "pmos"} { set top [expr {max($top, $well_min + 0.1)}] }
     puts "row [llength $placed]: $type, [llength $resolved] devices, [format %.1f $cursor] um"
     lappend placed $devices_in_row
     lappend row_top $top
@@ -306,6 +318,9 @@ proc spaced {nets} {
     }
     return $slots
 }
+foreach net $quiet {
+    if {[lsearch -exact [concat {*}$row_nets] $net] < 0} { error "quiet net $net is on no track" }
+}
 set trunk_slots [spaced $trunks]
 proc trunk_x {net} {
     global trunk_slots track
@@ -313,16 +328,21 @@ proc trunk_x {net} {
 }
 set rows_x [expr {[llength $trunk_slots] * $track + 2.0}]
 
-# tracks of each channel: trunk nets one a track, then row-local nets packed left to right
+# tracks of each channel: trunk nets and quiet row-local nets one a track, then the other row-local
+# nets packed left to right
 set row_tracks {}
 foreach pins_in_row $channel_pins nets $row_nets {
     set tracks {}
-    foreach net [spaced [lmap net $trunks {expr {[lsearch -exact $nets $net] >= 0 ? $net : [continue]}}]] {
+    set alone [lmap net $trunks {expr {[lsearch -exact $nets $net] >= 0 ? $net : [continue]}}]
+    foreach net $nets {
+        if {[lsearch -exact $quiet $net] >= 0 && [lsearch -exact $alone $net] < 0} { lappend alone $net }
+    }
+    foreach net [spaced $alone] {
         lappend tracks [expr {$net eq "" ? {} : [list $net]}]
     }
     set spans {}
     foreach net $nets {
-        if {[lsearch -exact $trunks $net] >= 0} continue
+        if {[lsearch -exact $alone $net] >= 0} continue
         set xs {}
         foreach pin $pins_in_row {
             if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 1] }
@@ -388,6 +408,7 @@ foreach row $rows devices_in_row $placed base $row_y top $row_top pins_in_row $c
         }
     }
     set left_end [expr {$rows_x - 1.0}]
+    if {$type eq "pmos"} { set right_end [expr {max($right_end, $left_end + $well_min)}] }
 
     # devices
     foreach device $devices_in_row {
