@@ -57,12 +57,16 @@ proc flatten {cells} {
             set type [string map {sg13_lv_ ""} $model]
             if {$type ni {nmos pmos}} { error "$block $name: $model is not drawn" }
             dict for {key value} $params {
-                if {$key ni {w l} && !($key in {m nf} && $value == 1)} { error "$block $name: $key=$value is not drawn" }
+                if {$key ni {w l} && !($key in {m nf} && $value == 1)} {
+                    error "$block $name: $key=$value is not drawn"
+                }
             }
-            if {$b ne [expr {$type eq "nmos" ? "vss" : "vdda"}]} { error "$block $name: body $b is not its row's rail" }
             set nets {}
             foreach net [list $d $g $s $b] {
                 lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : "[lindex $item 0].$net"}]
+            }
+            if {[lindex $nets 3] ne [expr {$type eq "nmos" ? "vss" : "vdda"}]} {
+                error "$block $name: body [lindex $nets 3] is not its row's rail"
             }
             dict set devices [lindex $item 0].$name [list $type [dict get $params w] [dict get $params l] {*}$nets]
         }
@@ -199,8 +203,10 @@ set strip_height 0.30
 set device_base 0.90
 
 # Magic writes nBuLay under every tied NWell, and reading that GDS back it takes an NWell under
-# 2.28 um across for a PNP's base, so the PMOS in it lose their body. Every row well is kept larger.
+# 2.28 um across for a PNP's base, so the PMOS in it lose their body. A PMOS row of small devices
+# is made taller to keep its well 2.5 um high (a row is always longer than that).
 set well_min 2.5
+
 set ports {vdda vss en boost vref}
 
 proc rail {type} { return [expr {$type eq "nmos" ? "vss" : "vdda"}] }
@@ -408,7 +414,6 @@ foreach row $rows devices_in_row $placed base $row_y top $row_top pins_in_row $c
         }
     }
     set left_end [expr {$rows_x - 1.0}]
-    if {$type eq "pmos"} { set right_end [expr {max($right_end, $left_end + $well_min)}] }
 
     # devices
     foreach device $devices_in_row {
@@ -484,8 +489,10 @@ foreach row $rows devices_in_row $placed base $row_y top $row_top pins_in_row $c
                 via via3 metal3 metal4 [trunk_x $net] $track_y
                 dict lappend trunk_ys $net $track_y
             }
-            paint_box metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$track_y - 0.15}] \
-                [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$track_y + 0.15}]
+            # a net with one pin in the channel still needs the minimum Metal3 area
+            set track_left [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+            set track_right [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $track_left + 0.5)}]
+            paint_box metal3 $track_left [expr {$track_y - 0.15}] $track_right [expr {$track_y + 0.15}]
         }
     }
     dict lappend trunk_ys $supply $strip_y
