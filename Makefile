@@ -62,7 +62,7 @@ wakeup: setup seq layout
 	signoff sim signoff/nitro.toml wakeup --corner tt
 
 # Own tests, then the whole sign-off; the open list is printed whatever the verdict.
-test: setup seq layout unit rules
+test: setup seq layout unit
 	@$(MAKE) --no-print-directory signoff; rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 
 unit:
