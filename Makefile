@@ -68,49 +68,40 @@ test: setup seq layout unit
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Crossings of the specification's ranges, each block's shortest bench once, outside CI. Each run gets its
-# own folder and log under build/crossings/CROSSING/, and a status file with signoff's exit code and the
-# wall time. A run that stops or leaves a row unmeasured is printed as FAILED, and the target then ends
-# non-zero. A missed row is printed and counted, and does not change the exit code.
-CROSSINGS := ss_cold_typ ff_hot_low ss_cold_high ss_cold_bcs ff_hot_wcs
-CROSSING_BENCHES := wakeup iq startup line tc
-CROSSING_JOBS := 3
-CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossings/$(crossing)/$(bench).status))
-
-# Supply and temperature of each crossing, as in tb/crossings.toml. The iq bench is held at its crossing's
-# logic supply, so the split-supply row adds no run of its own, and the line bench, whose row is at 27 C,
-# runs at its crossing's temperature.
-CROSSING_VDD_ss_cold_typ := 1.08
-CROSSING_VDD_ff_hot_low := 1.08
-CROSSING_VDD_ss_cold_high := 1.32
-CROSSING_VDD_ss_cold_bcs := 1.08
-CROSSING_VDD_ff_hot_wcs := 1.32
-CROSSING_TEMP_ss_cold_typ := 0
-CROSSING_TEMP_ff_hot_low := 70
-CROSSING_TEMP_ss_cold_high := 0
-CROSSING_TEMP_ss_cold_bcs := 0
-CROSSING_TEMP_ff_hot_wcs := 70
-crossing_at = $(if $(filter iq,$(2)),--at vddd=$(CROSSING_VDD_$(1)))$(if $(filter line,$(2)),--at temp=$(CROSSING_TEMP_$(1)))
+# Crossings outside CI: the macro-alone wake-up at every process, both supply ends and both temperature
+# ends (tb/crossings.toml), and tt at 1.2 V and 27 C as the feed current's reference. Each case gets its
+# own folder and log under build/crossings/, and a status file with signoff's exit code and the wall time.
+# A run that stops or leaves a row unmeasured is printed as FAILED, and the target then ends non-zero. A
+# missed row is printed and counted, and does not change the exit code. CROSSING_FLAGS=--schematic runs
+# the schematic. Each signoff sim gets -j 1, because it would otherwise run a case's points side by side.
+CROSSING_BENCH := wakeup_ref
+CROSSING_JOBS := 2
+CROSSING_FLAGS :=
+CROSSING_REFERENCE := tt
+CROSSING_CASES := $(foreach process,tt ss ff sf fs,$(foreach supply,low high,$(foreach temperature,cold hot,$(process)_$(supply)_$(temperature))))
+CROSSING_RUNS := $(foreach case,$(CROSSING_REFERENCE) $(CROSSING_CASES),build/crossings/$(case).status)
 
 crossings: setup seq layout
 	rm -rf build/crossings
 	-$(MAKE) --no-print-directory -j$(CROSSING_JOBS) crossing-runs
-	@$(MAKE) --no-print-directory crossing-report
+	@$(MAKE) --no-print-directory crossing-report; report=$$?; \
+	$(PYTHON) scripts/crossing_summary.py build/crossings $(CROSSING_BENCH) $(CROSSING_REFERENCE) $(CROSSING_CASES); \
+	summary=$$?; test $$report = 0 && test $$summary = 0
 
 # A run has figures when signoff printed a row for it and left none unmeasured. signoff exits non-zero for
 # a missed row too, so its exit code alone can't tell a miss from a stop.
 crossing-report:
 	@failed=0; missed=0; \
-	for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
-	  run=build/crossings/$$crossing/$$bench; \
-	  read status seconds < $$run.status 2>/dev/null || { status=none; seconds=0; }; \
+	for case in $(CROSSING_REFERENCE) $(CROSSING_CASES); do \
+	  run=build/crossings/$$case; \
+	  { read status seconds < $$run.status; } 2>/dev/null || { status=none; seconds=0; }; \
 	  if [ "$$status" = none ] || ! grep -q "^row " $$run.log 2>/dev/null || grep -q "not measured" $$run.log; then \
 	    verdict="FAILED, no figures"; failed=$$((failed + 1)); \
 	  elif grep -q "^row .*, missed" $$run.log; then verdict="ran, missed a row"; missed=$$((missed + 1)); \
 	  else verdict="ran, every row met"; fi; \
-	  echo "== $$bench at $$crossing: $$verdict (exit $$status, $$seconds s)"; \
+	  echo "== $(CROSSING_BENCH) at $$case: $$verdict (exit $$status, $$seconds s)"; \
 	  grep -v "^Not a sign-off" $$run.log 2>/dev/null | cut -c1-400; \
-	done; done; \
+	done; \
 	echo "crossing runs: $(words $(CROSSING_RUNS)), without figures: $$failed, with a missed row: $$missed"; \
 	test $$failed = 0
 
@@ -118,9 +109,9 @@ crossing-runs: $(CROSSING_RUNS)
 
 build/crossings/%.status:
 	@mkdir -p $(@D)
-	@echo "crossing run: $(*F) at $(*D)"
+	@echo "crossing run: $(CROSSING_BENCH) at $*"
 	@start=$$(date +%s); \
-	signoff sim tb/crossings.toml $(*F) --corner $(*D) --samples 0 $(call crossing_at,$(*D),$(*F)) \
+	signoff sim tb/crossings.toml $(CROSSING_BENCH) --corner $* --samples 0 -j 1 $(CROSSING_FLAGS) \
 	  --out build/crossings/$* > build/crossings/$*.log 2>&1; \
 	echo "$$? $$(($$(date +%s) - start))" > $@
 
