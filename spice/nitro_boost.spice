@@ -1,82 +1,115 @@
-* nitro_boost: boost references and the replicas of vref and the bias lines
+* nitro_boost: specific-current cell and the replicas of vref and the bias lines that it feeds
 .subckt nitro_boost vdda vss pre pre_n feed_gate replica nrep prep
 
-* first boost reference, about 0.3 uA at tt
-xref_sw ref_top pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
-xref_p ref_gate ref_gate ref_top vdda sg13_lv_pmos w=2u l=2u
-* holds the feeds off between boosts
-xref_off ref_gate pre vdda vdda sg13_lv_pmos w=0.15u l=1u
-* string, 80 um of 0.15 um NMOS
-xref_r0 ref_gate pre ref_r1 vss sg13_lv_nmos w=0.15u l=10u
-xref_r1 ref_r1 pre ref_r2 vss sg13_lv_nmos w=0.15u l=10u
-xref_r2 ref_r2 pre ref_r3 vss sg13_lv_nmos w=0.15u l=10u
-xref_r3 ref_r3 pre ref_r4 vss sg13_lv_nmos w=0.15u l=10u
-xref_r4 ref_r4 pre ref_r5 vss sg13_lv_nmos w=0.15u l=10u
-xref_r5 ref_r5 pre ref_r6 vss sg13_lv_nmos w=0.15u l=10u
-xref_r6 ref_r6 pre ref_r7 vss sg13_lv_nmos w=0.15u l=10u
-xref_r7 ref_r7 pre vss vss sg13_lv_nmos w=0.15u l=10u
+* The cell is a small copy of the bias loop. Its MOS resistor is gated by cell_gate, a diode
+* stack that sits where VREF sits, so its current follows I_P over process, supply and
+* temperature. It runs only while pre is high.
 
-* second boost reference, about 0.23 uA at tt
-* The V_GS of one M4 unit is forced across a copy of the string, so the current
-* tracks the threshold of M4 across the corners.
-xcref_sw cref_top pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
-* wide, so the follower keeps 0.13 V of drain voltage at 1.08 V
-xcref_p feed_gate feed_gate cref_top vdda sg13_lv_pmos w=4u l=2u
-xcref_pg cref_drive feed_gate cref_top vdda sg13_lv_pmos w=4u l=2u
-xcref_follow feed_gate cref_drive cref_sense vss sg13_lv_nmos w=4u l=1u
-* one M4 unit
-xcref_sense cref_drive cref_sense vss vss sg13_lv_nmos w=0.15u l=8u
-xcref_r0 cref_sense pre cref_r1 vss sg13_lv_nmos w=0.15u l=10u
-xcref_r1 cref_r1 pre cref_r2 vss sg13_lv_nmos w=0.15u l=10u
-xcref_r2 cref_r2 pre cref_r3 vss sg13_lv_nmos w=0.15u l=10u
-xcref_r3 cref_r3 pre cref_r4 vss sg13_lv_nmos w=0.15u l=10u
-xcref_r4 cref_r4 pre cref_r5 vss sg13_lv_nmos w=0.15u l=10u
-xcref_r5 cref_r5 pre cref_r6 vss sg13_lv_nmos w=0.15u l=10u
-xcref_r6 cref_r6 pre cref_r7 vss sg13_lv_nmos w=0.15u l=10u
-xcref_r7 cref_r7 pre vss vss sg13_lv_nmos w=0.15u l=10u
-xcref_off feed_gate pre vdda vdda sg13_lv_pmos w=0.15u l=1u
-xcref_drive_off cref_drive pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
-* start-up of the reference loop, about 40 nA
-xcref_start cref_drive ref_gate cref_top vdda sg13_lv_pmos w=0.3u l=2u
+* cell supply switch
+xsw cell_top pre_n vdda vdda sg13_lv_pmos w=4u l=0.5u
 
-* replica feed, 1.22 uA at tt, mostly from the second reference
-xfeed_sw0 feed_top0 pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
-xfeed_p0 replica ref_gate feed_top0 vdda sg13_lv_pmos w=0.6u l=2u
-xfeed_sw1 feed_top1 pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
-xfeed_p1 replica feed_gate feed_top1 vdda sg13_lv_pmos w=4u l=2u
-xfeed_sw2 feed_top2 pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
-xfeed_p2 replica feed_gate feed_top2 vdda sg13_lv_pmos w=4u l=2u
-xfeed_sw3 feed_top3 pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
-xfeed_p3 replica feed_gate feed_top3 vdda sg13_lv_pmos w=4u l=2u
-xfeed_sw4 feed_top4 pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
-xfeed_p4 replica feed_gate feed_top4 vdda sg13_lv_pmos w=4u l=2u
-xfeed_sw5 feed_top5 pre_n vdda vdda sg13_lv_pmos w=2u l=0.5u
-xfeed_p5 replica feed_gate feed_top5 vdda sg13_lv_pmos w=4u l=2u
+* mirror units, strong inversion at about 0.7 uA, small so the cell starts within 1 us
+xpa feed_gate feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
+xpb cell_n feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
+xpc cell_gate feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
 
-* replica, four M4 units in parallel
-xreplica0 replica replica vss vss sg13_lv_nmos w=0.15u l=8u
-xreplica1 replica replica vss vss sg13_lv_nmos w=0.15u l=8u
-xreplica2 replica replica vss vss sg13_lv_nmos w=0.15u l=8u
-xreplica3 replica replica vss vss sg13_lv_nmos w=0.15u l=8u
+* pair, K = 2 in weak inversion at the current density of M1, 20 um2 units
+xm1_0 cell_n cell_n vss vss sg13_lv_nmos w=10u l=2u
+xm1_1 cell_n cell_n vss vss sg13_lv_nmos w=10u l=2u
+xcas feed_gate cell_gate m2_drain vss sg13_lv_nmos w=10u l=1u
+xm2_0 m2_drain cell_n cell_r vss sg13_lv_nmos w=10u l=2u
+xm2_1 m2_drain cell_n cell_r vss sg13_lv_nmos w=10u l=2u
+xm2_2 m2_drain cell_n cell_r vss sg13_lv_nmos w=10u l=2u
+xm2_3 m2_drain cell_n cell_r vss sg13_lv_nmos w=10u l=2u
 
-* bias line precharge
-* While boost is high, nbias and pbias are driven from replicas at the current
-* density of I_P, because I_P alone charges the tail gates too slowly.
-xbfeed_sw bfeed_top pre_n vdda vdda sg13_lv_pmos w=1u l=0.5u
-* about 5 I_P at tt
-xbfeed_p nrep feed_gate bfeed_top vdda sg13_lv_pmos w=1.2u l=2u
+* MOS resistor, MR units as in MR1, eleven and a third in parallel for about 53 I_P
+xmr_0 cell_r cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
+xmr_1 cell_r cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
+xmr_2 cell_r cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
+xmr_3 cell_r cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
+xmr_4 cell_r cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
+xmr_5 cell_r cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
+xmr_6 cell_r cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
+xmr_7 cell_r cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
+xmr_8 cell_r cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
+xmr_9 cell_r cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
+xmr_10 cell_r cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
+xmr_t0 cell_r cell_gate mr_t1 vss sg13_lv_nmos w=0.15u l=8u
+xmr_t1 mr_t1 cell_gate mr_t2 vss sg13_lv_nmos w=0.15u l=8u
+xmr_t2 mr_t2 cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
 
-* nbias replica, five M1 units
+* gate stack
+* Four 0.15/0.7 um devices in series need, at V_GS = VREF, a current that follows I_P within
+* about 5% over every process, supply and temperature corner. A longer unit overshoots at ff and
+* 70 C, a shorter one at ss and 0 C (doc/design_notes.md, Boost feed).
+xg_0 cell_gate cell_gate g_1 vss sg13_lv_nmos w=0.15u l=0.7u
+xg_1 g_1 cell_gate g_2 vss sg13_lv_nmos w=0.15u l=0.7u
+xg_2 g_2 cell_gate g_3 vss sg13_lv_nmos w=0.15u l=0.7u
+xg_3 g_3 cell_gate g_foot vss sg13_lv_nmos w=0.15u l=0.7u
+xg_sw g_foot pre vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* power-down levels
+* feed_gate is held low and cell_gate high, so the cell comes out of power-down at a large
+* current and falls to its operating point from above, clear of its zero-current state. The
+* gate stack's foot switch keeps the cell_gate clamp from drawing current.
+xon_g cell_gate pre vdda vdda sg13_lv_pmos w=0.15u l=1u
+xoff_f feed_gate pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_n cell_n pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_r cell_r pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_d m2_drain pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* vref replica, two stacks at about the gate stack's current density
+* The 0.48 um unit sets the precharge on the settled output at tt.
+xpd_0 replica feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
+xpd_1 replica feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
+xra_0 replica replica ra_1 vss sg13_lv_nmos w=0.15u l=0.48u
+xra_1 ra_1 replica ra_2 vss sg13_lv_nmos w=0.15u l=0.48u
+xra_2 ra_2 replica ra_3 vss sg13_lv_nmos w=0.15u l=0.48u
+xra_3 ra_3 replica vss vss sg13_lv_nmos w=0.15u l=0.48u
+xrb_0 replica replica rb_1 vss sg13_lv_nmos w=0.15u l=0.48u
+xrb_1 rb_1 replica rb_2 vss sg13_lv_nmos w=0.15u l=0.48u
+xrb_2 rb_2 replica rb_3 vss sg13_lv_nmos w=0.15u l=0.48u
+xrb_3 rb_3 replica vss vss sg13_lv_nmos w=0.15u l=0.48u
+xoff_rep replica pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_ra1 ra_1 pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_ra2 ra_2 pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_ra3 ra_3 pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_rb1 rb_1 pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_rb2 rb_2 pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_rb3 rb_3 pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* nbias replica feed, about 10 I_P from five mirror units in series
+xpe_0 pe_1 feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
+xpe_1 pe_2 feed_gate pe_1 vdda sg13_lv_pmos w=1u l=2.5u
+xpe_2 pe_3 feed_gate pe_2 vdda sg13_lv_pmos w=1u l=2.5u
+xpe_3 pe_4 feed_gate pe_3 vdda sg13_lv_pmos w=1u l=2.5u
+xpe_4 sink_gate feed_gate pe_4 vdda sg13_lv_pmos w=1u l=2.5u
+
+* sink cascode level, nrep plus one cascode's gate-source voltage
+* In weak inversion at 70 C nbias is only 3 U_T, where the M1 units are not yet saturated, so
+* the sinks must see the drain voltage of M1. Long units keep this diode saturated too.
+xcref_0 sink_gate sink_gate nrep vss sg13_lv_nmos w=1u l=4u
+xcref_1 sink_gate sink_gate nrep vss sg13_lv_nmos w=1u l=4u
+xcref_2 sink_gate sink_gate nrep vss sg13_lv_nmos w=1u l=4u
+xcref_3 sink_gate sink_gate nrep vss sg13_lv_nmos w=1u l=4u
+xcref_4 sink_gate sink_gate nrep vss sg13_lv_nmos w=1u l=4u
+xoff_cg sink_gate pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* nbias replica, ten M1 units
 xnrep0 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
 xnrep1 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
 xnrep2 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
 xnrep3 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
 xnrep4 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
-* one width unit per M1 unit, as in nitro_bias
-xnrep_sw nrep_foot pre vss vss sg13_lv_nmos w=0.75u l=0.5u
+xnrep5 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
+xnrep6 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
+xnrep7 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
+xnrep8 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
+xnrep9 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
+xnrep_sw nrep_foot pre vss vss sg13_lv_nmos w=1.5u l=0.5u
 xnrep_off nrep pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* pbias replica, eight mirror units on seven M1 units
+* pbias replica, eight mirror units on eight M1 units
 xprep_sw prep_top pre_n vdda vdda sg13_lv_pmos w=1u l=0.5u
 xprep0 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
 xprep1 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
@@ -86,9 +119,12 @@ xprep4 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
 xprep5 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
 xprep6 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
 xprep7 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
-* The cascode holds the sinks' drains near nbias, and seven sinks on eight
-* units take out the rest of their drain-voltage error.
-xpcas prep replica psink_drain vss sg13_lv_nmos w=2u l=1u
+xprep_off prep pre vdda vdda sg13_lv_pmos w=0.15u l=1u
+* three cascodes against five in the level diode, which offsets their higher drain voltage
+xpcas_0 prep sink_gate psink_drain vss sg13_lv_nmos w=1u l=4u
+xpcas_1 prep sink_gate psink_drain vss sg13_lv_nmos w=1u l=4u
+xpcas_2 prep sink_gate psink_drain vss sg13_lv_nmos w=1u l=4u
+xoff_pd psink_drain pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpsink0 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
 xpsink1 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
 xpsink2 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
@@ -96,7 +132,7 @@ xpsink3 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
 xpsink4 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
 xpsink5 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
 xpsink6 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
-* stacked, because prep floats in power-down
+xpsink7 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
 xpsink_swa psink_foot pre psink_sw_mid vss sg13_lv_nmos w=2.1u l=0.5u
 xpsink_swb psink_sw_mid pre vss vss sg13_lv_nmos w=2.1u l=0.5u
 
