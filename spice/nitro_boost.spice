@@ -11,18 +11,21 @@ xsw cell_top pre_n vdda vdda sg13_lv_pmos w=4u l=0.5u
 * mirror units, strong inversion at about 0.7 uA, small so the cell starts within 1 us
 xpa feed_gate feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
 xpb cell_n feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
-xpc cell_gate feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
+xpc_0 cell_gate feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
+xpc_1 cell_gate feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
 
-* pair, K = 2 in weak inversion at the current density of M1, 20 um2 units
-xm1_0 cell_n cell_n vss vss sg13_lv_nmos w=10u l=2u
-xm1_1 cell_n cell_n vss vss sg13_lv_nmos w=10u l=2u
-xcas feed_gate cell_gate m2_drain vss sg13_lv_nmos w=10u l=1u
-xm2_0 m2_drain cell_n cell_r vss sg13_lv_nmos w=10u l=2u
-xm2_1 m2_drain cell_n cell_r vss sg13_lv_nmos w=10u l=2u
-xm2_2 m2_drain cell_n cell_r vss sg13_lv_nmos w=10u l=2u
-xm2_3 m2_drain cell_n cell_r vss sg13_lv_nmos w=10u l=2u
+* pair, K = 2 in weak inversion, 10 um2 units
+* At twice the current density of 10/2 um units the cell holds its current against I_P at ff
+* and 70 C, where the larger units let it run 8% high.
+xm1_0 cell_n cell_n vss vss sg13_lv_nmos w=5u l=2u
+xm1_1 cell_n cell_n vss vss sg13_lv_nmos w=5u l=2u
+xcas feed_gate cell_gate m2_drain vss sg13_lv_nmos w=5u l=1u
+xm2_0 m2_drain cell_n cell_r vss sg13_lv_nmos w=5u l=2u
+xm2_1 m2_drain cell_n cell_r vss sg13_lv_nmos w=5u l=2u
+xm2_2 m2_drain cell_n cell_r vss sg13_lv_nmos w=5u l=2u
+xm2_3 m2_drain cell_n cell_r vss sg13_lv_nmos w=5u l=2u
 
-* MOS resistor, MR units as in MR1, eleven and a third in parallel for about 53 I_P
+* MOS resistor, MR units as in MR1, about eleven and five sixths in parallel for 56 I_P
 xmr_0 cell_r cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
 xmr_1 cell_r cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
 xmr_2 cell_r cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
@@ -37,8 +40,10 @@ xmr_10 cell_r cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
 xmr_t0 cell_r cell_gate mr_t1 vss sg13_lv_nmos w=0.15u l=8u
 xmr_t1 mr_t1 cell_gate mr_t2 vss sg13_lv_nmos w=0.15u l=8u
 xmr_t2 mr_t2 cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
+xmr_h0 cell_r cell_gate mr_h1 vss sg13_lv_nmos w=0.15u l=8u
+xmr_h1 mr_h1 cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
 
-* gate stack
+* gate stacks, two on two mirror units
 * Four 0.15/0.7 um devices in series need, at V_GS = VREF, a current that follows I_P within
 * about 5% over every process, supply and temperature corner. A longer unit overshoots at ff and
 * 70 C, a shorter one at ss and 0 C (doc/design_notes.md, Boost feed).
@@ -46,19 +51,23 @@ xg_0 cell_gate cell_gate g_1 vss sg13_lv_nmos w=0.15u l=0.7u
 xg_1 g_1 cell_gate g_2 vss sg13_lv_nmos w=0.15u l=0.7u
 xg_2 g_2 cell_gate g_3 vss sg13_lv_nmos w=0.15u l=0.7u
 xg_3 g_3 cell_gate g_foot vss sg13_lv_nmos w=0.15u l=0.7u
-xg_sw g_foot pre vss vss sg13_lv_nmos w=0.3u l=0.13u
+xh_0 cell_gate cell_gate h_1 vss sg13_lv_nmos w=0.15u l=0.7u
+xh_1 h_1 cell_gate h_2 vss sg13_lv_nmos w=0.15u l=0.7u
+xh_2 h_2 cell_gate h_3 vss sg13_lv_nmos w=0.15u l=0.7u
+xh_3 h_3 cell_gate g_foot vss sg13_lv_nmos w=0.15u l=0.7u
+xg_sw g_foot pre vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * power-down levels
 * feed_gate is held low and cell_gate high, so the cell comes out of power-down at a large
 * current and falls to its operating point from above, clear of its zero-current state. The
-* gate stack's foot switch keeps the cell_gate clamp from drawing current.
+* gate stacks' foot switch keeps the cell_gate clamp from drawing current.
 xon_g cell_gate pre vdda vdda sg13_lv_pmos w=0.15u l=1u
 xoff_f feed_gate pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoff_n cell_n pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoff_r cell_r pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoff_d m2_drain pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* vref replica, two stacks at about the gate stack's current density
+* vref replica, two stacks at about the gate stacks' current density
 * The 0.48 um unit sets the precharge on the settled output at tt.
 xpd_0 replica feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
 xpd_1 replica feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
@@ -120,10 +129,9 @@ xprep5 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
 xprep6 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
 xprep7 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
 xprep_off prep pre vdda vdda sg13_lv_pmos w=0.15u l=1u
-* three cascodes against five in the level diode, which offsets their higher drain voltage
+* two cascodes against five in the level diode, which offsets their higher drain voltage
 xpcas_0 prep sink_gate psink_drain vss sg13_lv_nmos w=1u l=4u
 xpcas_1 prep sink_gate psink_drain vss sg13_lv_nmos w=1u l=4u
-xpcas_2 prep sink_gate psink_drain vss sg13_lv_nmos w=1u l=4u
 xoff_pd psink_drain pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpsink0 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
 xpsink1 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
