@@ -228,6 +228,43 @@ device left triode and the slope grew; attempt 6 cut the replica's slope by abou
 at ff, 52 against 65 mV at ss, from 1.08 to 1.32 V), and neither touches the bias-line replicas. The best
 circuit remains the committed one, and both crossings stay in `signoff/pending` with its figures.
 
+## Boost feed
+
+The first boost references were triode strings gated by pre, so their current followed
+mu (vdda - V_TH) V_GS and the precharge moved by about 220 mV/V with the supply and -0.8 mV/K with
+temperature (Crossings). `spice/nitro_boost.spice` now feeds the vref replica and the bias-line
+replicas from a small copy of the bias loop. Its pair (K = 2, weak inversion at M1's current density)
+sets V_R = n U_T ln 2 across a bank of MR units, and the MR units are gated by cell_gate, a diode stack
+that sits where VREF sits. The cell's current then follows I_P, and the replica, a stack of the same
+kind at nearly the same current density, follows VREF.
+
+The stack's geometry came from a search before any cell was drawn. In a scratch deck we took VREF and
+I_P of the settled macro (schematic) at the 20 crossings of the five processes with 1.08 and 1.32 V
+and 0 and 70 C, then asked, for each candidate diode, what current it needs at V_GS = VREF, against
+I_P. The MR unit itself (0.15/8 um) needs 20.5 to 27.2 I_P, a spread of 28%, because at VREF it sits in
+strong inversion near its zero-temperature-coefficient point while I_P rises by 10 to 17% from 0 to
+70 C. Short narrow devices track much better: four 0.15/0.6 um devices in series spread 8.7%, a single
+0.15/0.5 um device 8.5%. At equilibrium an error e in that current moves the cell's gate by about
+e / (1/s - 1/V_ov), where s (about 0.13 V) is the stack's voltage per e-fold of current and V_ov
+(about 0.37 V) the MR overdrive, so 8.7% of spread becomes about 17 mV of precharge spread. The 0.8 um
+unit tracks ss over temperature but drifts at ff, the 0.5 um unit the other way round, so the gate stack
+uses 0.7 um units and the replica 0.48 um units (the length that centres the precharge at tt).
+
+Figures below are from a scratch deck of nitro_ref alone (en at 2 us, boost for 7.0 us, 2 pF): the
+precharge error is vref 10 ns before the release against vref at 200 us, and the bias-line errors are the
+currents of a mirror-unit copy on pbias and of an M1-unit copy on nbias at the same two times.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| First cell, twelve MR units, both stacks 0.15/0.6 um: precharge +0.2 to +22.7 mV over the 20 crossings, +19.5 mV from 0 to 70 C at ff (schematic) | the 0.6 um stack needs less current at ff and 70 C, and the cell's own loop gain doubles the error | gate stack 0.7 um, replica 0.48 um: -7.0 to +6.6 mV over the 20 crossings |
+| With four MR units and a weaker kick the cell sat at 0.21 to 0.45 uA over the corners and the precharge spread 45 mV | the start-up kick stayed partly on, because its detector's pull-up (a 0.15/40 um PMOS, about 80 nA) was close to the pull-down copy of the pair, and the cell ran at the kick's current | kick removed; the cell now starts from power-down levels that put it above its operating point |
+| The cell took 1 to 3.5 us to start with the kick, and the bias lines were 12 to 19% low at the end of boost at 70 C | the kick node charged through 27 nA into its detector's drains | feed_gate held low in power-down, so every mirror unit starts fully on |
+| Started from feed_gate low alone, the cell current fell to 30 to 70% of its value within 0.1 us and took 1.5 us to recover | the gate stack node lagged while the pair had charged, so the cell passed through a low-current state and climbed out slowly | cell_gate also held high in power-down, behind a foot switch on the stack; the cell now falls from above to within 5% in 0.7 to 1.0 us |
+| pbias 19 to 40% high at ff and 70 C while nbias was 8 to 10% high | the pbias replica's sinks, cascoded from the vref replica, sat at 0.3 V while M1 sits at nbias, only 76 mV (2.6 U_T) at ff and 70 C, where a weak-inversion NMOS is not yet saturated: at 0.3 V it carries 23% more (scratch DC deck) | a cascode level made by a diode on nrep, so the sinks see nbias; three cascodes on five level diodes offset the cascode's own drain-voltage shift. pbias is still 10 to 14% high at ff and 70 C |
+| A first cascode level of 2/1 um devices left the sinks 23 mV above nrep at ff and 70 C | that diode ran at 73 mV, itself not saturated, against 0.9 V on the cascodes | 1/4 um devices, which run at about 0.12 to 0.3 V |
+| Half of one MR unit moved the precharge by 11 mV and nbias by 10% at tt | the cell's loop gain of about 0.6 | the bank is eleven units and a three-unit string |
+| 2/5 um mirror units: the cell settled with a time constant of 0.7 to 0.8 us | 0.7 pF of mirror gates on feed_gate | 1/2.5 um units, still at about 0.2 V of overdrive |
+
 ## Wake-up under mismatch
 
 Under mismatch the bench's independent reference instance draws its own devices, so its settled output
