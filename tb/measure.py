@@ -397,7 +397,52 @@ def line(folder):
     }
 
 
-BENCHES = {"wakeup": wakeup, "cycle": cycle, "startup": startup, "iq": iq, "tc": tc, "line": line}
+# The settled value is taken just before pre falls, clear of its edge. A dead cell sits within the band of
+# its own near-zero current at once, so a floor on the settled current refuses it.
+START_BAND = 0.05
+START_GUARD = 10e-9
+START_CURRENT_MIN = 100e-9
+START_RUNS = ("op", "vss", "vdda")
+
+
+def boost_start(folder):
+    params = read_params(os.path.join(folder, "boost_start.par"))
+    end = need(params, "t_end")
+    expected = int(need(params, "pulses"))
+    starts, settled = [], []
+    for run in START_RUNS:
+        table = read_table(os.path.join(folder, f"boost_start_{run}.dat"))
+        time, pre, probe = column(table, "time"), column(table, "pre"), column(table, "probe")
+        if time[-1] < end * (1 - 1e-6):
+            raise MeasureError(f"run {run} ended at {time[-1]:g}, before {end:g}")
+        level = logic_level(pre)
+        rises = crossings(time, pre, level, "rise")
+        falls = crossings(time, pre, level, "fall")
+        if len(rises) != expected or len(falls) != expected:
+            raise MeasureError(f"run {run}: {len(rises)} rises and {len(falls)} falls of pre, {expected} expected")
+        for index, (rise, fall) in enumerate(zip(rises, falls)):
+            following = rises[index + 1] if index + 1 < expected else math.inf
+            if fall <= rise:
+                raise MeasureError(f"run {run}: pre fell at {fall:g} with no rise before it")
+            if fall >= following:
+                raise MeasureError(f"run {run}: pre rose again at {following:g} before falling")
+            stop = fall - START_GUARD
+            target = value_at(time, probe, stop)
+            if abs(target) < START_CURRENT_MIN:
+                raise MeasureError(f"run {run}: cell current of {abs(target) * 1e9:.3g} nA at the end of pulse "
+                                   f"{index + 1} (at least {START_CURRENT_MIN * 1e9:g} nA)")
+            starts.append(settle_time(time, probe, target, START_BAND, rise, stop))
+            settled.append(abs(target))
+    first = settled[0]
+    return {
+        "start_us": max(starts) * 1e6,
+        "start_settled_na": first * 1e9,
+        "start_spread_pct": (max(settled) - min(settled)) / first * 100,
+    }
+
+
+BENCHES = {"wakeup": wakeup, "cycle": cycle, "startup": startup, "iq": iq, "tc": tc, "line": line,
+           "boost_start": boost_start}
 
 
 def main(argv):

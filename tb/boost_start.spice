@@ -1,0 +1,65 @@
+* nitro_boost alone on the schematic (block bench): cell start-up on a supply ramp, pre toggled, nodes from either rail
+.include spice/nitro_boost.spice
+
+.param t_ramp=10u t_end=70u
+.param shift=0
+.csparam t_end={t_end}
+
+* supply rails of the block
+* shift = 1 moves both rails down by the supply, so that 0 V is the block's vdda and a run with
+* uic starts every node at vdda instead of vss.
+vhigh vhigh 0 pwl(0 0 {t_ramp} {(1-shift)*vdd})
+vlow vlow 0 pwl(0 0 {t_ramp} {-shift*vdd})
+
+* pre pulses of 7 us after short and long gaps, pre_n from vdda, 1 ns edges through 1 kohm
+vpre pre_drive vlow pwl(0 0 15u 0 15.001u {vdd} 22u {vdd} 22.001u 0 24u 0 24.001u {vdd}
++ 31u {vdd} 31.001u 0 60u 0 60.001u {vdd} 67u {vdd} 67.001u 0)
+rpre pre_drive pre 1k
+vpre_n pre_n_drive vlow pwl(0 0 {t_ramp} {vdd} 15u {vdd} 15.001u 0 22u 0 22.001u {vdd} 24u {vdd} 24.001u 0
++ 31u 0 31.001u {vdd} 60u {vdd} 60.001u 0 67u 0 67.001u {vdd})
+rpre_n pre_n_drive pre_n 1k
+
+xdut vhigh vlow pre pre_n feed_gate replica nrep prep nitro_boost
+
+* loads of nbias and pbias
+cnrep nrep vlow 1p
+cprep prep vlow 1.5p
+
+* cell current probe, a copy of one mirror unit
+xprobe probe_drain feed_gate vhigh vhigh sg13_lv_pmos w=1u l=2.5u
+vprobe probe_drain vlow 0.5
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(pre) v(vlow) i(vprobe)
+
+* The step is held to 5 ns, because at 20 ns the start time read 4 ns short at ff_cold_high against
+* 2 ns steps, and at 5 ns it reads within 0.3 ns of them.
+
+* from the operating point
+tran 1n $&t_end 0 5n
+let pre = v(pre) - v(vlow)
+let probe = i(vprobe)
+wrdata boost_start_op.dat pre probe
+destroy all
+
+* every node from vss
+tran 1n $&t_end 0 5n uic
+let pre = v(pre) - v(vlow)
+let probe = i(vprobe)
+wrdata boost_start_vss.dat pre probe
+destroy all
+
+* every node from vdda
+alterparam shift=1
+reset
+tran 1n $&t_end 0 5n uic
+let pre = v(pre) - v(vlow)
+let probe = i(vprobe)
+wrdata boost_start_vdda.dat pre probe
+
+echo "t_end $&t_end" > boost_start.par
+echo "pulses 3" >> boost_start.par
+.endc
+.end
