@@ -2,7 +2,7 @@
 .include spice/nitro_top.spice
 
 .param t_ref=1u t_boost=8u
-.param t_first=5u t_on=45u t_long=5u
+.param t_first=5.48u t_on=44.5u t_long=5.5u
 .param t_end={t_first+4*t_on+2u+t_long}
 .csparam t_end={t_end}
 
@@ -20,8 +20,10 @@ vrst rst_drive 0 pwl(0 0 2u 0 2.001u {vddd})
 rrst rst_drive rst_n 1k
 
 * enable cycles
-* Each on-time ends a few us after ready (41.5 us after en). The long gap only has to let the clamps take
-* vref, pbias and nbias to their power-down levels, which the measurement prints at the re-enable.
+* Every enable comes 20 ns before a rising clock edge, so boost and ready take their earliest phase (ready
+* 41.0 us after en), and each gap is a whole number of periods and a half to keep that phase. Each on-time
+* ends 3.5 us after ready. The long gap only has to let the clamps take vref, pbias and nbias to their
+* power-down levels, which the measurement prints at the re-enable.
 .param t_on1={t_first+t_on} t_en2={t_on1+0.5u} t_on2={t_en2+t_on} t_en3={t_on2+1.5u} t_on3={t_en3+t_on}
 .param t_en4={t_on3+t_long}
 ven en_drive 0 pwl(0 0 {t_first} 0 {t_first+1n} {vddd} {t_on1} {vddd} {t_on1+1n} 0

@@ -196,14 +196,32 @@ def box_tc_ppm(temperatures, values):
     return (max(values) - min(values)) / (mean * span) * 1e6
 
 
+def least_magnitude(time, values, start, end):
+    """Smallest magnitude of a waveform over a window, its ends interpolated."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} outside the run")
+    inside = [value_at(time, values, start), value_at(time, values, end)]
+    inside += [value for when, value in zip(time, values) if start < when < end]
+    return min(abs(value) for value in inside)
+
+
 # benches
 
+# A self-biased loop can sit near its zero-current state and still give plausible voltages and supply
+# currents, so every bench that reads I_P refuses a run whose I_P falls under this floor.
+IP_MIN = 5e-9
+
+
+def check_bias(ip, where):
+    if ip < IP_MIN:
+        raise MeasureError(f"I_P is {ip * 1e9:.3g} nA {where} (at least {IP_MIN * 1e9:g} nA), a dead loop")
+
+
 # The independent instance must have settled and run at the macro's bias current where its output is taken.
-# A floor on its I_P catches a dead loop in both instances, which the ratio alone would pass.
+# The floor on its I_P catches a dead loop in both instances, which the ratio alone would pass.
 REFERENCE_WINDOW = 50e-6
 REFERENCE_DRIFT_PCT = 0.05
 REFERENCE_IP_RATIO = 0.10
-REFERENCE_IP_MIN = 5e-9
 
 
 def check_reference(table, when):
@@ -216,8 +234,8 @@ def check_reference(table, when):
     if drift > REFERENCE_DRIFT_PCT:
         faults.append(f"its vref moved {drift:.3g}% over the {REFERENCE_WINDOW * 1e6:g} us before "
                       f"{when * 1e6:g} us (at most {REFERENCE_DRIFT_PCT:g}%)")
-    if reference < REFERENCE_IP_MIN:
-        faults.append(f"its I_P is {reference * 1e9:.3g} nA (at least {REFERENCE_IP_MIN * 1e9:g} nA)")
+    if reference < IP_MIN:
+        faults.append(f"its I_P is {reference * 1e9:.3g} nA (at least {IP_MIN * 1e9:g} nA)")
     if abs(reference - macro) > REFERENCE_IP_RATIO * macro:
         faults.append(f"its I_P of {reference * 1e9:.3g} nA is not within {REFERENCE_IP_RATIO:.0%} of "
                       f"the macro's {macro * 1e9:.3g} nA")
@@ -346,13 +364,17 @@ def startup(folder):
 def iq(folder):
     table = read_table(os.path.join(folder, "iq.dat"))
     params = read_params(os.path.join(folder, "iq.par"))
-    time, current = column(table, "time"), column(table, "idda")
-    on = mean_between(time, current, need(params, "on_from"), need(params, "on_to"))
+    time, current, ip = column(table, "time"), column(table, "idda"), column(table, "ip")
+    on_from, on_to = need(params, "on_from"), need(params, "on_to")
+    on = mean_between(time, current, on_from, on_to)
     off = mean_between(time, current, need(params, "off_from"), need(params, "off_to"))
+    least = least_magnitude(time, ip, on_from, on_to)
+    check_bias(least, f"in the on-window {on_from * 1e6:g} to {on_to * 1e6:g} us")
     return {
         "iq_on_na": abs(on) * 1e9,
         "iq_off_na": abs(off) * 1e9,
-        "ip_na": abs(value_at(time, column(table, "ip"), need(params, "on_to"))) * 1e9,
+        "ip_na": abs(value_at(time, ip, on_to)) * 1e9,
+        "ip_min_na": least * 1e9,
     }
 
 
@@ -360,12 +382,14 @@ def settled_points(path, sweep):
     """Points 'point X vref vref_early ip' of a sweep whose every point is its own wake-up.
 
     Each point gets the drift of vref over its last 50 us in percent. A point that has not settled is
-    kept, so that its bench still gives figures, and the drift figure fails its own row.
+    kept, so that its bench still gives figures, and the drift figure fails its own row. A point with a
+    dead loop fails the run.
     """
     points = read_points(path, (sweep, "vref", "vref_early", "ip"))
     for point in points:
         if point["vref"] <= 0:
             raise MeasureError(f"{path}: no positive output at {sweep} {point[sweep]:g}")
+        check_bias(abs(point["ip"]), f"at {sweep} {point[sweep]:g}")
         point["drift_pct"] = abs(point["vref"] - point["vref_early"]) / point["vref"] * 100
     return points
 

@@ -1,7 +1,7 @@
 * NITRO wake-up, sequencer in the loop, 2 pF on vref
 .include spice/nitro_top.spice
 
-.param t_en=5u t_step=125u t_end=175u
+.param t_en=5.48u t_step=125u t_end=175u
 .param t_ref=1u t_boost=8u
 .csparam t_step={t_step}
 .csparam t_end={t_end}
@@ -18,6 +18,9 @@ xclock clk_drive 0 bench_clock
 rclk clk_drive clk 1k
 vrst rst_drive 0 pwl(0 0 2u 0 2.001u {vddd})
 rrst rst_drive rst_n 1k
+
+* en 20 ns before the clock rises at 5.5 us, so the synchroniser takes it at that edge and boost and ready
+* come at their earliest phase (7.0 us and 41.0 us after en)
 ven en_drive 0 pwl(0 0 {t_en} 0 {t_en+1n} {vddd})
 ren en_drive en 1k
 

@@ -389,15 +389,42 @@ def test_startup_drifting_reference_fails(tmp_path):
     assert "reference instance not settled" in result.stderr
 
 
-def test_iq_keeps_on_and_off_apart(tmp_path):
+def iq_case(folder, ip_at=lambda t: 15e-9):
     time = [index * 1e-6 for index in range(256)]
     current = [-250e-9 if t < 155e-6 else -5e-9 for t in time]
-    write_table(os.path.join(tmp_path, "iq.dat"), {"time": time, "idda": current, "ip": [-15e-9] * len(time)})
-    with open(os.path.join(tmp_path, "iq.par"), "w") as handle:
+    write_table(os.path.join(folder, "iq.dat"), {"time": time, "idda": current, "ip": [-ip_at(t) for t in time]})
+    with open(os.path.join(folder, "iq.par"), "w") as handle:
         handle.write("on_from 105e-6\non_to 150e-6\noff_from 205e-6\noff_to 255e-6\n")
+
+
+def test_iq_keeps_on_and_off_apart(tmp_path):
+    iq_case(tmp_path)
     found = figures(run_measure("iq", tmp_path).stdout)
     assert found["iq_on_na"] == pytest.approx(250.0, rel=1e-3)
     assert found["iq_off_na"] == pytest.approx(5.0, rel=1e-3)
+    assert found["ip_min_na"] == pytest.approx(15.0, rel=1e-6)
+
+
+def test_iq_recorded_dead_loop_fails():
+    # the on-current alone met its row with the loop dead
+    result = run_measure("iq", os.path.join(CASES, "iq_dead_loop"))
+    assert result.returncode == 1
+    assert "I_P is 0.0016 nA" in result.stderr
+
+
+def test_iq_dip_of_bias_current_in_the_on_window_fails(tmp_path):
+    iq_case(tmp_path, lambda t: 4.5e-9 if abs(t - 120e-6) < 1e-9 else 15e-9)
+    result = run_measure("iq", tmp_path)
+    assert result.returncode == 1
+    assert "I_P is 4.5 nA in the on-window 105 to 150 us" in result.stderr
+
+
+def test_iq_bias_current_outside_the_on_window_is_not_judged(tmp_path):
+    # dead until 100 us and in power-down, 6 nA at the start of the window
+    iq_case(tmp_path, lambda t: 1e-12 if t < 99.5e-6 or t > 155.5e-6 else 6e-9 if t < 105.5e-6 else 15e-9)
+    result = run_measure("iq", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["ip_min_na"] == pytest.approx(6.0, rel=1e-3)
 
 
 def test_tc_from_points(tmp_path):
@@ -426,6 +453,18 @@ def test_tc_unsettled_point_shows_in_the_drift_from_either_side(tmp_path, early)
     assert figures(result.stdout)["drift_max_pct"] == pytest.approx(abs(0.4522 - early) / 0.4522 * 100, rel=1e-3)
 
 
+@pytest.mark.parametrize("index", [0, 7])
+def test_tc_dead_point_fails_at_either_end(tmp_path, index):
+    lines = open(os.path.join(CASES, "tc_points.txt")).read().splitlines()
+    words = lines[index].split()
+    lines[index] = " ".join(words[:4] + ["4.9e-9"])
+    with open(os.path.join(tmp_path, "tc.txt"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    result = run_measure("tc", tmp_path)
+    assert result.returncode == 1
+    assert f"I_P is 4.9 nA at temp {words[1]}" in result.stderr
+
+
 def test_tc_old_three_column_points_fail(tmp_path):
     with open(os.path.join(tmp_path, "tc.txt"), "w") as handle:
         handle.write("point 0 0.45 1e-8\npoint 70 0.451 1e-8\n")
@@ -446,6 +485,19 @@ def test_line_unsettled_point_shows_in_the_drift(tmp_path):
         handle.write("point 1.08 0.4490 0.4480 1.4e-8\npoint 1.32 0.4513 0.4513 1.6e-8\n")
     found = figures(run_measure("line", tmp_path).stdout)
     assert found["drift_max_pct"] == pytest.approx(0.001 / 0.449 * 100, rel=1e-3)
+
+
+@pytest.mark.parametrize("ip, passes", [(4.0e-9, False), (5.2e-9, True)])
+def test_line_floor_on_the_bias_current(tmp_path, ip, passes):
+    with open(os.path.join(tmp_path, "line.txt"), "w") as handle:
+        handle.write(f"point 1.08 0.4490 0.4490 1.4e-8\npoint 1.2 0.4500 0.4500 {-ip:g}\n"
+                     "point 1.32 0.4513 0.4513 1.6e-8\n")
+    result = run_measure("line", tmp_path)
+    assert (result.returncode == 0) == passes, result.stderr
+    if passes:
+        assert figures(result.stdout)["ip_min_na"] == pytest.approx(5.2, rel=1e-3)
+    else:
+        assert "I_P is 4 nA at vdd 1.2" in result.stderr
 
 
 def test_sweep_with_no_output_fails(tmp_path):
