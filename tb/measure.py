@@ -187,6 +187,20 @@ def step_time_constant(time, values, start, end):
     return first_crossing(time, values, level, edge, after=start) - start
 
 
+def tail_time_constant(time, values, start, end):
+    """Time constant of a single exponential with an unknown final value, from its means over three windows.
+
+    For v = a + b exp(-t / tau), the differences of the means over three equal windows of length d fall by
+    exp(d / tau) from one pair to the next, whatever a and b are.
+    """
+    width = (end - start) / 3
+    means = [mean_between(time, values, start + index * width, start + (index + 1) * width) for index in range(3)]
+    first, second = means[0] - means[1], means[1] - means[2]
+    if second == 0 or first / second <= 1:
+        raise MeasureError(f"no decaying tail between {start * 1e6:g} and {end * 1e6:g} us")
+    return width / math.log(first / second)
+
+
 def box_tc_ppm(temperatures, values):
     """Box-method temperature coefficient over the swept range."""
     span = max(temperatures) - min(temperatures)
@@ -421,7 +435,93 @@ def line(folder):
     }
 
 
-BENCHES = {"wakeup": wakeup, "cycle": cycle, "startup": startup, "iq": iq, "tc": tc, "line": line}
+# nitro_ref alone: a settled reference with a small step, then wake-ups from the operating point and with
+# every node started at vss and at vdda. ready rises 41.0 us after en at the earliest phase, which these
+# runs take.
+READY_AFTER_EN = 41.0e-6
+WAKE_RUNS = (("op", "t_op_end"), ("low", "t_rail_end"), ("high", "t_rail_end"))
+FAST_MODE_GONE = 20e-6
+
+
+def wakeup_ref_run(folder, name, end):
+    table = read_table(os.path.join(folder, f"wakeup_ref_{name}.dat"))
+    time = column(table, "time")
+    if time[-1] < end * (1 - 1e-6):
+        raise MeasureError(f"run {name} ended at {time[-1] * 1e6:.2f} us, before {end * 1e6:g} us")
+    for label in ("en", "boost", "vref", "pbias_current", "nbias_current", "feed_current"):
+        column(table, label)
+    return table
+
+
+def wakeup_ref(folder):
+    params = read_params(os.path.join(folder, "wakeup_ref.par"))
+    step = need(params, "t_step")
+
+    # settled reference
+    settled = wakeup_ref_run(folder, "settled", need(params, "t_settled_end"))
+    time = settled["time"]
+    end = time[-1]
+    target = value_at(time, settled["vref"], step)
+    drift = drift_pct(time, settled["vref"], step - REFERENCE_WINDOW, step)
+    if drift > REFERENCE_DRIFT_PCT:
+        raise MeasureError(f"reference not settled: vref moved {drift:.3g}% over the "
+                           f"{REFERENCE_WINDOW * 1e6:g} us before {step * 1e6:g} us (at most {REFERENCE_DRIFT_PCT:g}%)")
+    ip = abs(value_at(time, settled["pbias_current"], step))
+    check_bias(ip, f"in the reference at {step * 1e6:g} us")
+    nbias_settled = abs(value_at(time, settled["nbias_current"], step))
+    if nbias_settled == 0:
+        raise MeasureError("no current in the nbias probe of the reference")
+    tau = step_time_constant(time, settled["vref"], step, end)
+    tau_slow = tail_time_constant(time, settled["vref"], step + FAST_MODE_GONE, end)
+
+    # wake-ups
+    runs = {}
+    for name, end_key in WAKE_RUNS:
+        table = wakeup_ref_run(folder, name, need(params, end_key))
+        time = table["time"]
+        level = logic_level(table["en"])
+        t_en = first_crossing(time, table["en"], level, "rise")
+        t_release = first_crossing(time, table["boost"], level, "fall", after=t_en)
+        # Still outside the band at the end, the wake-up reads as the whole window.
+        try:
+            wake, in_band = settle_time(time, table["vref"], target, 0.005, t_en, time[-1]), True
+        except MeasureError:
+            wake, in_band = time[-1] - t_en, False
+        runs[name] = {
+            "wake": wake,
+            "in_band": in_band,
+            "precharge": value_at(time, table["vref"], t_release) - target,
+            "pbias": (abs(value_at(time, table["pbias_current"], t_release)) / ip - 1) * 100,
+            "nbias": (abs(value_at(time, table["nbias_current"], t_release)) / nbias_settled - 1) * 100,
+        }
+        if name == "op":
+            feed = abs(mean_between(time, table["feed_current"], t_release - 1e-6, t_release))
+
+    wake = {name: run["wake"] for name, run in runs.items()}
+    pbias = max(abs(run["pbias"]) for run in runs.values())
+    nbias = max(abs(run["nbias"]) for run in runs.values())
+    return {
+        "wakeup_us": wake["op"] * 1e6,
+        "wakeup_low_us": wake["low"] * 1e6,
+        "wakeup_high_us": wake["high"] * 1e6,
+        "wakeup_spread_us": max(abs(wake["low"] - wake["op"]), abs(wake["high"] - wake["op"])) * 1e6,
+        "ready_margin_us": (READY_AFTER_EN - max(wake.values())) * 1e6,
+        "settled": int(all(run["in_band"] for run in runs.values())),
+        "precharge_error_mv": max(abs(run["precharge"]) for run in runs.values()) * 1e3,
+        "precharge_offset_mv": runs["op"]["precharge"] * 1e3,
+        "pbias_error_pct": pbias,
+        "nbias_error_pct": nbias,
+        "bias_error_pct": max(pbias, nbias),
+        "feed_na": feed * 1e9,
+        "vref_settled_mv": target * 1e3,
+        "ip_na": ip * 1e9,
+        "settled_drift_pct": drift,
+        "tau_us": tau * 1e6,
+        "tau_slow_us": tau_slow * 1e6,
+    }
+
+
+BENCHES = {"wakeup": wakeup, "wakeup_ref": wakeup_ref, "cycle": cycle, "startup": startup, "iq": iq, "tc": tc, "line": line}
 
 
 def main(argv):

@@ -508,3 +508,211 @@ def test_sweep_with_no_output_fails(tmp_path):
 
 def test_unknown_bench_is_refused(tmp_path):
     assert run_measure("noise", tmp_path).returncode == 2
+
+
+# nitro_ref alone
+
+def test_tail_time_constant_ignores_the_final_value_and_a_dead_fast_mode():
+    time = [index * 1e-7 for index in range(1001)]
+    for final in (0.45, 0.52):
+        values = [final - 1e-3 * math.exp(-t / 3.5e-6) - 5e-4 * math.exp(-t / 16e-6) for t in time]
+        assert measure.tail_time_constant(time, values, 20e-6, 95e-6) == pytest.approx(16e-6, rel=0.01)
+        rising = [2 * final - value for value in values]
+        assert measure.tail_time_constant(time, rising, 20e-6, 95e-6) == pytest.approx(16e-6, rel=0.01)
+
+
+def test_tail_time_constant_fails_on_a_flat_tail():
+    time = [index * 1e-6 for index in range(101)]
+    with pytest.raises(measure.MeasureError, match="no decaying tail"):
+        measure.tail_time_constant(time, [0.45] * 101, 20e-6, 80e-6)
+
+
+REF_TARGET = 0.5
+REF_IP = 13e-9
+REF_IN = 17e-9
+
+
+def ref_wake(en_at, end, precharge, tau, pbias_error, nbias_error, feed=(200e-9, 300e-9)):
+    """One wake-up: en and boost at en_at for 7 us, vref at its precharge level, then settling with tau."""
+    vdd = 1.08
+    steps = round(end / 1e-7)
+    first, last = round(en_at / 1e-7), round((en_at + 7e-6) / 1e-7)
+    time = [index * 1e-7 for index in range(steps + 1)]
+    release = en_at + 7e-6
+    rows = {"time": time, "en": [], "boost": [], "vref": [], "pbias_current": [], "nbias_current": [],
+            "feed_current": []}
+    for index, t in enumerate(time):
+        on = index >= first
+        rows["en"].append(vdd if on else 0.0)
+        rows["boost"].append(vdd if first <= index < last else 0.0)
+        # The macro's own nodes keep their boost levels one sample past the fall of boost, so the
+        # interpolated release lands on them.
+        boosting = first <= index <= last
+        if not on:
+            vref = 0.0
+        elif boosting:
+            vref = REF_TARGET + precharge
+        elif tau is None:
+            vref = REF_TARGET + precharge
+        else:
+            vref = REF_TARGET + precharge * math.exp(-(t - release) / tau)
+        rows["vref"].append(vref)
+        rows["pbias_current"].append(REF_IP * (1 + pbias_error / 100) if boosting else REF_IP if on else 0.0)
+        rows["nbias_current"].append(-REF_IN * (1 + nbias_error / 100) if boosting else -REF_IN if on else 0.0)
+        share = (t - en_at) / 7e-6
+        rows["feed_current"].append(-(feed[0] + (feed[1] - feed[0]) * share) if boosting else 0.0)
+    return rows
+
+
+def ref_settled(drift=0.0, ip=REF_IP):
+    """Settled at REF_TARGET from 50 us on, drift over 200 to 250 us, then 1 nA at 250 us: 1 mV in 3.5 us
+    and 0.5 mV in 16 us."""
+    time = [index * 1e-7 for index in range(3301)]
+    vref = []
+    for t in time:
+        value = REF_TARGET * (1 + drift * min(max(t - 200e-6, 0), 50e-6) / 50e-6)
+        if t > 250e-6:
+            since = t - 250e-6
+            value += 1e-3 * (1 - math.exp(-since / 3.5e-6)) + 5e-4 * (1 - math.exp(-since / 16e-6))
+        vref.append(value)
+    return {"time": time, "en": [1.08] * len(time), "boost": [0.0] * len(time), "vref": vref,
+            "pbias_current": [ip] * len(time), "nbias_current": [-REF_IN] * len(time),
+            "feed_current": [0.0] * len(time)}
+
+
+REF_RUNS = {
+    "op": dict(en_at=5e-6, end=80e-6, precharge=-0.03, tau=5e-6, pbias_error=3.0, nbias_error=-2.0),
+    "low": dict(en_at=20e-6, end=95e-6, precharge=-0.012, tau=6e-6, pbias_error=-3.5, nbias_error=1.0),
+    "high": dict(en_at=20e-6, end=95e-6, precharge=0.008, tau=4e-6, pbias_error=1.0, nbias_error=2.5),
+}
+
+
+def wakeup_ref_case(folder, runs=None, drift=0.0, ip=REF_IP):
+    runs = {name: dict(REF_RUNS[name], **(runs or {}).get(name, {})) for name in REF_RUNS}
+    write_table(os.path.join(folder, "wakeup_ref_settled.dat"), ref_settled(drift, ip))
+    for name, figures_of_run in runs.items():
+        write_table(os.path.join(folder, f"wakeup_ref_{name}.dat"), ref_wake(**figures_of_run))
+    with open(os.path.join(folder, "wakeup_ref.par"), "w") as handle:
+        handle.write("t_step 0.00025\nt_settled_end 0.00033\nt_op_end 8E-05\nt_rail_end 9.5E-05\n")
+    return runs
+
+
+def ref_wake_us(run):
+    # en crosses half a sample before its first high sample
+    return 7.05 + run["tau"] * 1e6 * math.log(abs(run["precharge"]) / (REF_TARGET * 0.005))
+
+
+def test_wakeup_ref_known_answer(tmp_path):
+    runs = wakeup_ref_case(tmp_path)
+    result = run_measure("wakeup_ref", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    wake = {name: ref_wake_us(run) for name, run in runs.items()}
+    assert found["wakeup_us"] == pytest.approx(wake["op"], abs=0.02)
+    assert found["wakeup_low_us"] == pytest.approx(wake["low"], abs=0.02)
+    assert found["wakeup_high_us"] == pytest.approx(wake["high"], abs=0.02)
+    assert found["wakeup_spread_us"] == pytest.approx(wake["op"] - wake["high"], abs=0.02)
+    assert found["ready_margin_us"] == pytest.approx(41.0 - wake["op"], abs=0.02)
+    assert found["settled"] == 1
+    assert found["precharge_error_mv"] == pytest.approx(30.0, rel=1e-3)
+    assert found["precharge_offset_mv"] == pytest.approx(-30.0, rel=1e-3)
+    assert found["pbias_error_pct"] == pytest.approx(3.5, rel=1e-3)
+    assert found["nbias_error_pct"] == pytest.approx(2.5, rel=1e-3)
+    assert found["bias_error_pct"] == pytest.approx(3.5, rel=1e-3)
+    # the ramp from 200 to 300 nA over boost, averaged over its last microsecond
+    assert found["feed_na"] == pytest.approx(200 + 100 * 6.5 / 7, rel=0.01)
+    assert found["vref_settled_mv"] == pytest.approx(500.0)
+    assert found["ip_na"] == pytest.approx(13.0)
+    assert found["tau_slow_us"] == pytest.approx(16.0, rel=0.02)
+    # 63% of the 1.5 mV step, from the two modes
+    level = 1.5e-3 * (1 - math.exp(-1))
+    low, high = 0.0, 50e-6
+    for _ in range(60):
+        middle = (low + high) / 2
+        step = 1e-3 * (1 - math.exp(-middle / 3.5e-6)) + 5e-4 * (1 - math.exp(-middle / 16e-6))
+        low, high = (middle, high) if step < level else (low, middle)
+    assert found["tau_us"] == pytest.approx(low * 1e6, rel=0.03)
+
+
+@pytest.mark.parametrize("worst", ["low", "high"])
+def test_wakeup_ref_takes_the_worst_run_either_way(tmp_path, worst):
+    other = "high" if worst == "low" else "low"
+    runs = wakeup_ref_case(tmp_path, {
+        worst: dict(precharge=0.045, tau=7e-6, pbias_error=-6.0, nbias_error=5.0),
+        other: dict(precharge=-0.02, tau=4e-6, pbias_error=2.0, nbias_error=-4.5)})
+    found = figures(run_measure("wakeup_ref", tmp_path).stdout)
+    slow = ref_wake_us(runs[worst])
+    assert found[f"wakeup_{worst}_us"] == pytest.approx(slow, abs=0.02)
+    assert found["wakeup_spread_us"] == pytest.approx(slow - ref_wake_us(runs["op"]), abs=0.02)
+    assert found["ready_margin_us"] == pytest.approx(41.0 - slow, abs=0.02)
+    assert found["precharge_error_mv"] == pytest.approx(45.0, rel=1e-3)
+    assert found["precharge_offset_mv"] == pytest.approx(-30.0, rel=1e-3)
+    assert found["pbias_error_pct"] == pytest.approx(6.0, rel=1e-3)
+    assert found["nbias_error_pct"] == pytest.approx(5.0, rel=1e-3)
+    assert found["bias_error_pct"] == pytest.approx(6.0, rel=1e-3)
+
+
+def test_wakeup_ref_never_settled_reads_the_whole_window(tmp_path):
+    wakeup_ref_case(tmp_path, {"high": dict(precharge=0.02, tau=None)})
+    result = run_measure("wakeup_ref", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["settled"] == 0
+    assert found["wakeup_high_us"] == pytest.approx(95.0 - 19.95, abs=0.01)
+    assert found["ready_margin_us"] == pytest.approx(41.0 - 75.05, abs=0.01)
+
+
+def test_wakeup_ref_drifting_reference_fails(tmp_path):
+    wakeup_ref_case(tmp_path, drift=0.0006)
+    result = run_measure("wakeup_ref", tmp_path)
+    assert result.returncode == 1
+    assert "reference not settled" in result.stderr and "0.06%" in result.stderr
+
+
+def test_wakeup_ref_drift_under_the_limit_passes(tmp_path):
+    wakeup_ref_case(tmp_path, drift=0.0004)
+    result = run_measure("wakeup_ref", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["settled_drift_pct"] == pytest.approx(0.04, rel=1e-3)
+
+
+def test_wakeup_ref_dead_reference_fails(tmp_path):
+    wakeup_ref_case(tmp_path, ip=0.02e-9)
+    result = run_measure("wakeup_ref", tmp_path)
+    assert result.returncode == 1
+    assert "I_P is 0.02 nA in the reference" in result.stderr
+
+
+def test_wakeup_ref_stopped_run_fails(tmp_path):
+    wakeup_ref_case(tmp_path, {"low": dict(end=61.3e-6)})
+    result = run_measure("wakeup_ref", tmp_path)
+    assert result.returncode == 1
+    assert "run low ended at 61.30 us" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["settled", "op", "low", "high"])
+def test_wakeup_ref_missing_run_fails(tmp_path, name):
+    wakeup_ref_case(tmp_path)
+    os.remove(os.path.join(tmp_path, f"wakeup_ref_{name}.dat"))
+    result = run_measure("wakeup_ref", tmp_path)
+    assert result.returncode == 1
+    assert f"wakeup_ref_{name}.dat: missing" in result.stderr
+
+
+def test_wakeup_ref_missing_column_fails(tmp_path):
+    wakeup_ref_case(tmp_path)
+    path = os.path.join(tmp_path, "wakeup_ref_high.dat")
+    table = measure.read_table(path)
+    del table["nbias_current"]
+    write_table(path, table)
+    result = run_measure("wakeup_ref", tmp_path)
+    assert result.returncode == 1
+    assert "no column nbias_current" in result.stderr
+
+
+def test_wakeup_ref_garbled_run_fails(tmp_path):
+    wakeup_ref_case(tmp_path)
+    shutil.copy(os.path.join(CASES, "garbled_wakeup.dat"), os.path.join(tmp_path, "wakeup_ref_op.dat"))
+    result = run_measure("wakeup_ref", tmp_path)
+    assert result.returncode == 1
+    assert "wakeup_ref_op.dat" in result.stderr
