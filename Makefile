@@ -124,14 +124,22 @@ build/crossings/%.status:
 	  --out build/crossings/$* > build/crossings/$*.log 2>&1; \
 	echo "$$? $$(($$(date +%s) - start))" > $@
 
-# Fixed-seed mismatch samples of the wake-up at ss_cold, each judged against the macro's own end value
-WAKEUP_SAMPLES := 8
+# Thirty fixed-seed mismatch samples of nitro_ref's own wake-up (wakeup_ref) at the two corners where the
+# wake-up is worst, two simulations at a time, outside CI. Each sample is judged against its own settled
+# run. signoff exits non-zero for a missed row, so the table's script alone sets the exit code, and it
+# fails when a sample gave no figures. MISMATCH_OPTIONS=--schematic simulates the schematic.
+WAKEUP_SAMPLES := 30
+WAKEUP_CORNERS := ss_hot_low ff_cold_high
+MISMATCH_OPTIONS ?=
 
 wakeup-mismatch: setup seq layout
-	-signoff sim signoff/nitro.toml wakeup --corner ss_cold --samples $(WAKEUP_SAMPLES) -j 3 \
-	  --out build/wakeup_mismatch > build/wakeup_mismatch.log 2>&1
-	$(PYTHON) scripts/wakeup_mismatch.py \
-	  $(foreach sample,$(shell seq $(WAKEUP_SAMPLES)),build/wakeup_mismatch/spec/wakeup/ss_cold_sample_$(sample))
+	@mkdir -p build/wakeup_mismatch
+	-for corner in $(WAKEUP_CORNERS); do \
+	  signoff sim signoff/nitro.toml wakeup_ref --corner $$corner --samples $(WAKEUP_SAMPLES) -j 2 $(MISMATCH_OPTIONS) \
+	    --out build/wakeup_mismatch/$$corner > build/wakeup_mismatch/$$corner.log 2>&1; \
+	done
+	$(PYTHON) scripts/wakeup_mismatch.py $(foreach corner,$(WAKEUP_CORNERS),\
+	  $(foreach sample,$(shell seq $(WAKEUP_SAMPLES)),build/wakeup_mismatch/$(corner)/spec/wakeup_ref/$(corner)_sample_$(sample)))
 
 # Model parameters at each corner from the model bench, copied to model/params/CORNER.txt, which the
 # sequencer's testbench reads. The files are generated and committed.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wake-up of each mismatch sample against the macro's own settled output."""
+"""Wake-up of nitro_ref alone for each mismatch sample, each against its own settled output."""
 
 import argparse
 import os
@@ -8,85 +8,63 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tb"))
 
-from measure import (  # noqa: E402
-    MeasureError, column, first_crossing, logic_level, need, read_params, read_table, settle_time,
-    value_at)
+from measure import MeasureError, wakeup_ref  # noqa: E402
 
-BAND = 0.005
-DRIFT_WINDOW = 50e-6
-DRIFT_LIMIT_PCT = 0.05
-IP_LEAST_NA = 5.0
-
-
-def sample(folder):
-    """Figures of one sample run, or MeasureError when the run can't give them."""
-    table = read_table(os.path.join(folder, "wakeup.dat"))
-    params = read_params(os.path.join(folder, "wakeup.par"))
-    time = column(table, "time")
-    en, boost, vref = column(table, "en"), column(table, "boost"), column(table, "vref")
-    end = need(params, "t_end")
-    if time[-1] < end * (1 - 1e-6):
-        raise MeasureError(f"run stopped at {time[-1] * 1e6:.1f} us, before {end * 1e6:.1f} us")
-
-    # The macro's own end value stands in for its settled output, so it must have stopped moving.
-    own = value_at(time, vref, end)
-    if own <= 0:
-        raise MeasureError(f"no output at the end ({own * 1e3:.1f} mV)")
-    drift = abs(own - value_at(time, vref, end - DRIFT_WINDOW)) / own * 100
-    if drift > DRIFT_LIMIT_PCT:
-        raise MeasureError(f"output still drifts {drift:.3f}% over the last 50 us")
-    ip = abs(column(table, "ip")[-1]) * 1e9
-    if ip < IP_LEAST_NA:
-        raise MeasureError(f"bias current {ip:.2f} nA at the end")
-
-    level = logic_level(en)
-    t_en = first_crossing(time, en, level, "rise")
-    t_boost = first_crossing(time, boost, level, "fall", after=t_en)
-    precharge = value_at(time, vref, t_boost) - own
-    return {
-        "precharge_mv": precharge * 1e3,
-        "precharge_pct": precharge / own * 100,
-        "wakeup_us": settle_time(time, vref, own, BAND, t_en, end) * 1e6,
-        "vref_mv": own * 1e3,
-        "drift_pct": drift,
-        "ip_na": ip,
-    }
+# figure, heading, unit, format, and whether the worst is the largest
+COLUMNS = (
+    ("wakeup_us", "wake op", "us", "{:.1f}", True),
+    ("wakeup_low_us", "wake vss", "us", "{:.1f}", True),
+    ("wakeup_high_us", "wake vdda", "us", "{:.1f}", True),
+    ("ready_margin_us", "margin", "us", "{:.1f}", False),
+    ("precharge_error_mv", "precharge", "mV", "{:.1f}", True),
+    ("precharge_offset_mv", "offset", "mV", "{:+.1f}", None),
+    ("bias_error_pct", "bias", "%", "{:.1f}", True),
+    ("vref_settled_mv", "vref", "mV", "{:.1f}", None),
+    ("ip_na", "I_P", "nA", "{:.2f}", None),
+)
+WIDTH = 10
 
 
-def worst(results, name):
-    """Sample and value of the largest magnitude of one figure."""
-    label, figures = max(results, key=lambda item: abs(item[1][name]))
+def corner_of(label):
+    """Corner of a sample folder named CORNER_sample_N."""
+    return label.rsplit("_sample_", 1)[0]
+
+
+def worst(results, name, largest):
+    """Sample and value of the worst of one figure."""
+    pick = max if largest else min
+    label, figures = pick(results, key=lambda item: item[1][name])
     return label, figures[name]
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folders", nargs="+", help="run folder of each sample, with wakeup.dat and wakeup.par")
+    parser.add_argument("folders", nargs="+", help="run folder of each sample of the wakeup_ref bench")
     args = parser.parse_args(argv[1:])
 
-    print(f"{'sample':<24} {'precharge':>10} {'precharge':>10} {'wake-up':>8} {'vref':>8} "
-          f"{'drift':>8} {'I_P':>7}")
-    print(f"{'':<24} {'mV':>10} {'%':>10} {'us':>8} {'mV':>8} {'%/50us':>8} {'nA':>7}")
+    print(f"{'sample':<26}" + "".join(f"{heading:>{WIDTH}}" for _, heading, _, _, _ in COLUMNS))
+    print(f"{'':<26}" + "".join(f"{unit:>{WIDTH}}" for _, _, unit, _, _ in COLUMNS))
     results, failures = [], 0
     for folder in args.folders:
         label = os.path.basename(os.path.normpath(folder))
         try:
-            figures = sample(folder)
+            figures = wakeup_ref(folder)
         except MeasureError as error:
             failures += 1
-            print(f"{label:<24} failed: {error}")
+            print(f"{label:<26}failed: {error}")
             continue
         results.append((label, figures))
-        print(f"{label:<24} {figures['precharge_mv']:>10.1f} {figures['precharge_pct']:>10.2f} "
-              f"{figures['wakeup_us']:>8.1f} {figures['vref_mv']:>8.1f} {figures['drift_pct']:>8.4f} "
-              f"{figures['ip_na']:>7.2f}")
+        print(f"{label:<26}" + "".join(f"{form.format(figures[name]):>{WIDTH}}" for name, _, _, form, _ in COLUMNS))
 
     print(f"failed samples: {failures} of {len(args.folders)}")
-    if results:
-        label, value = worst(results, "wakeup_us")
-        print(f"longest wake-up: {value:.1f} us ({label})")
-        label, value = worst(results, "precharge_mv")
-        print(f"largest precharge error: {value:.1f} mV ({label})")
+    for corner in sorted({corner_of(label) for label, _ in results}):
+        mine = [item for item in results if corner_of(item[0]) == corner]
+        print(f"worst of {len(mine)} samples at {corner}:")
+        for name, heading, unit, form, largest in COLUMNS:
+            if largest is None:
+                continue
+            label, value = worst(mine, name, largest)
+            print(f"  {name} = {form.format(value)} {unit} ({label})")
     return 1 if failures else 0
 
 

@@ -1,7 +1,7 @@
 * NITRO enable cycles with off gaps of 0.5 us, 1.5 us and a long gap, sequencer in the loop
 .include spice/nitro_top.spice
 
-.param t_ref=1u t_boost=8u
+.param t_ref=1u t_boost=7u
 .param t_first=5.48u t_on=44.5u t_long=5.5u
 .param t_end={t_first+4*t_on+2u+t_long}
 .csparam t_end={t_end}

@@ -1,8 +1,8 @@
 * NITRO wake-up, sequencer in the loop, 2 pF on vref
 .include spice/nitro_top.spice
 
-.param t_en=5.48u t_step=125u t_end=175u
-.param t_ref=1u t_boost=8u
+.param t_en=5.48u t_step=150u t_end=200u
+.param t_ref=1u t_boost=7u
 .csparam t_step={t_step}
 .csparam t_end={t_end}
 
@@ -29,9 +29,9 @@ cload vref 0 2p
 
 * independent settled run
 * It wakes from power-down on its own en and boost (boost as long as the sequencer's), because the operating
-* point of the whole deck can leave a self-biased instance near zero current. The bias loop's slow mode takes
-* about 65 us to bring it within 0.05% at ss_cold, so its value is taken at t_step = 125 us, after the
-* measurement has checked its drift over the 50 us before.
+* point of the whole deck can leave a self-biased instance near zero current. Its value is taken at
+* t_step = 150 us, after the measurement has checked its drift over the 50 us before, because at ss_hot_low
+* the bias loop's slow mode still moved it 0.15% over 75 to 125 us.
 ven_settled en_settled_drive 0 pwl(0 0 {t_ref} 0 {t_ref+1n} {vddd})
 ren_settled en_settled_drive en_settled 1k
 vboost_settled boost_settled_drive 0 pwl(0 0 {t_ref} 0 {t_ref+1n} {vddd} {t_ref+t_boost} {vddd} {t_ref+t_boost+1n} 0)

@@ -716,3 +716,17 @@ def test_wakeup_ref_garbled_run_fails(tmp_path):
     result = run_measure("wakeup_ref", tmp_path)
     assert result.returncode == 1
     assert "wakeup_ref_op.dat" in result.stderr
+
+
+def test_wakeup_ref_recorded_bias_precharge_cut_fails_its_rows():
+    # vref is still precharged, but the bias lines start short and the slow mode sets the wake-up
+    result = run_measure("wakeup_ref", os.path.join(CASES, "wakeup_ref_bias_cut"))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["bias_error_pct"] == pytest.approx(39.2, abs=0.3)
+    assert found["nbias_error_pct"] == pytest.approx(39.2, abs=0.3)
+    assert found["pbias_error_pct"] == pytest.approx(26.8, abs=0.3)
+    assert found["wakeup_spread_us"] == pytest.approx(11.85, abs=0.1)
+    assert found["ready_margin_us"] == pytest.approx(-7.9, abs=0.1)
+    assert found["precharge_error_mv"] == pytest.approx(2.17, abs=0.05)
+    assert found["bias_error_pct"] > 4 and found["wakeup_spread_us"] > 0.5 and found["ready_margin_us"] < 0

@@ -1,6 +1,5 @@
 """Known answers for scripts/wakeup_mismatch.py."""
 
-import math
 import os
 import shutil
 import subprocess
@@ -11,104 +10,79 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 SCRIPT = os.path.join(ROOT, "scripts", "wakeup_mismatch.py")
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "tests"))
 
-import wakeup_mismatch  # noqa: E402
+from test_measure import ref_wake_us, wakeup_ref_case  # noqa: E402
 
 
-def write_sample(folder, target=0.45, precharge=0.42, tau=5e-6, ip=-15e-9, drift=0.0, stop=None):
-    """A wake-up at 5 us, boost falling at 13 us, the reference instance 2% away from the macro."""
+def sample(folder, **runs):
     os.makedirs(folder, exist_ok=True)
-    vdd = 1.08
-    time = [index * 1e-7 for index in range(1551)]
-    if stop is not None:
-        time = [t for t in time if t <= stop]
-    rows = []
-    for t in time:
-        en = 0.0 if t < 5e-6 else vdd
-        boost = vdd if 5e-6 <= t < 13e-6 else 0.0
-        if t < 5e-6:
-            vref = 0.0
-        elif t < 13e-6:
-            vref = precharge
-        else:
-            vref = target + (precharge - target) * math.exp(-(t - 13e-6) / tau)
-        # a slow ramp over the last 50 us, for the drift check
-        if t > 105e-6:
-            vref += drift * (t - 105e-6) / 50e-6
-        rows.append((t, en, boost, 0.0, vref, target * 1.02, ip, -16e-9))
-    with open(os.path.join(folder, "wakeup.dat"), "w") as handle:
-        handle.write("time en boost ready vref vref_settled ip ip_settled\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
-    with open(os.path.join(folder, "wakeup.par"), "w") as handle:
-        handle.write("t_step 1.05e-4\nt_end 1.55e-4\n")
+    return wakeup_ref_case(folder, runs)
 
 
 def run(folders):
     return subprocess.run([sys.executable, SCRIPT, *map(str, folders)], capture_output=True, text=True)
 
 
-def test_known_answer_against_own_end_value(tmp_path):
-    write_sample(tmp_path / "sample_1")
-    figures = wakeup_mismatch.sample(tmp_path / "sample_1")
-    wake = 8.0 + 5.0 * math.log(0.03 / (0.45 * 0.005))
-    assert figures["wakeup_us"] == pytest.approx(wake, rel=0.01)
-    assert figures["precharge_mv"] == pytest.approx(-30.0, rel=0.01)
-    assert figures["precharge_pct"] == pytest.approx(-30.0 / 450.0 * 100, rel=0.01)
-    assert figures["vref_mv"] == pytest.approx(450.0, abs=0.01)
-    assert figures["ip_na"] == pytest.approx(15.0)
-    assert figures["drift_pct"] < 1e-4
-
-
-def test_precharge_above_gives_positive_error(tmp_path):
-    write_sample(tmp_path / "sample_1", precharge=0.47)
-    figures = wakeup_mismatch.sample(tmp_path / "sample_1")
-    assert figures["precharge_mv"] == pytest.approx(20.0, rel=0.01)
+def test_table_and_worst_of_each_corner(tmp_path):
+    folders = [tmp_path / "ss_hot_low_sample_1", tmp_path / "ss_hot_low_sample_2", tmp_path / "ff_cold_high_sample_1"]
+    slow = sample(folders[0], op=dict(tau=7e-6, precharge=-0.04))
+    sample(folders[1], low=dict(precharge=0.06, pbias_error=-8.0))
+    sample(folders[2])
+    result = run(folders)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0].split()[:4] == ["sample", "wake", "op", "wake"]
+    row = next(line for line in lines if line.startswith("ss_hot_low_sample_1 ")).split()
+    assert float(row[1]) == pytest.approx(ref_wake_us(slow["op"]), abs=0.1)
+    assert float(row[6]) == pytest.approx(-40.0, abs=0.1)
+    assert "failed samples: 0 of 3" in result.stdout
+    assert "worst of 2 samples at ss_hot_low:" in result.stdout
+    assert "worst of 1 samples at ff_cold_high:" in result.stdout
+    block = result.stdout.split("worst of 2 samples at ss_hot_low:")[1]
+    assert f"wakeup_us = {ref_wake_us(slow['op']):.1f} us (ss_hot_low_sample_1)" in block
+    assert "precharge_error_mv = 60.0 mV (ss_hot_low_sample_2)" in block
+    assert "bias_error_pct = 8.0 % (ss_hot_low_sample_2)" in block
 
 
 @pytest.mark.parametrize("order", [(3e-6, 6e-6), (6e-6, 3e-6)])
-def test_worst_in_both_orders(tmp_path, order):
+def test_least_margin_in_both_orders(tmp_path, order):
     folders = []
     for index, tau in enumerate(order, start=1):
-        folders.append(tmp_path / f"sample_{index}")
-        write_sample(folders[-1], tau=tau)
+        folders.append(tmp_path / f"ss_hot_low_sample_{index}")
+        runs = sample(folders[-1], high=dict(tau=tau, precharge=0.05))
     result = run(folders)
     assert result.returncode == 0, result.stdout + result.stderr
-    slow = 2 if order[1] > order[0] else 1
-    wake = 8.0 + 6.0 * math.log(0.03 / (0.45 * 0.005))
-    assert f"longest wake-up: {wake:.1f} us (sample_{slow})" in result.stdout
-    assert "failed samples: 0 of 2" in result.stdout
+    slowest = 2 if order[1] > order[0] else 1
+    wake = ref_wake_us(dict(runs["high"], tau=max(order)))
+    assert f"ready_margin_us = {41.0 - wake:.1f} us (ss_hot_low_sample_{slowest})" in result.stdout
+    assert f"wakeup_high_us = {wake:.1f} us (ss_hot_low_sample_{slowest})" in result.stdout
 
 
 def test_stopped_and_missing_samples_count_as_failed(tmp_path):
-    write_sample(tmp_path / "sample_1")
-    write_sample(tmp_path / "sample_2", stop=36.5e-6)
-    result = run([tmp_path / "sample_1", tmp_path / "sample_2", tmp_path / "sample_3"])
+    sample(tmp_path / "ff_cold_high_sample_1")
+    sample(tmp_path / "ff_cold_high_sample_2", op=dict(end=36.5e-6))
+    result = run([tmp_path / "ff_cold_high_sample_1", tmp_path / "ff_cold_high_sample_2",
+                  tmp_path / "ff_cold_high_sample_3"])
     assert result.returncode == 1
-    assert "sample_2" in result.stdout and "run stopped at 36.5 us" in result.stdout
-    assert "sample_3" in result.stdout and "missing" in result.stdout
+    assert "ff_cold_high_sample_2" in result.stdout and "run op ended at 36.50 us" in result.stdout
+    assert "ff_cold_high_sample_3" in result.stdout and "missing" in result.stdout
     assert "failed samples: 2 of 3" in result.stdout
 
 
-def test_drifting_sample_is_refused(tmp_path):
-    write_sample(tmp_path / "sample_1", drift=0.45 * 0.0006)
-    with pytest.raises(wakeup_mismatch.MeasureError, match="drifts"):
-        wakeup_mismatch.sample(tmp_path / "sample_1")
-    write_sample(tmp_path / "sample_2", drift=0.45 * 0.0004)
-    assert wakeup_mismatch.sample(tmp_path / "sample_2")["drift_pct"] == pytest.approx(0.04, rel=0.02)
-
-
-def test_dead_loop_is_refused(tmp_path):
-    write_sample(tmp_path / "sample_1", ip=-4e-9)
-    with pytest.raises(wakeup_mismatch.MeasureError, match="bias current"):
-        wakeup_mismatch.sample(tmp_path / "sample_1")
+def test_unsettled_reference_is_refused(tmp_path):
+    folder = tmp_path / "ss_hot_low_sample_1"
+    os.makedirs(folder)
+    wakeup_ref_case(folder, drift=0.0006)
+    result = run([folder])
+    assert result.returncode == 1
+    assert "reference not settled" in result.stdout
 
 
 def test_garbled_file_fails(tmp_path):
-    folder = tmp_path / "sample_1"
-    write_sample(folder)
-    shutil.copy(os.path.join(CASES, "garbled_wakeup.dat"), folder / "wakeup.dat")
+    folder = tmp_path / "ss_hot_low_sample_1"
+    sample(folder)
+    shutil.copy(os.path.join(CASES, "garbled_wakeup.dat"), folder / "wakeup_ref_high.dat")
     result = run([folder])
     assert result.returncode == 1
-    assert "failed: " in result.stdout and "wakeup.dat" in result.stdout
+    assert "failed: " in result.stdout and "wakeup_ref_high.dat" in result.stdout
