@@ -22,13 +22,16 @@
 
 * supplies
 * The macro's vss sits on vlow and its vdda on vhigh above it. A run with uic starts every node at 0 V,
-* so moving vlow from 0 to -vdd turns that start from vss into vdda. uic also starts the supply nodes
-* at 0 V unless they have an initial condition, and without one the supply would step up across every
-* device capacitance and leave both runs in the same state.
+* so moving vlow from 0 to -vdd turns that start from vss into vdda. uic also starts the nodes of the
+* sources at 0 V unless they have an initial condition. Without one the supply steps up across every
+* device capacitance and leaves both runs in the same state, and en steps down from vdda, which stopped a
+* mismatch sample at its first time point.
 .param rail_low=0
 vlow vlow 0 {rail_low}
 vhigh vhigh vlow {vdd}
 .ic v(vlow)={rail_low} v(vhigh)={rail_low+vdd}
+.ic v(en_drive)={rail_low} v(en)={rail_low} v(boost_drive)={rail_low} v(boost)={rail_low}
+.ic v(probe_p)={rail_low+0.5} v(probe_n)={rail_low+0.5} v(probe_feed)={rail_low+0.5}
 
 * en and boost as the sequencer drives them at its earliest phase, from the logic supply, 1 ns edges
 * through 1 kohm
@@ -87,9 +90,11 @@ wrdata wakeup_ref_op.dat en boost vref pbias_current nbias_current feed_current
 destroy all
 
 * wake-ups with every node started at vss, then at vdda
+* The first step is cut to 1 ns, because with the default of a tenth of the 0.1 us step a mismatch sample
+* at ss_hot_low found no solution at the first time point from vdda.
 alter @ven[pwl] = [ 0 0 $&t_rail 0 $&t_rail_edge $&logic_high ]
 alter @vboost[pwl] = [ 0 0 $&t_rail 0 $&t_rail_edge $&logic_high $&t_rail_release $&logic_high $&t_rail_release_edge 0 ]
-tran 0.1u $&t_rail_end uic
+tran 1n $&t_rail_end 0 0.1u uic
 let en = v(en) - v(vlow)
 let boost = v(boost) - v(vlow)
 let vref = v(vref) - v(vlow)
@@ -104,7 +109,7 @@ reset
 alter @istep[pwl] = [ 0 0 1 0 ]
 alter @ven[pwl] = [ 0 0 $&t_rail 0 $&t_rail_edge $&logic_high ]
 alter @vboost[pwl] = [ 0 0 $&t_rail 0 $&t_rail_edge $&logic_high $&t_rail_release $&logic_high $&t_rail_release_edge 0 ]
-tran 0.1u $&t_rail_end uic
+tran 1n $&t_rail_end 0 0.1u uic
 let en = v(en) - v(vlow)
 let boost = v(boost) - v(vlow)
 let vref = v(vref) - v(vlow)
