@@ -54,7 +54,8 @@ def main(argv):
             print(f"{label:<26}failed: {error}")
             continue
         results.append((label, figures))
-        print(f"{label:<26}" + "".join(f"{form.format(figures[name]):>{WIDTH}}" for name, _, _, form, _ in COLUMNS))
+        cells = (form.format(figures[name]) for name, _, _, form, _ in COLUMNS)
+        print(f"{label:<26}" + "".join(f"{cell:>{WIDTH}}" for cell in cells))
 
     print(f"failed samples: {failures} of {len(args.folders)}")
     for corner in sorted({corner_of(label) for label, _ in results}):

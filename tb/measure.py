@@ -464,8 +464,8 @@ def wakeup_ref(folder):
     target = value_at(time, settled["vref"], step)
     drift = drift_pct(time, settled["vref"], step - REFERENCE_WINDOW, step)
     if drift > REFERENCE_DRIFT_PCT:
-        raise MeasureError(f"reference not settled: vref moved {drift:.3g}% over the "
-                           f"{REFERENCE_WINDOW * 1e6:g} us before {step * 1e6:g} us (at most {REFERENCE_DRIFT_PCT:g}%)")
+        raise MeasureError(f"reference not settled: vref moved {drift:.3g}% over the {REFERENCE_WINDOW * 1e6:g} "
+                           f"us before {step * 1e6:g} us (at most {REFERENCE_DRIFT_PCT:g}%)")
     ip = abs(value_at(time, settled["pbias_current"], step))
     check_bias(ip, f"in the reference at {step * 1e6:g} us")
     nbias_settled = abs(value_at(time, settled["nbias_current"], step))
@@ -521,7 +521,8 @@ def wakeup_ref(folder):
     }
 
 
-BENCHES = {"wakeup": wakeup, "wakeup_ref": wakeup_ref, "cycle": cycle, "startup": startup, "iq": iq, "tc": tc, "line": line}
+BENCHES = {"wakeup": wakeup, "wakeup_ref": wakeup_ref, "cycle": cycle, "startup": startup, "iq": iq, "tc": tc,
+           "line": line}
 
 
 def main(argv):

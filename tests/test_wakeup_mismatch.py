@@ -25,7 +25,7 @@ def run(folders):
 
 
 def test_table_and_worst_of_each_corner(tmp_path):
-    folders = [tmp_path / "ss_hot_low_sample_1", tmp_path / "ss_hot_low_sample_2", tmp_path / "ff_cold_high_sample_1"]
+    folders = [tmp_path / name for name in ("ss_hot_low_sample_1", "ss_hot_low_sample_2", "ff_cold_high_sample_1")]
     slow = sample(folders[0], op=dict(tau=7e-6, precharge=-0.04))
     sample(folders[1], low=dict(precharge=0.06, pbias_error=-8.0))
     sample(folders[2])
