@@ -118,7 +118,7 @@ set floorplan {
     {nmos auto:xstartup}
     {pmos dummy xbias.xmp1 xcore.xmp4_0 xcore.xmp7_0 xcore.xmp6_0 xcore.xmp7_1 dummy}
     {pmos dummy xcore.xmp6_1 xcore.xmp7_2 xbias.xmp2 xcore.xmp4_1 xcore.xmp4_2 dummy
-          xcore.xsw_m3 xcore.xsw_m5}
+          xcore.xsw_m3 xcore.xsw_m5 auto:xcore}
     {nmos dummy xcore.xmt2_0 xcore.xmt1_0 xcore.xmt2_1 xcore.xmt2_2 xbias.xm2_0 xbias.xm1
           xbias.xm2_1 xcore.xmt2_3 xcore.xmt2_4 xcore.xmt1_1 xcore.xmt2_5 xcore.xmt1_2 dummy}
     {nmos dummy xcore.xmr2a_0 xcore.xmr2b_0 xcore.xmr2c_0 xbias.xmr1_0 xcore.xm4_0 xcore.xm4_1
@@ -303,16 +303,22 @@ foreach devices_in_row $placed row $rows {
 }
 
 # nets that leave their row, or are ports, get a trunk
+# The boost and power-down control lines swing the full supply at every release of boost, so their
+# trunks go last, as far as the trunk column allows from the loop nodes and the replica lines.
+set noisy {pre pre_n on on_n}
 set trunks $ports
+set late {}
 foreach net [lsort [concat {*}$row_nets]] {
-    if {[lsearch -exact $trunks $net] < 0 && [llength [lsearch -all [concat {*}$row_nets] $net]] > 1} {
-        lappend trunks $net
+    if {[lsearch -exact $trunks $net] < 0 && [lsearch -exact $late $net] < 0 &&
+            [llength [lsearch -all [concat {*}$row_nets] $net]] > 1} {
+        if {[lsearch -exact $noisy $net] >= 0} { lappend late $net } else { lappend trunks $net }
     }
 }
+set trunks [concat $trunks $late]
 
 # Bias lines and vref keep an empty track on each side, in every channel and among the trunks. Tracks at
 # the minimum pitch coupled the boost control lines into them, and each release of boost kicked the loop.
-set quiet {vref pbias nbias xcore.m4_gate xcore.m6_gate xcore.pair1 xcore.pair2 xbias.vr1 xcore.vr2}
+set quiet {vref pbias nbias nrep prep replica xcore.m4_gate xcore.m6_gate xcore.pair1 xcore.pair2 xbias.vr1 xcore.vr2}
 proc spaced {nets} {
     global quiet
     set slots {}

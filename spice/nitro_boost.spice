@@ -1,5 +1,5 @@
 * nitro_boost: specific-current cell and the replicas of vref and the bias lines that it feeds
-.subckt nitro_boost vdda vss pre pre_n feed_gate replica nrep prep
+.subckt nitro_boost vdda vss on on_n pre pre_n feed_gate replica nrep prep
 
 * The cell is a small copy of the bias loop. Its MOS resistor is gated by cell_gate, a diode
 * stack that sits where VREF sits, so its current follows I_P over process, supply and
@@ -13,6 +13,7 @@ xpa feed_gate feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
 xpb cell_n feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
 xpc_0 cell_gate feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
 xpc_1 cell_gate feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
+xpc_2 cell_gate feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
 
 * pair, K = 2 in weak inversion, 10 um2 units
 * At twice the current density of 10/2 um units the cell holds its current against I_P at ff
@@ -43,25 +44,37 @@ xmr_t2 mr_t2 cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
 xmr_h0 cell_r cell_gate mr_h1 vss sg13_lv_nmos w=0.15u l=8u
 xmr_h1 mr_h1 cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
 
-* gate stacks, two on two mirror units
+* gate stacks, three on three mirror units, so cell_gate charges within 1 us from its low power-down level
 * Four 0.15/0.7 um devices in series need, at V_GS = VREF, a current that follows I_P within
 * about 5% over every process, supply and temperature corner. A longer unit overshoots at ff and
 * 70 C, a shorter one at ss and 0 C (doc/design_notes.md, Boost feed).
 xg_0 cell_gate cell_gate g_1 vss sg13_lv_nmos w=0.15u l=0.7u
 xg_1 g_1 cell_gate g_2 vss sg13_lv_nmos w=0.15u l=0.7u
 xg_2 g_2 cell_gate g_3 vss sg13_lv_nmos w=0.15u l=0.7u
-xg_3 g_3 cell_gate g_foot vss sg13_lv_nmos w=0.15u l=0.7u
+xg_3 g_3 cell_gate vss vss sg13_lv_nmos w=0.15u l=0.7u
 xh_0 cell_gate cell_gate h_1 vss sg13_lv_nmos w=0.15u l=0.7u
 xh_1 h_1 cell_gate h_2 vss sg13_lv_nmos w=0.15u l=0.7u
 xh_2 h_2 cell_gate h_3 vss sg13_lv_nmos w=0.15u l=0.7u
-xh_3 h_3 cell_gate g_foot vss sg13_lv_nmos w=0.15u l=0.7u
-xg_sw g_foot pre vss vss sg13_lv_nmos w=0.6u l=0.13u
+xh_3 h_3 cell_gate vss vss sg13_lv_nmos w=0.15u l=0.7u
+xk_0 cell_gate cell_gate k_1 vss sg13_lv_nmos w=0.15u l=0.7u
+xk_1 k_1 cell_gate k_2 vss sg13_lv_nmos w=0.15u l=0.7u
+xk_2 k_2 cell_gate k_3 vss sg13_lv_nmos w=0.15u l=0.7u
+xk_3 k_3 cell_gate vss vss sg13_lv_nmos w=0.15u l=0.7u
 
 * power-down levels
-* feed_gate is held low and cell_gate high, so the cell comes out of power-down at a large
-* current and falls to its operating point from above, clear of its zero-current state. The
-* gate stacks' foot switch keeps the cell_gate clamp from drawing current.
-xon_g cell_gate pre vdda vdda sg13_lv_pmos w=0.15u l=1u
+* feed_gate is held low, so every mirror unit comes out of power-down fully on and the cell
+* starts clear of its zero-current state. cell_gate is held low, because held high its 24 um2 of
+* gate tunnels about 0.16 uA at ff and 70 C.
+xoff_g cell_gate pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_g1 g_1 pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_g2 g_2 pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_g3 g_3 pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_h1 h_1 pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_h2 h_2 pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_h3 h_3 pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_k1 k_1 pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_k2 k_2 pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_k3 k_3 pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoff_f feed_gate pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoff_n cell_n pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoff_r cell_r pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -79,7 +92,9 @@ xrb_0 replica replica rb_1 vss sg13_lv_nmos w=0.15u l=0.48u
 xrb_1 rb_1 replica rb_2 vss sg13_lv_nmos w=0.15u l=0.48u
 xrb_2 rb_2 replica rb_3 vss sg13_lv_nmos w=0.15u l=0.48u
 xrb_3 rb_3 replica vss vss sg13_lv_nmos w=0.15u l=0.48u
-xoff_rep replica pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+* The replica outputs are cleared by en, not by pre, so that no clamp pulls a line through its
+* switch while the switch is still opening at the release of boost.
+xoff_rep replica on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoff_ra1 ra_1 pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoff_ra2 ra_2 pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xoff_ra3 ra_3 pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -116,7 +131,7 @@ xnrep7 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
 xnrep8 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
 xnrep9 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
 xnrep_sw nrep_foot pre vss vss sg13_lv_nmos w=1.5u l=0.5u
-xnrep_off nrep pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xnrep_off nrep on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * pbias replica, eight mirror units on eight M1 units
 xprep_sw prep_top pre_n vdda vdda sg13_lv_pmos w=1u l=0.5u
@@ -128,11 +143,10 @@ xprep4 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
 xprep5 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
 xprep6 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
 xprep7 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
-xprep_off prep pre vdda vdda sg13_lv_pmos w=0.15u l=1u
+xprep_off prep on vdda vdda sg13_lv_pmos w=0.15u l=1u
 * two cascodes against five in the level diode, which offsets their higher drain voltage
 xpcas_0 prep sink_gate psink_drain vss sg13_lv_nmos w=1u l=4u
 xpcas_1 prep sink_gate psink_drain vss sg13_lv_nmos w=1u l=4u
-xoff_pd psink_drain pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpsink0 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
 xpsink1 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
 xpsink2 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u

@@ -88,4 +88,20 @@ xmt2_4 pair2 nbias tail2_foot vss sg13_lv_nmos w=2u l=8u
 xmt2_5 pair2 nbias tail2_foot vss sg13_lv_nmos w=2u l=8u
 xsw_tail2 tail2_foot on vss vss sg13_lv_nmos w=0.9u l=0.5u
 
+* power-down levels
+* With en low every leg is cut, so these nodes would keep whatever charge they held. A start with pbias
+* low (a supply ramp) left them near vdda, and the next wake-up then took 14 us longer. Minimum devices
+* leak least on the low loop nodes while on.
+xoff_m4 m4_gate on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_vr2 vr2 on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_m6 m6_gate on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_pair1 pair1 on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_pair2 pair2 on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_m3 m3_drain on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_m5 m5_drain on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+* The cascode supplies go low too: held at vdda they put the whole supply across the wide cascodes,
+* which then leak about 0.4 uA at ff, 70 C.
+xoff_m3s m3_supply on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_m5s m5_supply on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+
 .ends nitro_core

@@ -60,4 +60,7 @@ xfinj_a pbias fkick finj_mid vss sg13_lv_nmos w=0.15u l=10u
 xfinj_b finj_mid fkick vss vss sg13_lv_nmos w=0.15u l=0.13u
 xfinj_upa finj_up fkick vdda vdda sg13_lv_pmos w=0.15u l=1u
 xfinj_upb finj_mid on_n finj_up vdda sg13_lv_pmos w=0.15u l=1u
+* power-down levels of the injector stacks, as while on and released
+xon_inj inj_mid on vdda vdda sg13_lv_pmos w=0.15u l=1u
+xon_finj finj_mid on vdda vdda sg13_lv_pmos w=0.15u l=1u
 .ends nitro_startup

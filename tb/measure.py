@@ -440,7 +440,12 @@ def line(folder):
 # runs take.
 READY_AFTER_EN = 41.0e-6
 WAKE_RUNS = (("op", "t_op_end"), ("low", "t_rail_end"), ("high", "t_rail_end"))
-FAST_MODE_GONE = 20e-6
+FAST_MODE_GONE = 25e-6
+# Three 10 us windows see the slow mode (15 to 17 us) fall by about 3; later ones see only leakage drift at 70 C.
+TAIL_WINDOW = 30e-6
+# The boost edge kicks the bias-line probes through the switches' gates for a few ns, so the state at the
+# release is read just before the edge.
+RELEASE_GUARD = 20e-9
 
 
 def wakeup_ref_run(folder, name, end):
@@ -472,7 +477,7 @@ def wakeup_ref(folder):
     if nbias_settled == 0:
         raise MeasureError("no current in the nbias probe of the reference")
     tau = step_time_constant(time, settled["vref"], step, end)
-    tau_slow = tail_time_constant(time, settled["vref"], step + FAST_MODE_GONE, end)
+    tau_slow = tail_time_constant(time, settled["vref"], step + FAST_MODE_GONE, step + FAST_MODE_GONE + TAIL_WINDOW)
 
     # wake-ups
     runs = {}
@@ -490,9 +495,10 @@ def wakeup_ref(folder):
         runs[name] = {
             "wake": wake,
             "in_band": in_band,
-            "precharge": value_at(time, table["vref"], t_release) - target,
-            "pbias": (abs(value_at(time, table["pbias_current"], t_release)) / ip - 1) * 100,
-            "nbias": (abs(value_at(time, table["nbias_current"], t_release)) / nbias_settled - 1) * 100,
+            "precharge": value_at(time, table["vref"], t_release - RELEASE_GUARD) - target,
+            "pbias": (abs(value_at(time, table["pbias_current"], t_release - RELEASE_GUARD)) / ip - 1) * 100,
+            "nbias": (abs(value_at(time, table["nbias_current"], t_release - RELEASE_GUARD)) / nbias_settled - 1)
+            * 100,
         }
         if name == "op":
             feed = abs(mean_between(time, table["feed_current"], t_release - 1e-6, t_release))
