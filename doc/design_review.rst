@@ -314,3 +314,107 @@ they became rows (figures in the design notes, Real-number model and Sequencer b
        en as well as by rst_n, so the outputs were known whatever rst_n did.
      - The test starts with en high.
      - sequencer_reset, RTL and netlist
+
+Findings on the drawn macro and on the wake-up change
+-----------------------------------------------------
+
+The drawn macro was reviewed with runs at corners the benches did not use, and the wake-up change was
+worked by hand. Figures of the fixes are in the design notes (Boost feed) and the README. The layout
+findings L1 to L3 and the model and sequencer findings V1 to V3 belong to later steps; L1 was mended in
+part here (below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - serious
+     - At 1.08 V and 70 C the wake-up failed at every process (52.8 to 62.3 us), with the precharge 55 to
+       86 mV low, because the boost references were triode strings gated at vdda. At 1.32 V and 0 C ready
+       rose before the output settled.
+     - The boost feed comes from a specific-current cell in spice/nitro_boost.spice, a small copy of the
+       bias loop whose MOS resistor is gated from its own diode stacks at the VREF level. Two more corners,
+       ss_hot_low and ff_cold_high.
+     - wakeup, ready_margin, function and the wakeup_ref rows at the five corners; ``make crossings``
+   * - G2
+     - serious
+     - Several nodes floated while en was low, so the wake-up started from a state that the operating point
+       chose. Started with every node at vss, nitro_ref alone woke 14 to 18 us later than from its
+       operating point, because the core's inner nodes (M4 and M6 gates, the pair and cascode nodes)
+       were left near vdda.
+     - Clamps on en for the core's inner nodes, the injector stacks and every node of the boost cell.
+     - wakeup_ref_spread at every corner (wake-ups from the operating point and from either rail)
+   * - G3
+     - serious
+     - The benches ran one phase of en against the clock, which hid up to 1 us of boost and of ready.
+     - en rises 20 ns before a rising clock edge in the wakeup and cycle benches, so boost is shortest
+       (7.0 us) and ready earliest (41.0 us); wakeup_ref drives the same timing.
+     - wakeup, cycle, wakeup_ref
+   * - G4
+     - moderate
+     - The iq bench passed a dead loop (I_P 0.0016 nA gave iq_on 283.8 nA), and tc and line gated nothing
+       on I_P.
+     - iq, tc and line refuse a run whose I_P falls under 5 nA.
+     - tests on the recorded dead-loop case (tests/cases/iq_dead_loop)
+   * - G5
+     - moderate
+     - The M3/M6 fault's comment claimed a PTAT step of the other sign, and the patched loop died; two
+       patches no longer applied.
+     - The comment now says what the patched circuit does. With the I_P floor a dead loop no longer gives
+       a tc figure, so the tc fault is M6 drawn 16 um long, whose loop stays alive (375 to 518 ppm/C).
+       The injector patch was restored, the loop-restart patch deleted.
+     - the fault m6_drawn_long on tc
+   * - T1
+     - moderate
+     - The layout rule rows could not be judged in the analog configuration.
+     - The rule script is a cell-less command bench in signoff/nitro.toml, its rows are locked, and the
+       layout fault is a plain fault on lu_b.
+     - lu_b and the wide-metal rows; the fault startup_ties_dropped
+   * - W1
+     - serious
+     - At the lowest VREF a slow mode carrying a third of 35 mV of precharge error needs 29 us, and bias
+       lines 10% off push the output past ready.
+     - Precharge within 10 mV (30 mV with mismatch) and bias lines within 4%, printed at release.
+     - wakeup_ref_precharge, wakeup_ref_bias, and the mismatch rows at ss_hot_low and ff_cold_high
+   * - W2
+     - serious
+     - The bias-line replica against its reference device is 3.2% of current a sigma with 16 um2 devices.
+     - Ten M1 units in the nbias replica and eight mirror units in the pbias replica; sinks of the pbias
+       replica cascoded so their drains sit at nbias, as M1's does.
+     - bias_error_pct in the mismatch samples (``make wakeup-mismatch``)
+   * - W3
+     - serious
+     - Near an inversion coefficient of 6 the precharge moves about 1 mV per 1% of feed, and small cell
+       pair units add 6 mV of sigma.
+     - The replica and the cell's gate stacks are chosen together, so the feed's law and the replica's
+       need cancel (design notes, Boost feed). The cell's pair units are 10 um2.
+     - ``make crossings`` (feed against its tt value); mismatch samples
+   * - W4
+     - serious
+     - MOS resistors gated by pre give beta (vdda - V_TH) n U_T ln K, the law that failed.
+     - The cell's resistor is gated by cell_gate; pre and pre_n drive only switches and clamps.
+     - the fault cell_resistor_from_pre (precharge 92 to 172 mV high), wakeup_ref_precharge
+   * - W5
+     - moderate
+     - The cell's start-up was not shown.
+     - A bench of nitro_boost alone on a supply ramp with pre toggled and nodes from either rail.
+     - boost_start and boost_start_spread at every corner
+   * - W6
+     - moderate
+     - Thirty wake-up samples at five corners would cost about 45 minutes of CI.
+     - Eight fixed-seed samples at ss_hot_low and ff_cold_high in CI, thirty in ``make wakeup-mismatch``.
+     - the CI wall time in the README
+   * - L1 (part)
+     - serious
+     - After the boost block grew, nrep ran 42 fF from pre and prep 57 fF from pre_n, and the release of
+       boost stepped both bias lines by 26% on the extracted macro (31.5 us wake-up at tt against 10.3 us
+       on the schematic).
+     - The replica lines are quiet nets, the control lines' trunks go last in the trunk column, and the
+       replica clamps switch on en instead of pre. Coupling of nrep, prep, pbias and nbias to every
+       switching line is now 2.5 fF or less.
+     - wakeup_ref on the extracted netlist at every corner

@@ -303,8 +303,9 @@ foreach devices_in_row $placed row $rows {
 }
 
 # nets that leave their row, or are ports, get a trunk
-# The boost and power-down control lines swing the full supply at every release of boost, so their
-# trunks go last, as far as the trunk column allows from the loop nodes and the replica lines.
+# The boost control lines swing the full supply at every release of boost, so their trunks go last, as
+# far as the trunk column allows from the loop nodes and the replica lines. on and on_n hold still then,
+# but they gate every clamp on the loop nodes, so they keep an empty track on each side as well.
 set noisy {pre pre_n on on_n}
 set trunks $ports
 set late {}
@@ -318,7 +319,7 @@ set trunks [concat $trunks $late]
 
 # Bias lines and vref keep an empty track on each side, in every channel and among the trunks. Tracks at
 # the minimum pitch coupled the boost control lines into them, and each release of boost kicked the loop.
-set quiet {vref pbias nbias nrep prep replica xcore.m4_gate xcore.m6_gate xcore.pair1 xcore.pair2 xbias.vr1 xcore.vr2}
+set quiet {vref pbias nbias nrep prep replica on on_n xcore.m4_gate xcore.m6_gate xcore.pair1 xcore.pair2 xbias.vr1 xcore.vr2}
 proc spaced {nets} {
     global quiet
     set slots {}

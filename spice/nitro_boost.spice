@@ -120,6 +120,9 @@ xcref_4 sink_gate sink_gate nrep vss sg13_lv_nmos w=1u l=4u
 xoff_cg sink_gate pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * nbias replica, ten M1 units
+* The bias-line replicas' own switches follow en, not pre. Switched at the release, their wiring kicked
+* nrep and prep through the line switches while these were still opening, and both lines stepped by 10%.
+* After the release the cell stops, nrep decays through its diodes and the sinks let go of prep.
 xnrep0 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
 xnrep1 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
 xnrep2 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
@@ -130,11 +133,11 @@ xnrep6 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
 xnrep7 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
 xnrep8 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
 xnrep9 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
-xnrep_sw nrep_foot pre vss vss sg13_lv_nmos w=1.5u l=0.5u
+xnrep_sw nrep_foot on vss vss sg13_lv_nmos w=1.5u l=0.5u
 xnrep_off nrep on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * pbias replica, eight mirror units on eight M1 units
-xprep_sw prep_top pre_n vdda vdda sg13_lv_pmos w=1u l=0.5u
+xprep_sw prep_top on_n vdda vdda sg13_lv_pmos w=1u l=0.5u
 xprep0 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
 xprep1 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
 xprep2 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
@@ -155,7 +158,7 @@ xpsink4 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
 xpsink5 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
 xpsink6 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
 xpsink7 psink_drain nrep psink_foot vss sg13_lv_nmos w=2u l=8u
-xpsink_swa psink_foot pre psink_sw_mid vss sg13_lv_nmos w=2.1u l=0.5u
-xpsink_swb psink_sw_mid pre vss vss sg13_lv_nmos w=2.1u l=0.5u
+xpsink_swa psink_foot on psink_sw_mid vss sg13_lv_nmos w=2.1u l=0.5u
+xpsink_swb psink_sw_mid on vss vss sg13_lv_nmos w=2.1u l=0.5u
 
 .ends nitro_boost

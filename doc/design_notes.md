@@ -264,6 +264,66 @@ currents of a mirror-unit copy on pbias and of an M1-unit copy on nbias at the s
 | A first cascode level of 2/1 um devices left the sinks 23 mV above nrep at ff and 70 C | that diode ran at 73 mV, itself not saturated, against 0.9 V on the cascodes | 1/4 um devices, which run at about 0.12 to 0.3 V |
 | Half of one MR unit moved the precharge by 11 mV and nbias by 10% at tt | the cell's loop gain of about 0.6 | the bank is eleven units and a three-unit string |
 | 2/5 um mirror units: the cell settled with a time constant of 0.7 to 0.8 us | 0.7 pF of mirror gates on feed_gate | 1/2.5 um units, still at about 0.2 V of overdrive |
+| With 20 um2 pair units (10/2 um) nbias was 5.5 to 5.7% and pbias 10 to 14% high at ff_hot, the corner with the cell's steepest temperature slope | at the lower current density the cell's V_R rose faster with temperature than V_R1 | 5/2 um pair units (10 um2) at twice the density: nbias -2.0 to +2.2% and pbias -0.6 to +3.8% at the five corners (schematic) |
+| With one gate stack the cell took 1.05 to 1.1 us to come within 5% of its current (boost_start) | cell_gate, loaded by 24 um2 of MR and cascode gate, charged through one mirror unit | three stacks on three mirror units and a 5/1 um cascode: 0.05 to 0.99 us |
+| Two sink cascodes against five level diodes moved pbias at ss_hot_low from +5.5% to +4.0% | the cascodes' drains sat 4 mV above nrep at 70 C | kept |
+
+## Power-down levels
+
+The wakeup_ref bench wakes nitro_ref alone three times: from the operating point with en low, and with
+every node started at vss and at vdda (`tran ... uic`, the macro on shifted supplies). On the first cut
+of the boost block the start from vss woke 14 to 18 us later than the others at tt. Its power-down
+state showed why: with every node at 0 V, pbias starts low, the PMOS legs charge the core's inner nodes
+(the M4 and M6 gates, vr2, both pair nodes, the cascode drains and supplies) to nearly vdda, and nothing
+discharges them while en is low. The operating point puts them near 0 V.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Wake-up from vss 14.3 us (schematic) and 17.7 us (extracted) later than from the operating point at tt | the core's inner nodes floated at their start level in power-down | minimum NMOS clamps on en for the M4 and M6 gates, vr2, the pair nodes and the cascode drains; the injector stack middles pulled to vdda while en is low. Spread 0.02 us at tt |
+| iq_off 5.7 uA at ff_hot after the boost block went in | cell_gate held at vdda in power-down fed the clamped nodes back through the mirror, and then tunnelled 0.16 uA through 24 um2 of gate | cell_gate held low; three gate stacks on three mirror units so it still charges within 1 us |
+| iq_off 28 nA at ff_hot with clamps pulling the cascode supplies and the precharge switch middles to vdda | the wide cascodes and the 4 um precharge switches then had the whole supply across them while off | those nodes held low or left to the switches' leakage; 6.9 nA |
+| Extracted wake-up at tt 31.5 us against 10.3 us on the schematic: both bias lines fell 9 to 26% within 0.1 us of the release | nrep ran 42 fF from pre and prep 57 fF from pre_n on their trunks, and the replica clamps, switched by pre, pulled the lines through switches that were still opening | replica lines made quiet nets, the control lines' trunks moved to the end of the trunk column (coupling now 2.5 fF or less), replica clamps switched by en. 26.7 us at tt; about 3% of step is left at the release, which a scratch deck did not pin down |
+| The slow-mode fit found no decaying tail at ff_hot | 60 us after the step the tail is below the 70 C leakage drift | fit over 25 to 55 us after the step |
+
+At 0 C a few stack middles left to leakage still keep their start level through the 20 us of power-down,
+and the spread reaches 0.66 to 0.86 us at four cold crossings (below), against 0.40 us at most at the five
+corners.
+
+## Crossings after the boost feed
+
+`make crossings` now runs wakeup_ref at every process at both supply ends and both temperature ends, 20
+cases with typical passives, against tt at 1.2 V and 27 C for the feed current. Figures from one run on
+the extracted netlist of the committed macro, seven simulations at a time (no run stopped). The feed is the
+current of a copy of the cell's mirror unit during boost, the precharge the signed error of vref at the
+release, pbias and nbias the bias-line currents at the release against their settled values, and the slow
+mode the time constant of the tail of a 1 nA step.
+
+| Case | Feed vs tt | Precharge | pbias | nbias | Wake-up | Ready margin | Slow mode | Missed rows |
+|---|---|---|---|---|---|---|---|---|
+| tt | +0.0% | -4.2 mV | +1.09% | +0.14% | 26.7 us | +14.0 us | 16.87 us | none |
+| tt_low_cold | -7.4% | -4.3 mV | +3.05% | +3.56% | 27.5 us | +13.2 us | 16.56 us | none |
+| tt_low_hot | +6.2% | -7.7 mV | +0.89% | +0.03% | 30.3 us | +10.3 us | 16.91 us | none |
+| tt_high_cold | -3.8% | +0.8 mV | +1.33% | +0.13% | 27.8 us | +12.8 us | 16.40 us | none |
+| tt_high_hot | +9.4% | -2.3 mV | +3.12% | +3.11% | 27.6 us | +13.0 us | 16.81 us | none |
+| ss_low_cold | -6.3% | -1.2 mV | +3.78% | +3.47% | 22.0 us | +18.5 us | 16.21 us | wakeup_ref_spread |
+| ss_low_hot | +7.1% | -2.9 mV | +1.64% | +1.68% | 8.5 us | +32.5 us | 17.35 us | none |
+| ss_high_cold | -2.5% | +6.9 mV | +1.37% | +0.48% | 8.3 us | +32.0 us | 16.05 us | wakeup_ref_spread |
+| ss_high_hot | +10.5% | +3.5 mV | +6.10% | +5.14% | 7.0 us | +34.0 us | 17.14 us | wakeup_ref_bias |
+| ff_low_cold | -9.7% | -6.9 mV | +1.92% | +3.00% | 33.2 us | +7.5 us | 17.20 us | none |
+| ff_low_hot | +7.0% | -7.5 mV | +5.64% | +3.13% | 38.2 us | +2.6 us | 15.20 us | wakeup_ref_bias |
+| ff_high_cold | -6.3% | -2.4 mV | +1.65% | +0.24% | 31.8 us | +8.8 us | 17.00 us | none |
+| ff_high_hot | +9.9% | -3.1 mV | +1.98% | +1.02% | 34.3 us | +6.5 us | 6.12 us | none |
+| sf_low_cold | -5.5% | +0.5 mV | +1.28% | +1.80% | 23.6 us | +16.5 us | 16.51 us | wakeup_ref_spread |
+| sf_low_hot | +7.7% | -3.0 mV | +2.94% | +2.84% | 21.1 us | +19.6 us | 17.31 us | none |
+| sf_high_cold | -1.7% | +5.9 mV | +3.13% | +1.85% | 23.4 us | +16.8 us | 16.29 us | wakeup_ref_spread |
+| sf_high_hot | +11.3% | +2.6 mV | +6.86% | +6.09% | 2.2 us | +38.6 us | 17.13 us | wakeup_ref_bias |
+| fs_low_cold | -9.7% | -7.5 mV | +4.42% | +5.05% | 30.1 us | +10.5 us | 16.73 us | wakeup_ref_bias |
+| fs_low_hot | +4.9% | -10.0 mV | +4.89% | +2.84% | 36.9 us | +3.7 us | 10.27 us | wakeup_ref_precharge, wakeup_ref_bias |
+| fs_high_cold | -6.4% | -2.6 mV | +0.29% | +1.59% | 31.0 us | +9.7 us | 16.54 us | none |
+| fs_high_hot | +7.7% | -4.8 mV | +0.85% | +0.03% | 34.9 us | +5.7 us | 15.85 us | none |
+
+Every wake-up is within 38.2 us of en and before ready at its earliest phase (41.0 us). The misses are in
+`signoff/pending`.
 
 ## Wake-up under mismatch
 
