@@ -19,7 +19,11 @@ vpre_n pre_n_drive vlow pwl(0 0 {t_ramp} {vdd} 15u {vdd} 15.001u 0 22u 0 22.001u
 + 31u 0 31.001u {vdd} 60u {vdd} 60.001u 0 67u 0 67.001u {vdd})
 rpre_n pre_n_drive pre_n 1k
 
-xdut vhigh vlow pre pre_n feed_gate replica nrep prep nitro_boost
+* en held high, so on follows the supply and on_n stays at the block's vss
+ron vhigh on 1k
+ron_n vlow on_n 1k
+
+xdut vhigh vlow on on_n pre pre_n feed_gate replica nrep prep nitro_boost
 
 * loads of nbias and pbias
 cnrep nrep vlow 1p
