@@ -116,17 +116,18 @@ build/crossings/%.status:
 	echo "$$? $$(($$(date +%s) - start))" > $@
 
 # Thirty fixed-seed mismatch samples of nitro_ref's own wake-up (wakeup_ref) at the two corners where the
-# wake-up is worst, two simulations at a time, outside CI. Each sample is judged against its own settled
-# run. signoff exits non-zero for a missed row, so the table's script alone sets the exit code, and it
+# wake-up is worst, MISMATCH_JOBS simulations at a time (two by default), outside CI. Each sample is judged
+# against its own settled run. signoff exits non-zero for a missed row, so the table's script alone sets the exit code, and it
 # fails when a sample gave no figures. MISMATCH_OPTIONS=--schematic simulates the schematic.
 WAKEUP_SAMPLES := 30
 WAKEUP_CORNERS := ss_hot_low ff_cold_high
 MISMATCH_OPTIONS ?=
+MISMATCH_JOBS ?= 2
 
 wakeup-mismatch: setup seq layout
 	@mkdir -p build/wakeup_mismatch
 	-for corner in $(WAKEUP_CORNERS); do \
-	  signoff sim signoff/nitro.toml wakeup_ref --corner $$corner --samples $(WAKEUP_SAMPLES) -j 2 $(MISMATCH_OPTIONS) \
+	  signoff sim signoff/nitro.toml wakeup_ref --corner $$corner --samples $(WAKEUP_SAMPLES) -j $(MISMATCH_JOBS) $(MISMATCH_OPTIONS) \
 	    --out build/wakeup_mismatch/$$corner > build/wakeup_mismatch/$$corner.log 2>&1; \
 	done
 	$(PYTHON) scripts/wakeup_mismatch.py $(foreach corner,$(WAKEUP_CORNERS),\

@@ -13,9 +13,14 @@ resistor. Every device is sg13_lv, on a 1.08 to 1.32 V supply over 0 to 70 C, wi
    en ───────────►│nitro_power │ pbias  │ nitro_bias  │     │
    boost ────────►│ receivers, ├───────►│ M1/M2, MR1, │     │
                   │ clamps,    │ nbias  │ PMOS mirror │     │
-                  │ precharge  │◄──────►└──────┬──────┘     │
+                  │ switches   │◄──────►└──────┬──────┘     │
                   └──┬───┬─────┘               │ pbias,nbias│
-                 pre │   │ vref precharge      │            │
+             pre     │   │ replica, nrep, prep │            │
+   ┌─────────────┐   │   │                     │            │
+   │ nitro_boost ├───┼───┘                     │            │
+   │ cell and    │◄──┤                         │            │
+   │ replicas    │   │                         │            │
+   └─────────────┘   │                         │            │
                   ┌──┴───┴──────┐       ┌──────┴──────┐     │
                   │nitro_startup├──────►│ nitro_core  ├─────┴──► vref (2 pF)
                   │ injectors   │ pbias │ M4, MR2,    │
@@ -29,14 +34,18 @@ resistor. Every device is sg13_lv, on a 1.08 to 1.32 V supply over 0 to 70 C, wi
 
 A self-biased loop (M1, M2 and the triode string MR1) sets the bias current I_P, about 13 nA. The core
 stacks the diode-connected M4 on MR2 and adds the two subthreshold pairs M3/M6 and M5/M7, whose PTAT steps
-cancel the falling V_GS of M4. When en rises, the sequencer raises boost, a replica diode precharges vref,
-replicas at the current density of I_P precharge the bias lines, and a fast injector kicks the loop, which
-the power-down clamps hold at zero current while en is low. After six clock periods boost falls, and after
-forty ready rises. A slow injector, held off during boost, starts the loop on a supply ramp with en high.
+cancel the falling V_GS of M4. When en rises, the sequencer raises boost, a replica precharges vref, replicas
+at the current density of I_P precharge the bias lines, and a fast injector kicks the loop, which the
+power-down clamps hold at zero current while en is low. The replicas are fed by a small copy of the bias loop
+in `spice/nitro_boost.spice`, whose MOS resistor is gated by its own diode stacks at the VREF level, so the
+feed follows I_P and the precharge follows VREF over process, supply and temperature. Boost falls 7.0 to
+8.0 us after en and ready rises 41.0 to 42.0 us after en, depending on where en falls against the clock. A
+slow injector, held off during boost, starts the loop on a supply ramp with en high. While en is low every
+node of the macro is held at a rail.
 
 nitro_ref is drawn by `layout/nitro_ref.tcl`, a Magic script that places the kit's generated devices in
-fourteen rows over their tie strips and wires them with straight tracks (picture below, from
-`make picture`). The pairs are common-centroid, the 24 MR and M4 units interleave over two rows, and the
+seventeen rows over their tie strips and wires them with straight tracks (picture below, from
+`make picture`). The boost block has rows of its own at the top, away from the pairs. The pairs are common-centroid, the 24 MR and M4 units interleave over two rows, and the
 mirror and tail rows have dummies at their ends.
 
 ![nitro_ref layout](doc/nitro_ref_layout.png)
@@ -141,18 +150,20 @@ make wakeup
 make test
 ```
 
-CI runs `.ci/run`, which calls `make test`. That runs the project's own tests, `make rules` (our own
-measurement of LU.b and the wide-metal spacing rules on the built GDS, which stops on a violation), and then
-`make signoff`, which runs `signoff run` on both configurations side by side: `signoff/nitro_ref.toml` (kind analog: DRC, LVS, extraction, tc on the
-extracted netlist and the layout fault) and `signoff/nitro.toml` (every row of the specification, with
-nitro_ref simulated from its extracted netlist). The second prints as it runs; the first's output goes to
+CI runs `.ci/run`, which calls `make test`. That runs the project's own tests and then `make signoff`, which
+runs `signoff run` on both configurations side by side: `signoff/nitro_ref.toml` (kind analog: DRC, LVS,
+extraction and tc on the extracted netlist) and `signoff/nitro.toml` (every row of the specification, with
+nitro_ref simulated from its extracted netlist, the layout rule rows from our own measurement of the built
+GDS, `scripts/layout_rules.py`, and the planted faults). The second prints as it runs; the first's output goes to
 `build/logs/nitro_ref.log` and is printed after, and each ends with its exit code and wall time.
 
 Two longer runs stay outside CI and are recorded in `doc/design_notes.md`, failures too. `make crossings`
-runs the tc, line, iq, startup and wakeup benches once at the crossings of the supply, temperature and
-passive ranges that the specification's corners leave out (`tb/crossings.toml`). `make wakeup-mismatch`
-runs eight fixed-seed mismatch samples of the wake-up at ss_cold and judges each against the macro's own
-settled output (`scripts/wakeup_mismatch.py`). Each keeps to a few simulations at a time.
+runs the macro-alone wake-up bench (wakeup_ref) at every process at both supply ends and both temperature
+ends, 20 cases (`tb/crossings.toml`), and prints a table of the feed current, the precharge and bias-line
+errors and the wake-up (`scripts/crossing_summary.py`). `make wakeup-mismatch` runs thirty fixed-seed
+mismatch samples of wakeup_ref at ss_hot_low and at ff_cold_high, each judged against the sample's own
+settled output (`scripts/wakeup_mismatch.py`). Each keeps to a few simulations at a time (`CROSSING_JOBS`,
+`MISMATCH_JOBS`).
 
 `make model-params` runs the model bench at the three corners and copies the parameters that it writes into
 `model/params/`, which the sequencer's bench reads. `make monitor` runs the same bench at sf and fs for the
