@@ -13,17 +13,18 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from measure import column, first_crossing, logic_level, read_points, read_table  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot_low", "ff_cold_high")
-LABELS = {"tt": "tt, 1.2 V", "ss_cold": "ss, 1.08 V", "ff_hot": "ff, 1.32 V", "ss_hot_low": "ss, 1.08 V, 70 C",
+LABELS = {"tt": "tt, 1.2 V, 27 C", "ss_cold": "ss, 1.08 V, 0 C", "ff_hot": "ff, 1.32 V, 70 C", "ss_hot_low": "ss, 1.08 V, 70 C",
           "ff_cold_high": "ff, 1.32 V, 0 C"}
 # The tc bench sweeps temperature itself, so ss_hot_low and ff_cold_high repeat ss_cold and ff_hot there.
 TC_CORNERS = ("tt", "ss_cold", "ff_hot")
+TC_LABELS = {"tt": "tt, 1.2 V", "ss_cold": "ss, 1.08 V", "ff_hot": "ff, 1.32 V"}
 
 
 def output_against_temperature(run, out):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in TC_CORNERS:
         points = read_points(os.path.join(run, "spec", "tc", corner, "tc.txt"), ("temp", "vref", "early", "ip"))
-        axes.plot([p["temp"] for p in points], [p["vref"] * 1e3 for p in points], marker="o", label=LABELS[corner])
+        axes.plot([p["temp"] for p in points], [p["vref"] * 1e3 for p in points], marker="o", label=TC_LABELS[corner])
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV)")
     axes.set_title("Settled output, extracted nitro_ref (tc bench)")
