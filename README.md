@@ -58,80 +58,88 @@ figures, pins and plots.
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-25 (8 cores),
-both configurations side by side, which ended with exit code 0. `signoff/nitro.toml` gave SIGNOFF PASS, and
-`signoff/nitro_ref.toml` SIGNOFF OPEN with only the layout rule rows of `signoff/pending` open. "Extracted"
-means nitro_ref simulated from the netlist that signoff extracted from the built layout, with the
-transistor-level sequencer in the loop where the bench has one. signoff marks the wakeup and cycle rows
-"met on the schematic", because the sequencer in them has no layout. "Model" means the real-number model on
-parameters from the same run, and "logic" the sequencer's own benches and flow. The corners are tt
-(1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, worst-case passives) and ff_hot (ff, 1.32 V, 70 C, best-case
-passives). A later clean-clone run, after the sequencer's flow figures moved into a script of their own, gave
-the same table in 1404 s.
+both configurations side by side, on the circuit and layout as committed. `signoff/nitro_ref.toml` gave
+SIGNOFF PASS. `signoff/nitro.toml` met every locked row at the five corners but model_agreement, which is
+open in `signoff/pending` with the rows of our own that missed; that run also showed that the replica-feed
+fault gave no figures at three corners, and the fault was replaced before the final run (below).
+"Extracted" means nitro_ref simulated from the netlist that signoff extracted from the built layout, with the
+transistor-level sequencer in the loop where the bench has one (signoff marks those rows "met on the
+schematic", because the sequencer has no layout). "Model" is the real-number model on parameters from the
+same run, "logic" the sequencer's own benches and flow. The corners are tt (1.2 V, 27 C), ss_cold (ss,
+1.08 V, 0 C), ff_hot (ff, 1.32 V, 70 C), ss_hot_low (ss, 1.08 V, 70 C) and ff_cold_high (ff, 1.32 V, 0 C),
+with worst-case passives at the ss corners and best-case at the ff ones.
 
-| Row | Limit | tt | ss_cold | ff_hot | From |
-|---|---|---|---|---|---|
-| wakeup: en to within 0.5% for good | at most 50 us | 8.6 us | 25.7 us | 28.8 us | extracted, wakeup bench |
-| ready_margin: ready after settling | at least 0 us | 32.9 us | 15.8 us | 12.7 us | extracted, wakeup bench |
-| ready_time | at most 50 us | 41.5 us | 41.5 us | 41.5 us | extracted, wakeup bench |
-| function: error at ready | at most 0.5% | 0.117% | 0.164% | 0.213% | extracted, wakeup bench |
-| function_typical: error at ready over four enable cycles | at most 0.5% | 0.121% | | | extracted, cycle bench |
-| tc, box method 0 to 70 C | at most 200 ppm/C | 47.1 ppm/C | 32.2 ppm/C | 48.8 ppm/C | extracted, tc bench |
-| tc_typical | at most 100 ppm/C | 47.1 ppm/C | | | extracted, tc bench |
-| tc_mismatch: worst of 30 fixed-seed samples | at most 400 ppm/C | 82.9 ppm/C | | | extracted, tc bench |
-| output under mismatch, 30 samples at tt | (no row) | sigma 6.0 mV, 498.0 to 521.6 mV | | | extracted, tc bench |
-| line, 1.08 to 1.32 V at 27 C | at most 8 mV | 1.13 mV | 1.18 mV | 1.07 mV | extracted, line bench |
-| psrr | at least 34 dB | 46.3 dB | | | extracted, psrr bench |
-| iq_on, analog supply, settled | at most 400 nA | 209.6 nA | | | extracted, iq bench |
-| iq_off, power-down | at most 20 nA | 0.80 nA | 0.16 nA | 7.11 nA | extracted, iq bench |
-| startup: error after a 10 us supply ramp with en high | at most 0.5% | 7.0e-4% | 1.1e-5% | 3.9e-7% | extracted, startup bench |
-| iq_on_split: logic supply at 1.08 V (own row) | at most 400 nA | | | 269.7 nA | extracted, iq bench |
-| tc_settled, line_settled: largest drift over the last 50 us of any point (own rows) | at most 0.05% | 0.0014%, 0.0006% | 0.0035%, 0.0008% | 0.0017%, 0.0009% | extracted, tc and line benches |
-| tc_settled_mismatch (own row) | at most 0.05% | 0.0024% worst of 30 | | | extracted, tc bench |
-| VREF settled | (no row) | 511.0 mV | 593.7 mV | 424.8 mV | extracted, wakeup bench |
-| precharge error at the end of boost | (no row) | 3.1 mV | 39.1 mV | 18.3 mV | extracted, wakeup bench |
-| model_wakeup: the model's wake-up | at most 50 us | 9.79 us | 21.5 us | 22.9 us | model, model bench |
-| model_agreement: model against transistors | at most 20% at tt | 14.1% | 3.0% | 20.7% (stretch row, printed) | model and extracted, model bench |
-| sequencer_bench, sequencer_checks | 0 failures, at least 1 check | 0 of 392552 | | | logic, seq_tb |
-| sequencer_reset: unknown outputs, RTL and netlist | 0 | 0 | | | logic, seq_reset |
-| sequencer_route, sequencer_setup, sequencer_hold | 0, at least 0 ns, at least 0 ns | 0, 598.75 ns, 0.128 ns | | | logic, seq_flow (slow and fast corners) |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | ff_cold_high | From |
+|---|---|---|---|---|---|---|---|
+| wakeup: en to within 0.5% for good | at most 50 us | 24.6 us | 7.3 us | 33.7 us | 8.3 us | 30.4 us | extracted, wakeup bench |
+| ready_margin: ready after settling | at least 0 us | 16.4 us | 33.8 us | 7.3 us | 32.7 us | 10.6 us | extracted, wakeup bench |
+| ready_time | at most 50 us | 41.0 us | 41.0 us | 41.0 us | 41.0 us | 41.0 us | extracted, wakeup bench |
+| function: error at ready | at most 0.5% | 0.202% | 0.135% | 0.315% | 0.111% | 0.280% | extracted, wakeup bench |
+| function_typical: error at ready over four enable cycles | at most 0.5% | 0.202% | | | | | extracted, cycle bench |
+| tc, box method 0 to 70 C | at most 200 ppm/C | 50.7 ppm/C | 32.3 ppm/C | 59.8 ppm/C | 32.3 ppm/C | 59.8 ppm/C | extracted, tc bench |
+| tc_mismatch: worst of 30 fixed-seed samples | at most 400 ppm/C | 75.2 ppm/C | | | | | extracted, tc bench |
+| output under mismatch, 30 samples at tt | (no row) | sigma 5.0 mV, 500.6 to 519.9 mV | | | | | extracted, tc bench |
+| line, 1.08 to 1.32 V at 27 C | at most 8 mV | 1.13 mV | 1.29 mV | 1.08 mV | 1.29 mV | 1.08 mV | extracted, line bench |
+| psrr | at least 34 dB | 46.4 dB | | | | | extracted, psrr bench |
+| iq_on, analog supply, settled | at most 400 nA | 210.3 nA | | | | | extracted, iq bench |
+| iq_off, power-down | at most 20 nA | 0.74 nA | 0.14 nA | 6.66 nA | 0.47 nA | 1.83 nA | extracted, iq bench |
+| startup: error after a 10 us supply ramp with en high | at most 0.5% | 2.0e-4% | 6.7e-4% | 1.6e-4% | 2.7e-6% | 7.2e-5% | extracted, startup bench |
+| lu_b, wide-metal spacing rules | at most 20 um, no violation | 16.78 um, 0 | | | | | rules bench on the built GDS |
+| VREF settled | (no row) | 511.0 mV | 593.7 mV | 423.5 mV | 594.2 mV | 424.1 mV | extracted, wakeup bench |
+| precharge error at the end of boost | (no row) | 5.2 mV | 1.7 mV | 4.2 mV | 3.8 mV | 3.7 mV | extracted, wakeup bench |
+| model_wakeup: the model's wake-up | at most 50 us | 12.1 us | | | | | model, model bench |
+| model_agreement: model against transistors | at most 20% at tt | 50.7% (open) | 25.2% (stretch) | 36.1% (stretch) | | | model and extracted, model bench |
+| sequencer_bench, sequencer_checks | 0 failures, at least 1 check | 0 of 392552 | | | | | logic, seq_tb |
+| sequencer_reset | 0 | 0 | | | | | logic, seq_reset |
+| sequencer_route, _setup, _hold | 0, at least 0 ns, at least 0 ns | 0, 598.75 ns, 0.128 ns | | | | | logic, seq_flow |
 
-The layout, from `signoff run signoff/nitro_ref.toml` in the same run: DRC without a violation, LVS with 214
-devices and 5 ports matched, 2839 fF of extracted wiring, an area of 44518 um2 from LVS,
-tc on the extracted macro alone as above, and the planted layout fault caught. `make rules` in the same run
-measured LU.b at 16.8 um worst (149 N+ regions, 9 substrate ties, no violation) and found no metal line wide
-enough for the wide-metal spacing rules.
+Rows of our own in the same run:
 
-The planted faults, each a patch applied to a copy, were caught in the same run: M3 and M6 swapped (tc),
-the replica feed left open (model_wakeup), ready's compare taken from the boost count (sequencer_bench), and
-in `signoff/nitro_ref.toml` the substrate ties of one NMOS group dropped (LU.b, through `make rules`).
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | ff_cold_high | From |
+|---|---|---|---|---|---|---|---|
+| wakeup_ref: nitro_ref alone, en to within 0.5% | at most 50 us | 24.0 us | 7.9 us | 33.5 us | 8.3 us | 29.8 us | extracted, wakeup_ref |
+| wakeup_ref_ready_margin: 41.0 us less the longest of three starts | at least 0 us | 16.4 us | 33.1 us | 7.3 us | 32.7 us | 10.6 us | extracted, wakeup_ref |
+| wakeup_ref_precharge | at most 10 mV | 4.2 mV | 1.1 mV | 3.0 mV | 2.9 mV | 2.5 mV | extracted, wakeup_ref |
+| wakeup_ref_bias: worse bias line at the release | at most 4% | 0.9% | 3.8% | 1.9% | 1.8% | 1.6% | extracted, wakeup_ref |
+| wakeup_ref_spread: starts from either rail against the operating point | at most 0.5 us | 0.61 us (open) | 0.75 us (open) | 0.17 us | 0.16 us | 0.55 us (open) | extracted, wakeup_ref |
+| feed current of the boost cell (printed) | | 748 nA | 701 nA | 822 nA | 801 nA | 701 nA | extracted, wakeup_ref |
+| slow-mode time constant (printed) | | 16.8 us | 16.3 us | 15.2 us | 17.4 us | 17.1 us | extracted, wakeup_ref |
+| boost_start: boost cell within 5% of its current after pre | at most 1 us | 0.60 us | 0.97 us | 0.05 us | 0.99 us | 0.47 us | schematic, boost_start |
+| iq_on_split: logic supply at 1.08 V | at most 400 nA | | | 284.9 nA | | | extracted, iq bench |
+| tc_settled, line_settled: largest drift of a point over its last 50 us | at most 0.05% | 0.0010%, 0.0008% | 0.0010%, 0.0010% | 0.0009%, 0.0007% | | | extracted, tc and line benches |
 
-Open: at two crossings of the specification's ranges that the corners leave out
-(ff at 1.08 V and 70 C, ss at 1.32 V and 0 C) the precharge follows the supply, and at the first the macro
-settles 52.8 us after en, after ready (`doc/design_notes.md`, Crossings). The mismatch run of the wake-up
-at ss_cold (eight samples, outside CI) gave 37.4 us at worst. `signoff/pending` lists every open row.
+Eight fixed-seed mismatch samples of wakeup_ref at each of ss_hot_low and ff_cold_high, each judged against
+its own settled run: the precharge was 0.6 to 30.8 mV from it (at most 30 mV), the wake-up 5.2 to 52.5 us
+(at most 50 us), and ready at 41.0 us came before the output settled in four of the sixteen samples (open
+in `signoff/pending`; `doc/design_notes.md`, Wake-up under mismatch). The layout, in the same run: DRC without
+a violation, LVS matched, an area of 55936 um2 from LVS. Planted faults caught: M6 drawn long (tc), the boost
+cell's resistor gated from pre (wakeup_ref_precharge), ready's compare taken from the boost count
+(sequencer_bench) and the substrate ties of one NMOS group dropped (lu_b). The replica feed left fully open
+gave no figures at three corners, because the instance's own reference then does not settle, so the fault
+now opens one of the two feed units; run once, it precharges 62 to 81 mV low at every corner.
 
-Wall times of that run: 1392 s (23.2 min) in all. Set-up, the sequencer and layout builds, the unit tests
-and `make rules` took under a minute; `signoff/nitro_ref.toml` took 97 s beside the other run;
-`signoff/nitro.toml` took 1376 s, of which the benches took 1291 s and the three faults 85 s after them. By
-bench (one simulation a core, longest single run and the sum of all runs, from the run folders' file times):
+Wall times of that run: 1638 s (27.3 min) in all. Set-up, the builds and the unit tests took under a
+minute; `signoff/nitro_ref.toml` took 125 s beside the other run; `signoff/nitro.toml` took 1614 s, of which
+the benches took 1345 s and the five faults 268 s after them. By bench (one simulation a core, longest single
+run and the sum of all runs, from the run folders' file times):
 
 | Bench | Runs | Longest run | Sum of runs |
 |---|---|---|---|
-| cycle | 1 | 1288 s | 1288 s |
-| wakeup | 3 | 837 s | 2331 s |
-| tc | 33 (3 corners, 30 samples) | 62 s | 1314 s |
-| model | 3 | 111 s | 317 s |
-| startup | 3 | 60 s | 174 s |
-| line | 3 | 33 s | 87 s |
-| iq | 4 | 17 s | 56 s |
-| psrr | 1 | 5 s | 5 s |
-| seq_flow | 1 | 96 s | 96 s |
-| seq_tb | 1 | 11 s | 11 s |
-| seq_reset | 1 | under 1 s | under 1 s |
+| cycle | 1 | 1342 s | 1342 s |
+| wakeup | 5 | 925 s | 4328 s |
+| tc | 35 (5 corners, 30 samples) | 83 s | 1418 s |
+| wakeup_ref | 21 (5 corners, 16 samples) | 46 s | 831 s |
+| model | 3 | 96 s | 270 s |
+| startup | 5 | 55 s | 246 s |
+| boost_start | 5 | 49 s | 235 s |
+| line | 5 | 27 s | 112 s |
+| seq_flow | 1 | 77 s | 77 s |
+| iq | 6 | 11 s | 58 s |
+| seq_tb | 1 | 13 s | 13 s |
+| psrr, seq_reset, rules | 1 each | 2 s or less | |
 
 The cycle bench alone sets the time: its transistor-level counter costs about 150 time points a clock
-period over 192 clock periods (`doc/design_notes.md`, Bench repairs). In two earlier clean-clone runs the same
-bench took 2042 and 2112 s.
+period over 192 clock periods (`doc/design_notes.md`, Bench repairs).
 
 ## Set-up and use
 
@@ -165,7 +173,7 @@ mismatch samples of wakeup_ref at ss_hot_low and at ff_cold_high, each judged ag
 settled output (`scripts/wakeup_mismatch.py`). Each keeps to a few simulations at a time (`CROSSING_JOBS`,
 `MISMATCH_JOBS`).
 
-`make model-params` runs the model bench at the three corners and copies the parameters that it writes into
+`make model-params` runs the model bench at tt, ss_cold and ff_hot and copies the parameters that it writes into
 `model/params/`, which the sequencer's bench reads. `make monitor` runs the same bench at sf and fs for the
 datasheet's settled outputs (`tb/monitor.toml`), and `make plots RUN=FOLDER` redraws the datasheet's plots
 from a sign-off run folder.

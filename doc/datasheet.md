@@ -5,10 +5,11 @@ ADC conversion, settles within 50 us with 2 pF on its output, and draws about 21
 1 nA while off at typical. The output sits near the NMOS threshold voltage extrapolated to 0 K, so it
 follows the process corner. It is not trimmed, and every figure below is untrimmed.
 
-The macro has two parts. nitro_ref is the analog reference, drawn in Magic (194.5 um by 228.9 um). nitro_seq
+The macro has two parts. nitro_ref is the analog reference, drawn in Magic (193.9 um by 288.4 um). nitro_seq
 is the wake-up sequencer in sg13g2_stdcell. It raises boost with en and counts six clock periods after its
-two-flop synchroniser before releasing it, and raises ready after forty, so at 1 MHz boost falls 7.5 us and
-ready rises 41.5 us after en.
+two-flop synchroniser before releasing it, and raises ready after forty, so at 1 MHz boost falls 7.0 to
+8.0 us and ready rises 41.0 to 42.0 us after en, depending on where en falls against the clock. The benches
+put en just before a rising edge, where both come earliest.
 
 ## Where the figures come from
 
@@ -23,8 +24,10 @@ Every figure names its source:
 - **logic**: the sequencer's own benches and flow, in the same run.
 - **monitor**: `make monitor`, the model bench's extracted runs at sf and fs (1.2 V, 27 C), outside CI.
 
-The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, worst-case passives) and ff_hot (ff, 1.32 V,
-70 C, best-case passives).
+The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C), ff_hot (ff, 1.32 V, 70 C), ss_hot_low (ss,
+1.08 V, 70 C) and ff_cold_high (ff, 1.32 V, 0 C), with worst-case passives at the ss corners and best-case
+at the ff ones. The extracted figures come from the clean-clone run of 2026-12-25 that the README records,
+the monitor figures from an earlier `make monitor` on the macro before the boost block was redrawn.
 
 ## Pins
 
@@ -48,10 +51,12 @@ The output tracks the NMOS threshold, so its settled value also serves as a proc
 |---|---|---|
 | tt, 1.2 V, 27 C | 511.0 mV | extracted, wakeup bench |
 | ss_cold, 1.08 V, 0 C | 593.7 mV | extracted, wakeup bench |
-| ff_hot, 1.32 V, 70 C | 424.8 mV | extracted, wakeup bench |
+| ff_hot, 1.32 V, 70 C | 423.5 mV | extracted, wakeup bench |
+| ss_hot_low, 1.08 V, 70 C | 594.2 mV | extracted, wakeup bench |
+| ff_cold_high, 1.32 V, 0 C | 424.1 mV | extracted, wakeup bench |
 | sf, 1.2 V, 27 C | 553.2 mV | monitor, model bench's step run |
 | fs, 1.2 V, 27 C | 468.1 mV | monitor, model bench's step run |
-| tt under mismatch, 30 fixed-seed samples | sigma 6.0 mV, 498.0 to 521.6 mV | extracted, tc bench |
+| tt under mismatch, 30 fixed-seed samples | sigma 5.0 mV, 500.6 to 519.9 mV | extracted, tc bench |
 
 ![Settled output against temperature](vref_temperature.png)
 
@@ -59,60 +64,55 @@ The plot shows the tc bench's settled points at each corner (extracted).
 
 ## Rows of the specification
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Wake-up, en to within 0.5% for good, 2 pF | at most 50 us | 8.6 us | 25.7 us | 28.8 us | extracted, wakeup bench |
-| Ready after settling | at least 0 us | 32.9 us | 15.8 us | 12.7 us | extracted, wakeup bench |
-| En to ready | at most 50 us | 41.5 us | 41.5 us | 41.5 us | extracted, wakeup bench |
-| Output error at ready | at most 0.5% | 0.117% | 0.164% | 0.213% | extracted, wakeup bench |
-| Output error at ready over four enable cycles | at most 0.5% | 0.121% | | | extracted, cycle bench |
-| Temperature coefficient, box method, 0 to 70 C | at most 200 ppm/C | 47.1 ppm/C | 32.2 ppm/C | 48.8 ppm/C | extracted, tc bench |
-| Temperature coefficient, worst of 30 mismatch samples | at most 400 ppm/C | 82.9 ppm/C | | | extracted, tc bench |
-| Temperature coefficient at typical (stretch) | at most 100 ppm/C | 47.1 ppm/C | | | extracted, tc bench |
-| Line, 1.08 to 1.32 V at 27 C | at most 8 mV | 1.13 mV | 1.18 mV | 1.07 mV | extracted, line bench |
-| Supply rejection at 100 Hz (stretch) | at least 34 dB | 46.3 dB | | | extracted, psrr bench |
-| Analog supply current, on | at most 400 nA | 209.6 nA | | | extracted, iq bench |
-| Analog supply current, power-down | at most 20 nA | 0.80 nA | 0.16 nA | 7.11 nA | extracted, iq bench |
-| Output error after a 10 us supply ramp, en high | at most 0.5% | 7.0e-4% | 1.1e-5% | 3.9e-7% | extracted, startup bench |
-| Model wake-up | at most 50 us | 9.79 us | 21.5 us | 22.9 us | model |
-| Model wake-up against the transistors | at most 20% at tt | 14.1% | 3.0% | 20.7% | model and extracted, model bench |
-| Sequencer bench failures | 0 | 0 of 392552 checks | | | logic, seq_tb |
-| Unknown outputs after reset, RTL and netlist | 0 | 0 | | | logic, seq_reset |
-| Routing violations of the sequencer | 0 | 0 | | | logic, seq_flow |
-| Setup slack, slow corner, 5% derate | at least 0 ns | 598.75 ns | | | logic, seq_flow |
-| Hold slack, fast corner, 5% derate | at least 0 ns | 0.128 ns | | | logic, seq_flow |
+The README's results table gives every row at the five corners with its source; the main ones are repeated
+here.
 
-The specification holds the model's agreement at typical only. At ss_cold and ff_hot it is printed beside
-it, and ff_hot misses 20% by 0.7 points because the model has one loop time constant where the transistors
-have a second, slower one (design notes, Real-number model).
+| Row | Limit | Worst of the five corners | Source |
+|---|---|---|---|
+| Wake-up, en to within 0.5% for good, 2 pF | at most 50 us | 33.7 us (ff_hot) | extracted, wakeup bench |
+| Ready after settling | at least 0 us | 7.3 us (ff_hot) | extracted, wakeup bench |
+| En to ready | at most 50 us | 41.0 us | extracted, wakeup bench |
+| Output error at ready | at most 0.5% | 0.315% (ff_hot) | extracted, wakeup bench |
+| Output error at ready over four enable cycles, tt | at most 0.5% | 0.202% | extracted, cycle bench |
+| Temperature coefficient, box method, 0 to 70 C | at most 200 ppm/C | 59.8 ppm/C (ff) | extracted, tc bench |
+| Temperature coefficient, worst of 30 mismatch samples at tt | at most 400 ppm/C | 75.2 ppm/C | extracted, tc bench |
+| Line, 1.08 to 1.32 V at 27 C | at most 8 mV | 1.29 mV (ss) | extracted, line bench |
+| Supply rejection at 100 Hz, tt (stretch) | at least 34 dB | 46.4 dB | extracted, psrr bench |
+| Analog supply current, on, tt | at most 400 nA | 210.3 nA | extracted, iq bench |
+| Analog supply current, power-down | at most 20 nA | 6.66 nA (ff_hot) | extracted, iq bench |
+| Output error after a 10 us supply ramp, en high | at most 0.5% | 6.7e-4% (ss_cold) | extracted, startup bench |
+| Model wake-up, tt | at most 50 us | 12.1 us | model |
+| Model wake-up against the transistors, tt | at most 20% | 50.7%, open | model and extracted, model bench |
 
-The project adds its own rows, each met in the same run:
-
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Analog supply current, on, logic supply at 1.08 V | at most 400 nA | | | 269.7 nA | extracted, iq bench |
-| Largest drift of a tc point over its last 50 us | at most 0.05% | 0.0014% | 0.0035% | 0.0017% | extracted, tc bench |
-| The same, every mismatch sample | at most 0.05% | 0.0024% | | | extracted, tc bench |
-| Largest drift of a line point over its last 50 us | at most 0.05% | 0.0006% | 0.0008% | 0.0009% | extracted, line bench |
+The model misses the transistors by 50.7% at tt (25.2% at ss_cold and 36.1% at ff_hot, printed). The
+precharge now lands within 5 mV of the settled output, so what is left after the release is the bias lines'
+step of about 10% on the extracted macro and the loop's slow mode, which the one-mode model leaves out
+(design notes, Power-down levels and Real-number model).
 
 ## Wake-up
 
 ![Wake-up from en](wakeup.png)
 
-When en rises the sequencer raises boost at once, a replica precharges vref and the bias lines, and an
-injector kicks the bias loop. Boost falls 7.5 us after en, and the loop then settles vref through its own
-time constants. The plot shows vref at each corner and boost and ready at tt (extracted, wakeup bench).
+When en rises the sequencer raises boost at once. A small self-biased cell starts within 1 us and feeds a
+replica that precharges vref and replicas that drive the bias lines, and an injector kicks the bias loop.
+Boost falls 7.0 us after en at the earliest phase, and the loop then settles vref through its fast mode
+(about 5.5 us) and its slow mode (15 to 17 us). The plot shows vref at each corner and boost and ready at tt
+(extracted, wakeup bench).
 
-| Figure | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|
-| Precharge error when boost falls | 3.1 mV | 39.1 mV | 18.3 mV | extracted, wakeup bench |
-| Energy from vdda, en to ready | 39.6 pJ | 26.0 pJ | 62.1 pJ | extracted, model bench |
-| The same, model | 36.3 pJ | 22.8 pJ | 57.6 pJ | model |
-| Boost current (7.5 us) | 3.08 uA | 1.92 uA | 4.61 uA | extracted, model bench |
+| Figure | tt | ss_cold | ff_hot | ss_hot_low | ff_cold_high | Source |
+|---|---|---|---|---|---|---|
+| Precharge error when boost falls | 5.2 mV | 1.7 mV | 4.2 mV | 3.8 mV | 3.7 mV | extracted, wakeup bench |
+| Boost cell current (one mirror unit) | 748 nA | 701 nA | 822 nA | 801 nA | 701 nA | extracted, wakeup_ref |
+| Bias lines at the release, worse of the two | 0.9% | 3.8% | 1.9% | 1.8% | 1.6% | extracted, wakeup_ref |
+| Energy from vdda, en to ready | 64.5 pJ | 48.9 pJ | 99.2 pJ | | | extracted, model bench |
+| The same, model | 60.7 pJ | 46.7 pJ | 88.0 pJ | | | model |
 
-On a 10 us supply ramp with en held high and no boost, the slow injector starts the loop, and vref stays
-within 0.5% from 100.2 us after the ramp starts at tt, 113.6 us at ss_cold and 81.0 us at ff_hot (extracted,
-startup bench).
+Under mismatch (eight fixed-seed samples at ss_hot_low and at ff_cold_high) the precharge lands 0.6 to
+30.8 mV from each sample's own settled output and the wake-up takes 5.2 to 52.5 us, so ready comes before
+the output has settled in some samples; thirty samples at each corner are recorded in the design notes.
+
+On a 10 us supply ramp with en held high and no boost, the slow injector starts the loop (extracted, startup
+bench, error under 7e-4% after 500 us at every corner).
 
 ## Layout
 
@@ -120,19 +120,19 @@ startup bench).
 
 | Figure | Value | Source |
 |---|---|---|
-| Area from LVS | 44518 um2 | signoff/nitro_ref.toml |
+| Area from LVS | 55936 um2 | signoff/nitro_ref.toml |
 | DRC | no violation | signoff/nitro_ref.toml |
-| LVS | 214 devices and 5 ports matched | signoff/nitro_ref.toml |
-| Extracted wiring capacitance | 2839 fF | signoff/nitro_ref.toml |
-| LU.b, worst distance from a substrate tie | 16.8 um (limit 20 um) | `make rules` |
+| LVS | matched | signoff/nitro_ref.toml |
+| LU.b, worst distance from a substrate tie | 16.78 um (limit 20 um) | rules bench, signoff/nitro.toml |
 
 ## Limits of use
 
-- The supply range is 1.08 to 1.32 V and the temperature range 0 to 70 C. At two pairings that the corners
-  leave out, ff at 1.08 V and 70 C and ss at 1.32 V and 0 C, the precharge follows the supply, and at the first
-  vref settles 52.8 us after en, after ready (extracted, `make crossings`). Both stand in `signoff/pending`.
-- Under mismatch the wake-up at ss_cold was 37.4 us at worst in eight fixed-seed samples (extracted,
-  `make wakeup-mismatch`).
+- The supply range is 1.08 to 1.32 V and the temperature range 0 to 70 C. Over the 20 crossings of process,
+  supply ends and temperature ends (extracted, `make crossings`, design notes) every wake-up ends within
+  38.2 us of en, before ready; the bias lines are up to 6.9% off at the release at some hot crossings and
+  the precharge up to 10.0 mV off.
+- Under mismatch the wake-up can pass ready at the corners that pair hot with low supply and cold with high
+  supply (above); these rows stand in `signoff/pending`.
 - The output is unbuffered. A load above 2 pF slows the wake-up, and any DC load shifts vref.
 
 ## Plots
