@@ -48,10 +48,18 @@ than a bench in `tb/`, the note says so.
 | The cycle bench on the extracted netlist took 54 min at tt with the machine loaded, and wakeup 31 to 34 min a corner | 62k time points, most of them while the transistor-level counter runs | chgtol 1e-15 in place of 1e-16: the cycle bench gave 0.121% against 0.119%, every ready at 41.5 us, with 37k time points, and the boosted wake-up of nitro_ref alone (scratch deck, extracted) settled in 8.6 and 29.1 us at tt and ff_hot against 8.6 and 29.5 us |
 | The CI run of the previous version took 2513 s (42 min), with the two sign-off runs one after the other | the counter's clock edges: about 150 time points a clock period (reltol 1e-4, 5 to 10 ps steps while the flops switch), 61 ms a time point with two extracted macros and the transistor-level sequencer in one matrix | the two sign-off runs go side by side, since the macro's own run takes about 3 min: 2170 s and 2233 s in two clean-clone runs since. The cycle bench, 2042 and 2112 s of them, stays the critical path (README) |
 | With ngspice's KLU solver (`klu` in the options of `signoff/nitro.toml`) tc mismatch samples 19 and 24 at tt stopped with "timestep too small" at 8.501 us, the end of the boost edge, on `vprobe#branch`, in a clean-clone run that was otherwise met; the cycle bench took 1948 s against 2042 s | not run down; with the default Sparse solver the same two samples ran in the clean-clone run before. Beforehand the first 30 us of the cycle deck had taken 333 s with KLU against 367 s, and tc, line, iq and startup at tt had agreed within 0.001 mV and 0.001 nA | back to the default solver: 5% off the critical path does not pay for two stopped samples |
+| The wakeup bench at ss_hot_low gave no figures: its reference drifted 0.153% over 75 to 125 us (first boost references) | the slow mode after an 87 mV low precharge | the settled value is taken at 150 us and the run ends at 200 us |
+| The wakeup_ref runs from vss and from vdda came out identical | `uic` also started the supply nodes at 0 V, so the supply stepped up across every device capacitance in both runs | `.ic` on the supply nodes, and `alterparam` with `reset` before the run from vdda |
+| A wakeup_ref mismatch sample stopped at its first time point in the run from vdda ("timestep too small", node en) | the driver nodes started at 0 V against their sources, with a 10 ns first step | `.ic` on the driver and probe nodes and a 1 ns first step |
+| wakeup_ref read the bias lines 40 to 60% off at the release | it sampled them on the boost edge, which kicks the probes for a few ns through the switches' gates | they are read 20 ns before the edge |
+| boost_start read ff_cold_high 4 ns early, and its settled value low | a 20 ns maximum step, and the value taken on pre's falling edge, where the current dips | 5 ns steps, and the value 10 ns before the edge |
+| The startup bench gives no verdict on a dead macro (injector patch, tt: the run is refused, the row unmeasured) | the measurement refuses a reference whose I_P differs by more than 10% from the macro's | open; the injector fault belongs to the model and logic step |
+| `make crossings` printed a shell error for a missing status file | the redirect's error escaped `2>/dev/null` | the redirect is in a brace group |
 
 Floating inner nodes (the M5/M6 gate node, the cascode supply nodes, prep) hold their charge for hundreds of
 microseconds after en falls, so neither a 100 us nor a 5 us gap re-enables from a cold state. Only the first
-enable of the cycle bench, and the wakeup bench, start cold.
+enable of the cycle bench, and the wakeup bench, start cold. Since the power-down clamps of Power-down levels,
+those nodes go to a rail within the first microsecond of every off gap.
 
 ## Drawing nitro_ref
 
@@ -155,6 +163,9 @@ extracted). The row iq_on_split holds this current to the specification's 400 nA
 1.08 V.
 
 ## Crossings
+
+This section records the first boost references; the boost block that replaced them is covered under
+Boost feed and Crossings after the boost feed.
 
 The specification's corners pair slow with low supply and cold, and fast with high supply and hot.
 `make crossings` runs each block's shortest bench once at the other pairings that its ranges allow, from
@@ -326,6 +337,30 @@ Every wake-up is within 38.2 us of en and before ready at its earliest phase (41
 `signoff/pending`.
 
 ## Wake-up under mismatch
+
+`make wakeup-mismatch` runs thirty fixed-seed mismatch samples of wakeup_ref (nitro_ref alone) at
+ss_hot_low and at ff_cold_high, each judged against its own settled run, and `scripts/wakeup_mismatch.py`
+prints a line a sample and the worst of each figure. One run on the extracted netlist of the committed macro,
+three simulations at a time, no sample stopped:
+
+| Figure | ss_hot_low, 30 samples | ff_cold_high, 30 samples |
+|---|---|---|
+| Wake-up, en to within 0.5% | 5.2 to 48.5 us | 7.0 to 54.9 us (3 over 50 us) |
+| Ready at 41.0 us before the output settled | 3 samples, by up to 7.6 us | 9 samples, by up to 14.1 us |
+| Precharge error against the sample's own settled output | 0.6 to 32.2 mV (1 over 30 mV) | 1.5 to 33.9 mV (2 over 30 mV) |
+| Bias lines at the release, worse of the two | 0.3 to 31.7% | 1.1 to 42.3% |
+| Settled output | 584.9 to 604.1 mV | 413.7 to 434.6 mV |
+
+The precharge spread is as the plan's budget has it (6 mV of VREF sigma and 2% of feed, 30 mV at three
+sigma), but the bias lines are not: the cell's current against the main loop's I_P carries the mismatch
+of both loops' pairs (each V_R is a weak-inversion difference of about 25 mV, with 20 um2 and 48 um2 of pair
+gate), so the bias lines miss by up to 42%, far past the plan's 4%, and every slow wake-up in the table
+pairs a large precharge error with a large bias-line error. Sizing the main pair for the bias lines, a trim,
+or N_READY = 44 are the levers; none was tried here. The CI's eight samples at each corner are the first
+eight of these.
+
+### Earlier record (first boost references)
+
 
 Under mismatch the bench's independent reference instance draws its own devices, so its settled output
 differs from the macro's by about 1% at one sigma and can't judge a 0.5% band. `make wakeup-mismatch` runs
@@ -517,23 +552,20 @@ four delay cells on the en and rst_n paths to meet removal at the fast corner wi
 
 ## Open points
 
-- The precharge lands 39 mV low at ss_cold and 18 mV low at ff_hot, and 3 mV from the settled output at tt
-  (wakeup bench, extracted). Most of that is the supply: the boost strings are gated at vdda, and with
-  a fixed gate level ff and ss came out within 3 to 27 mV of each other (Crossings). The loop then
-  closes the gap in 26 and 29 us, so ss_cold and ff_hot keep the least wake-up margin (12 to 16 us).
-- After boost the loop settles through a slow mode of about 20 us, which leaves about 0.1% of drift 50 us
-  after en. The wakeup bench therefore takes its settled value at 125 us.
-- The boost current is 2.0 to 4.5 uA over the corners (first cut's schematic), during the 7.5 us of boost
-  only.
-- The follower of the second boost reference keeps only 0.13 V of drain voltage at 1.08 V, against a
-  saturation voltage of 0.10 V.
-- The macro is 0.045 mm2, more than twice the plan's 0.02 mm2, mostly in routing channels: every net that
-  leaves its row has its own track out to the trunks, and the loop nodes keep empty tracks beside them.
-- The cycle bench, with the transistor-level counter in it, is the critical path of the sign-off: 1288 s of
-  the 1392 s clean-clone CI run in the README, and 2042 and 2112 s in two earlier runs, against CI's aim of
-  30 minutes.
-- At ff, 1.08 V, 70 C the macro settles after ready, because the boost precharge follows the supply
-  (Crossings); six attempts found no circuit that mends it.
-- The model has one loop time constant, so it misses the transistors' wake-up by 20.7% at ff_hot and 43% at
-  fs, where the bias loop's slow mode sets the last 0.5% (Real-number model). Three models with a second
-  state broke another corner.
+- On the extracted macro both bias lines step by about 10% within 0.1 us of the release of boost at tt and
+  ff, which the schematic does not show, and the loop then recovers through its slow mode: the wake-up of
+  nitro_ref alone takes 24 to 34 us at tt and ff against 8 to 10 us on the schematic. Removing the extracted
+  coupling capacitors of pre_n (or of nitro_power's inner nets) from a scratch copy of the netlist brings
+  tt back to 8.5 to 9.1 us, and no single coupling does it alone. Shielding the quiet nets (review L1) is
+  the next step.
+- The one-mode model misses the transistors' wake-up by 50.7% at tt, because of that step and the slow
+  mode; the two-mode model is the next step.
+- Under mismatch the wake-up passes ready in some samples at ss_hot_low and ff_cold_high (Wake-up under
+  mismatch). N_READY = 44 is the lever the plan allows; it moves ready to 45.0 to 46.0 us.
+- The slow mode is 15 to 17 us at every corner (wakeup_ref, printed), and sets the last 0.5% of every slow
+  wake-up.
+- The boost block draws about 3 uA while boost is high and 2.5 nA at ff_hot while off.
+- The macro is 0.056 mm2, against the plan's 0.02 mm2, mostly in routing channels; the compact redraw is a
+  later step.
+- The cycle bench, with the transistor-level counter in it, is the critical path of the sign-off (1342 s of
+  the 1638 s clean-clone run in the README).
