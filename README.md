@@ -58,10 +58,12 @@ figures, pins and plots.
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-25 (8 cores),
-both configurations side by side, on the circuit and layout as committed. `signoff/nitro_ref.toml` gave
-SIGNOFF PASS. `signoff/nitro.toml` met every locked row at the five corners but model_agreement, which is
-open in `signoff/pending` with the rows of our own that missed; that run also showed that the replica-feed
-fault gave no figures at three corners, and the fault was replaced before the final run (below).
+both configurations side by side, on the circuit and layout as committed, which ended with exit code 0.
+`signoff/nitro_ref.toml` gave SIGNOFF PASS and `signoff/nitro.toml` SIGNOFF OPEN: every locked row is met
+at the five corners but model_agreement, which is open in `signoff/pending` with the rows of our own that
+missed, and all five planted faults were caught. An earlier clean-clone run of the same circuit gave the
+same figures; in it the replica-feed fault, then with both feed units open, gave no figures at three corners,
+so it was replaced by the one-unit fault described below.
 "Extracted" means nitro_ref simulated from the netlist that signoff extracted from the built layout, with the
 transistor-level sequencer in the loop where the bench has one (signoff marks those rows "met on the
 schematic", because the sequencer has no layout). "Model" is the real-number model on parameters from the
@@ -112,30 +114,29 @@ Eight fixed-seed mismatch samples of wakeup_ref at each of ss_hot_low and ff_col
 its own settled run: the precharge was 0.6 to 30.8 mV from it (at most 30 mV), the wake-up 5.2 to 52.5 us
 (at most 50 us), and ready at 41.0 us came before the output settled in four of the sixteen samples (open
 in `signoff/pending`; `doc/design_notes.md`, Wake-up under mismatch). The layout, in the same run: DRC without
-a violation, LVS matched, an area of 55936 um2 from LVS. Planted faults caught: M6 drawn long (tc), the boost
-cell's resistor gated from pre (wakeup_ref_precharge), ready's compare taken from the boost count
-(sequencer_bench) and the substrate ties of one NMOS group dropped (lu_b). The replica feed left fully open
-gave no figures at three corners, because the instance's own reference then does not settle, so the fault
-now opens one of the two feed units; run once, it precharges 62 to 81 mV low at every corner.
+a violation, LVS matched, an area of 55936 um2 from LVS. Planted faults caught: M6 drawn long (tc), one of the
+two replica feed units left open (wakeup_ref_precharge; 62 to 81 mV low when run once), the boost cell's
+resistor gated from pre (wakeup_ref_precharge), ready's compare taken from the boost count (sequencer_bench)
+and the substrate ties of one NMOS group dropped (lu_b).
 
-Wall times of that run: 1638 s (27.3 min) in all. Set-up, the builds and the unit tests took under a
-minute; `signoff/nitro_ref.toml` took 125 s beside the other run; `signoff/nitro.toml` took 1614 s, of which
-the benches took 1345 s and the five faults 268 s after them. By bench (one simulation a core, longest single
-run and the sum of all runs, from the run folders' file times):
+Wall times of that run: 1852 s (30.9 min) in all. Set-up, the builds and the unit tests took under a
+minute; `signoff/nitro_ref.toml` took 130 s beside the other run; `signoff/nitro.toml` took 1826 s, of which
+the benches took 1591 s and the five faults 234 s after them. The earlier run took 1638 s. By bench (one
+simulation a core, longest single run and the sum of all runs, from the run folders' file times):
 
 | Bench | Runs | Longest run | Sum of runs |
 |---|---|---|---|
-| cycle | 1 | 1342 s | 1342 s |
-| wakeup | 5 | 925 s | 4328 s |
-| tc | 35 (5 corners, 30 samples) | 83 s | 1418 s |
-| wakeup_ref | 21 (5 corners, 16 samples) | 46 s | 831 s |
-| model | 3 | 96 s | 270 s |
-| startup | 5 | 55 s | 246 s |
-| boost_start | 5 | 49 s | 235 s |
-| line | 5 | 27 s | 112 s |
-| seq_flow | 1 | 77 s | 77 s |
-| iq | 6 | 11 s | 58 s |
-| seq_tb | 1 | 13 s | 13 s |
+| cycle | 1 | 1589 s | 1589 s |
+| wakeup | 5 | 1125 s | 5082 s |
+| tc | 35 (5 corners, 30 samples) | 99 s | 1614 s |
+| wakeup_ref | 21 (5 corners, 16 samples) | 62 s | 966 s |
+| model | 3 | 115 s | 313 s |
+| startup | 5 | 60 s | 280 s |
+| boost_start | 5 | 55 s | 264 s |
+| line | 5 | 27 s | 127 s |
+| seq_flow | 1 | 95 s | 95 s |
+| iq | 6 | 12 s | 66 s |
+| seq_tb | 1 | 16 s | 16 s |
 | psrr, seq_reset, rules | 1 each | 2 s or less | |
 
 The cycle bench alone sets the time: its transistor-level counter costs about 150 time points a clock
