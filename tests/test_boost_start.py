@@ -133,11 +133,15 @@ def test_run_that_stops_early_fails(tmp_path):
     assert "before 8e-05" in result.stderr
 
 
+def pre_high_at_start():
+    rows = run_rows([TYPICAL] * 3, [1.0] * 3)
+    return [(time, VDD if time <= PULSES[0][0] else pre, current) for time, pre, current in rows]
+
+
 def test_pulse_without_a_rise_fails(tmp_path):
     write_case(tmp_path)
     # pre already high at the start of the run, so its first fall has no rise
-    rows = run_rows([TYPICAL] * 3, [1.0] * 3)
-    rows = [(time, VDD if time <= PULSES[0][0] else pre, current) for time, pre, current in rows]
+    rows = pre_high_at_start()
     write_run(os.path.join(tmp_path, "boost_start_vss.dat"), rows)
     result = run_measure(tmp_path)
     assert result.returncode == 1
@@ -147,8 +151,7 @@ def test_pulse_without_a_rise_fails(tmp_path):
 def test_fall_before_its_rise_fails(tmp_path):
     write_case(tmp_path)
     # high at the start and again after the last pulse, so the counts agree and the order does not
-    rows = run_rows([TYPICAL] * 3, [1.0] * 3)
-    rows = [(time, VDD if time <= PULSES[0][0] else pre, current) for time, pre, current in rows]
+    rows = pre_high_at_start()
     rows[-1:] = [(68e-6, 0.0, OFF_CURRENT), (68.001e-6, VDD, OFF_CURRENT), (END, VDD, OFF_CURRENT)]
     write_run(os.path.join(tmp_path, "boost_start_op.dat"), rows)
     result = run_measure(tmp_path)

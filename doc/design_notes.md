@@ -270,7 +270,7 @@ currents of a mirror-unit copy on pbias and of an M1-unit copy on nbias at the s
 | First cell, twelve MR units, both stacks 0.15/0.6 um: precharge +0.2 to +22.7 mV over the 20 crossings, +19.5 mV from 0 to 70 C at ff (schematic) | the 0.6 um stack needs less current at ff and 70 C, and the cell's own loop gain doubles the error | gate stack 0.7 um, replica 0.48 um: -7.0 to +6.6 mV over the 20 crossings |
 | With four MR units and a weaker kick the cell sat at 0.21 to 0.45 uA over the corners and the precharge spread 45 mV | the start-up kick stayed partly on, because its detector's pull-up (a 0.15/40 um PMOS, about 80 nA) was close to the pull-down copy of the pair, and the cell ran at the kick's current | kick removed; the cell now starts from power-down levels that put it above its operating point |
 | The cell took 1 to 3.5 us to start with the kick, and the bias lines were 12 to 19% low at the end of boost at 70 C | the kick node charged through 27 nA into its detector's drains | feed_gate held low in power-down, so every mirror unit starts fully on |
-| Started from feed_gate low alone, the cell current fell to 30 to 70% of its value within 0.1 us and took 1.5 us to recover | the gate stack node lagged while the pair had charged, so the cell passed through a low-current state and climbed out slowly | cell_gate also held high in power-down, behind a foot switch on the stack; the cell now falls from above to within 5% in 0.7 to 1.0 us |
+| Started from feed_gate low alone, the cell current fell to 30 to 70% of its value within 0.1 us and took 1.5 us to recover | the gate stack node lagged while the pair had charged, so the cell passed through a low-current state and climbed out slowly | cell_gate also held high in power-down, behind a foot switch on the stack (0.7 to 1.0 us); reversed later, because held high it tunnelled 0.16 uA at ff_hot, and replaced by three gate stacks with cell_gate held low (Power-down levels and below) |
 | pbias 19 to 40% high at ff and 70 C while nbias was 8 to 10% high | the pbias replica's sinks, cascoded from the vref replica, sat at 0.3 V while M1 sits at nbias, only 76 mV (2.6 U_T) at ff and 70 C, where a weak-inversion NMOS is not yet saturated: at 0.3 V it carries 23% more (scratch DC deck) | a cascode level made by a diode on nrep, so the sinks see nbias; three cascodes on five level diodes offset the cascode's own drain-voltage shift. pbias is still 10 to 14% high at ff and 70 C |
 | A first cascode level of 2/1 um devices left the sinks 23 mV above nrep at ff and 70 C | that diode ran at 73 mV, itself not saturated, against 0.9 V on the cascodes | 1/4 um devices, which run at about 0.12 to 0.3 V |
 | Half of one MR unit moved the precharge by 11 mV and nbias by 10% at tt | the cell's loop gain of about 0.6 | the bank is eleven units and a three-unit string |
