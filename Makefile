@@ -135,7 +135,7 @@ wakeup-mismatch: setup seq layout
 
 # Model parameters at each corner from the model bench, copied to model/params/CORNER.txt, which the
 # sequencer's testbench reads. The files are generated and committed.
-MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_CORNERS := tt ss_cold ff_hot ss_hot_low ff_cold_high
 
 model-params: setup seq layout
 	@mkdir -p build/model

@@ -1,8 +1,10 @@
 // Real-number model of nitro_ref. While en is low vref is clamped to vss, and while boost is high it
-// approaches the precharge level with the replica's time constant. At the release of boost vref takes a
-// charge step and the loop a decaying current excess, and after that the loop drives vref with the
-// smaller of its drive current at that level and its output conductance times the error. Each corner's
-// parameters come from short nitro_ref runs at that corner (tb/model_bench.py).
+// approaches the precharge level in two parts, a fast rise on the boost path and the replica's slow tail. After the release of boost the model has
+// two states, as the transistors do: vref on the output capacitance, pulled toward a target that the bias
+// loop moves, and the bias loop's own state, which follows vref with the loop's slow time constant. The
+// release leaves a charge step on vref, the bias state where the replicas left it and a decaying current
+// excess. Far from its settled value the output current is limited by the drive that I_7 allows. Each
+// corner's parameters come from short nitro_ref runs at that corner (tb/model_bench.py).
 
 `timescale 1ns / 1ps
 
@@ -18,6 +20,7 @@ module nitro_ref_model #(
 );
 
     localparam int DRIVE_POINTS = 4;
+    localparam int PARAMETER_COUNT = 28;
 
     // Corner parameters, read from the file named by +nitro_params=
     real temp_c;
@@ -27,19 +30,28 @@ module nitro_ref_model #(
     real vset_curve;
     real v_pre;
     real tau_pre_ns;
-    real tau_loop_ns;
+    real pre_tail;
+    real tau_tail_ns;
     real c_out;
+    real g_out;
+    real kappa;
+    real tau_bias_ns;
+    real q_release;
+    real b_release;
+    real e_release;
+    real tau_e_ns;
     real drive_v[DRIVE_POINTS];
     real drive_i[DRIVE_POINTS];
-    real q_release;
-    real x_release;
-    real tau_x_ns;
     real i_on;
     real i_boost;
     real i_off;
 
+    // States: the precharge's two parts, the distance of the loop's target from the settled value, and
+    // the release excess
     real v_set;
-    real g_out;
+    real pre_fast;
+    real pre_slow;
+    real bias;
     real excess;
     logic boosting;
 
@@ -67,8 +79,16 @@ module nitro_ref_model #(
             else if (name == "vset_curve") vset_curve = value;
             else if (name == "v_pre") v_pre = value;
             else if (name == "tau_pre_ns") tau_pre_ns = value;
-            else if (name == "tau_loop_ns") tau_loop_ns = value;
+            else if (name == "pre_tail") pre_tail = value;
+            else if (name == "tau_tail_ns") tau_tail_ns = value;
             else if (name == "c_out") c_out = value;
+            else if (name == "g_out") g_out = value;
+            else if (name == "kappa") kappa = value;
+            else if (name == "tau_bias_ns") tau_bias_ns = value;
+            else if (name == "q_release") q_release = value;
+            else if (name == "b_release") b_release = value;
+            else if (name == "e_release") e_release = value;
+            else if (name == "tau_e_ns") tau_e_ns = value;
             else if (name == "drive_v0") drive_v[0] = value;
             else if (name == "drive_v1") drive_v[1] = value;
             else if (name == "drive_v2") drive_v[2] = value;
@@ -77,18 +97,21 @@ module nitro_ref_model #(
             else if (name == "drive_i1") drive_i[1] = value;
             else if (name == "drive_i2") drive_i[2] = value;
             else if (name == "drive_i3") drive_i[3] = value;
-            else if (name == "q_release") q_release = value;
-            else if (name == "x_release") x_release = value;
-            else if (name == "tau_x_ns") tau_x_ns = value;
             else if (name == "i_on") i_on = value;
             else if (name == "i_boost") i_boost = value;
             else if (name == "i_off") i_off = value;
             else $fatal(1, "nitro_ref_model: %s: unknown parameter %s", path, name);
         end
         $fclose(file);
-        if (count != 23) $fatal(1, "nitro_ref_model: %s holds %0d of the 23 parameters", path, count);
-        if (tau_pre_ns <= 0 || tau_loop_ns <= 0 || tau_x_ns <= 0 || c_out <= 0)
-            $fatal(1, "nitro_ref_model: %s: time constants and capacitance must be positive", path);
+        if (count != PARAMETER_COUNT)
+            $fatal(1, "nitro_ref_model: %s holds %0d of the %0d parameters", path, count, PARAMETER_COUNT);
+        if (tau_pre_ns <= 0 || tau_tail_ns <= 0 || tau_bias_ns <= 0 || tau_e_ns <= 0 || c_out <= 0 || g_out <= 0)
+            $fatal(1, "nitro_ref_model: %s: time constants, capacitance and conductance must be positive", path);
+        // Euler steps must stay well inside every time constant
+        if (c_out / g_out * 1e9 < 10 * STEP_NS || tau_bias_ns < 10 * STEP_NS || tau_e_ns < 10 * STEP_NS)
+            $fatal(1, "nitro_ref_model: %s: a time constant under ten steps of %0.1f ns", path, STEP_NS);
+        if (kappa <= -1.0 || kappa >= 1.0)
+            $fatal(1, "nitro_ref_model: %s: bias-loop gain kappa must lie between -1 and 1", path);
         for (int k = 1; k < DRIVE_POINTS; k++)
             if (drive_v[k] <= drive_v[k-1]) $fatal(1, "nitro_ref_model: %s: drive_v must rise", path);
     endtask
@@ -109,44 +132,59 @@ module nitro_ref_model #(
         return drive_i[DRIVE_POINTS-1];
     endfunction
 
-    // Loop current into vref once it has settled at a held level
-    function automatic real loop_current(input real v);
+    // Current into vref: the output conductance toward the loop's target plus the excess, never more
+    // than the drive while vref is below its settled value
+    function automatic real output_current(input real v);
         real linear;
-        linear = g_out * (v_set - v);
-        if (v < v_set && drive(v) < linear) return drive(v);
+        linear = g_out * (v_set + bias - v) + excess;
+        if (v < v_set && linear > drive(v)) return drive(v);
         return linear;
     endfunction
 
     initial begin
         read_params();
         void'($value$plusargs("nitro_temp=%f", temp_c));
-        g_out = c_out / (tau_loop_ns * 1e-9);
+        v_set = settled(temp_c);
         vref = 0.0;
+        pre_fast = 0.0;
+        pre_slow = 0.0;
+        bias = 0.0;
         excess = 0.0;
         boosting = 1'b0;
         idda = i_off;
     end
 
-    // One integration step: exact exponential approach while boosting, forward Euler on the loop after,
-    // with steps far shorter than either time constant
+    // One integration step: exact exponential approach while boosting, forward Euler on both states after
     always #(STEP_NS) begin
+        real current;
         v_set = settled(temp_c);
         if (en !== 1'b1) begin
             vref = vss;
+            bias = 0.0;
+            excess = 0.0;
             boosting = 1'b0;
             idda = i_off;
         end else if (boost === 1'b1) begin
-            vref = vref + (v_pre - vref) * (1.0 - $exp(-STEP_NS / tau_pre_ns));
+            if (!boosting) begin
+                pre_slow = pre_tail;
+                pre_fast = v_pre - pre_tail - vref;
+            end
+            pre_fast = pre_fast * $exp(-STEP_NS / tau_pre_ns);
+            pre_slow = pre_slow * $exp(-STEP_NS / tau_tail_ns);
+            vref = v_pre - pre_slow - pre_fast;
             boosting = 1'b1;
             idda = i_boost;
         end else begin
             if (boosting) begin
                 vref = vref + q_release / c_out;
-                excess = x_release;
+                bias = b_release;
+                excess = e_release;
                 boosting = 1'b0;
             end
-            vref = vref + (loop_current(vref) + excess) / c_out * STEP_NS * 1e-9;
-            excess = excess * $exp(-STEP_NS / tau_x_ns);
+            current = output_current(vref);
+            bias = bias + (kappa * (vref - v_set) - bias) * STEP_NS / tau_bias_ns;
+            vref = vref + current / c_out * STEP_NS * 1e-9;
+            excess = excess * $exp(-STEP_NS / tau_e_ns);
             idda = i_on;
         end
     end

@@ -238,8 +238,12 @@ REFERENCE_DRIFT_PCT = 0.05
 REFERENCE_IP_RATIO = 0.10
 
 
-def check_reference(table, when):
-    """Drift and bias currents of the settled instance at the time its output is taken."""
+def check_reference(table, when, match_macro=True):
+    """Drift and bias currents of the settled instance at the time its output is taken.
+
+    The start-up bench passes match_macro=False, because a macro that never started is the very case that
+    its figure must show; the instance's own drift and I_P floor still hold there.
+    """
     time = column(table, "time")
     drift = drift_pct(time, column(table, "vref_settled"), when - REFERENCE_WINDOW, when)
     macro = abs(value_at(time, column(table, "ip"), when))
@@ -250,7 +254,7 @@ def check_reference(table, when):
                       f"{when * 1e6:g} us (at most {REFERENCE_DRIFT_PCT:g}%)")
     if reference < IP_MIN:
         faults.append(f"its I_P is {reference * 1e9:.3g} nA (at least {IP_MIN * 1e9:g} nA)")
-    if abs(reference - macro) > REFERENCE_IP_RATIO * macro:
+    if match_macro and abs(reference - macro) > REFERENCE_IP_RATIO * macro:
         faults.append(f"its I_P of {reference * 1e9:.3g} nA is not within {REFERENCE_IP_RATIO:.0%} of "
                       f"the macro's {macro * 1e9:.3g} nA")
     if faults:
@@ -357,7 +361,7 @@ def startup(folder):
     end = need(params, "t_end")
     if time[-1] < end * (1 - 1e-6):
         raise MeasureError("run ended early")
-    reference = check_reference(table, end)
+    reference = check_reference(table, end, match_macro=False)
     vref, settled = column(table, "vref"), column(table, "vref_settled")
     target = value_at(time, settled, end)
     # From the start of the supply ramp; an output still outside the band gives the whole run.

@@ -1,11 +1,13 @@
-// NITRO model bench: nitro_seq and the real-number model of nitro_ref, one wake-up at the 1 MHz clock
+// NITRO model bench: nitro_seq and the real-number model of nitro_ref, one wake-up at the 1 MHz clock and
+// the power-down after it
 
 `timescale 1ns / 1ps
 
 module model_tb;
 
     localparam real T_EN_NS = 1000.0;
-    localparam real T_END_NS = 150000.0;
+    localparam real T_OFF_NS = 150000.0;
+    localparam real T_END_NS = 190000.0;
     localparam real SAMPLE_NS = 50.0;
 
     logic clk = 1'b0;
@@ -35,6 +37,7 @@ module model_tb;
 
         #300 rst_n = 1'b1;
         #(T_EN_NS - 300) en = 1'b1;
+        #(T_OFF_NS - T_EN_NS) en = 1'b0;
     end
 
     always #(SAMPLE_NS) begin
@@ -43,6 +46,9 @@ module model_tb;
             $fclose(trace);
             $display("model_vset %.9e", ref_model.v_set);
             $display("model_temp %.6g", ref_model.temp_c);
+            // temperature points of the model bench's settled runs
+            for (int k = 0; k <= 4; k++)
+                $display("model_vset_at %.6g %.9e", 17.5 * k, ref_model.settled(17.5 * k));
             $finish;
         end
     end

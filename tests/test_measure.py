@@ -348,13 +348,13 @@ def test_cycle_missing_ready_fails(tmp_path):
     assert run_measure("cycle", tmp_path).returncode == 1
 
 
-def startup_case(folder, ip_settled=15.5e-9, drift=0.0, tau=100e-6, level=0.452):
+def startup_case(folder, ip_settled=15.5e-9, drift=0.0, tau=100e-6, level=0.452, final=0.45, ip=15e-9):
     time = [index * 1e-6 for index in range(511)]
-    vref = [0.45 * (1 - math.exp(-t / tau)) for t in time]
+    vref = [final * (1 - math.exp(-t / tau)) for t in time]
     settled = [level * (1 + drift * max(510e-6 - t, 0) / 50e-6) for t in time]
     write_table(os.path.join(folder, "startup.dat"), {
         "time": time, "vref": vref, "vref_settled": settled,
-        "ip": [-15e-9] * len(time), "ip_settled": [-ip_settled] * len(time)})
+        "ip": [-ip] * len(time), "ip_settled": [-ip_settled] * len(time)})
     with open(os.path.join(folder, "startup.par"), "w") as handle:
         handle.write("t_end 5.1e-4\n")
 
@@ -380,6 +380,23 @@ def test_startup_settle_time_known_answer(tmp_path):
     found = figures(result.stdout)
     assert found["settled"] == 1
     assert found["settle_us"] == pytest.approx(50 * math.log(200), rel=2e-3)
+
+
+def test_startup_dead_macro_gives_its_error(tmp_path):
+    # a loop that never started: 58 mV against 511 mV and I_P of 0.0015 nA, as with the injectors disconnected
+    startup_case(tmp_path, level=0.511, final=0.058, tau=10e-6, ip=0.0015e-9, ip_settled=13.4e-9)
+    result = run_measure("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["error_pct"] == pytest.approx((0.511 - 0.058) / 0.511 * 100, rel=1e-3)
+    assert found["settled"] == 0
+
+
+def test_startup_dead_reference_fails(tmp_path):
+    startup_case(tmp_path, ip_settled=0.0015e-9)
+    result = run_measure("startup", tmp_path)
+    assert result.returncode == 1
+    assert "reference instance not settled" in result.stderr
 
 
 def test_startup_drifting_reference_fails(tmp_path):

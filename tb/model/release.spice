@@ -5,6 +5,7 @@
 .csparam t_en={t_en}
 .csparam t_release={t_release}
 .csparam t_end={t_end}
+.csparam level={level}
 
 * supply, en and boost as the sequencer gives them, 1 ns edges through 1 kohm
 vdda vdda 0 {vdd}
@@ -29,5 +30,6 @@ let ihold = i(vhold)
 wrdata release.dat ip ihold
 echo "t_release $&t_release" > release.par
 echo "t_end $&t_end" >> release.par
+echo "level $&level" >> release.par
 .endc
 .end

@@ -1,4 +1,4 @@
-* NITRO model parameters: settled output at 0, 35 and 70 C, each point its own boosted wake-up, long
+* NITRO model parameters: settled output at 0, 17.5, 35, 52.5 and 70 C, each point its own boosted wake-up, long
 * enough for a macro whose precharge has failed
 
 .param t_end=300u t_early=250u
@@ -21,7 +21,7 @@ vprobe probe_dut 0 0.5
 .control
 save v(vref) i(vprobe)
 echo "" > settle.txt
-foreach temperature 0 35 70
+foreach temperature 0 17.5 35 52.5 70
   option temp=$temperature
   tran 1u $&t_end
   meas tran vearly find v(vref) at=$&t_early

@@ -1,6 +1,6 @@
-* NITRO model parameters: settled output, small-step time constant and supply currents at the corner
+* NITRO model parameters: settled output, both modes of a small step and the supply currents at the corner
 
-.param t_step=250u t_off=300u t_end=340u
+.param t_step=250u t_off=350u t_end=450u
 .csparam t_step={t_step}
 .csparam t_off={t_off}
 .csparam t_end={t_end}

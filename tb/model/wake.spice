@@ -3,6 +3,7 @@
 .param t_en=1u t_release=8.5u t_end=150u
 .csparam t_en={t_en}
 .csparam t_end={t_end}
+.csparam t_release={t_release}
 
 * supply, en and boost, 1 ns edges through 1 kohm
 vdda vdda 0 {vdd}
@@ -27,6 +28,7 @@ let ip = i(vprobe)
 let idda = i(vdda)
 wrdata wake.dat vref ip idda
 echo "t_en $&t_en" > wake.par
+echo "t_release $&t_release" >> wake.par
 echo "t_end $&t_end" >> wake.par
 .endc
 .end
