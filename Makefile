@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup seq layout rules picture wakeup test unit signoff pending clean crossings crossing-runs crossing-report wakeup-mismatch model-params monitor plots
+.PHONY: all setup seq flow layout rules picture wakeup test unit signoff pending clean crossings crossing-runs crossing-report wakeup-mismatch model-params monitor plots
 
 all: seq layout
 
@@ -39,6 +39,12 @@ tb/bench_clock.spice: scripts/bench_clock.py
 build/seq/sg13g2_stdcell_logic.spice: scripts/logic_models.py
 	$(PYTHON) scripts/logic_models.py $(MODELS) $(STDCELL_SPICE) build/seq
 
+# nitro_seq placed and routed by the stock ORFS flow on one core, from an empty folder each time
+flow: build/flow/nitro_seq.v
+
+build/flow/nitro_seq.v: rtl/nitro_seq.sv scripts/seq_flow.sh $(wildcard flow/nitro_seq/*)
+	bash scripts/seq_flow.sh build/flow
+
 # nitro_ref drawn from the kit's device generators; a script that stops early writes no GDS
 layout: build/layout/nitro_ref.gds
 
@@ -62,7 +68,7 @@ wakeup: setup seq layout
 	signoff sim signoff/nitro.toml wakeup --corner tt
 
 # Own tests, then the whole sign-off; the open list is printed whatever the verdict.
-test: setup seq layout unit
+test: setup seq flow layout unit
 	@$(MAKE) --no-print-directory signoff; rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 
 unit:

@@ -1,11 +1,12 @@
 #!/usr/bin/env bash
-# Reset test of nitro_seq in Icarus, on the RTL and on the mapped netlist
+# Reset and ready test of nitro_seq in Icarus, on the RTL, the mapped netlist and the routed netlist
 set -euo pipefail
 
 cd "$(dirname "$0")/.."
 
 cells=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-netlist=build/seq/nitro_seq.v
+mapped=build/seq/nitro_seq.v
+routed=build/flow/nitro_seq.v
 
 if [ -n "${SIGNOFF_DIR:-}" ]; then
     work=$SIGNOFF_DIR
@@ -14,10 +15,12 @@ else
     trap 'rm -rf "$work"' EXIT
 fi
 
-if [ ! -f "$netlist" ]; then
-    echo "seq_reset: $netlist is missing, make seq writes it" >&2
-    exit 1
-fi
+for file in "$mapped:make seq" "$routed:make flow"; do
+    if [ ! -f "${file%%:*}" ]; then
+        echo "seq_reset: ${file%%:*} is missing, ${file#*:} writes it" >&2
+        exit 1
+    fi
+done
 for file in "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v"; do
     if [ ! -f "$file" ]; then
         echo "seq_reset: the cell model $file is missing" >&2
@@ -26,6 +29,7 @@ for file in "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v"; do
 done
 
 total=0
+ready_total=0
 
 run_view() {
     local view=$1
@@ -53,11 +57,21 @@ run_view() {
         echo "seq_reset: the $view view printed no count" >&2
         exit 1
     fi
-    grep -E '^(before the first reset|unknown samples):' "$work/$view.log" | sed "s/^/$view, /"
+    local failures
+    failures=$(sed -n 's/^ready failures: \([0-9][0-9]*\), in \([0-9][0-9]*\) windows .*/\1 \2/p' "$work/$view.log")
+    if [ -z "$failures" ] || [ "${failures#* }" -eq 0 ]; then
+        cat "$work/$view.log"
+        echo "seq_reset: the $view view printed no ready count, or had no window long enough for ready" >&2
+        exit 1
+    fi
+    grep -E '^(FAIL|before the first reset|unknown samples|ready failures)' "$work/$view.log" | sed "s/^/$view, /"
     total=$((total + count))
+    ready_total=$((ready_total + ${failures%% *}))
 }
 
 run_view rtl rtl/nitro_seq.sv
-run_view netlist "$netlist" "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v"
+run_view mapped "$mapped" "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v"
+run_view routed "$routed" "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v"
 
 echo "unknown_outputs = $total"
+echo "ready_failures = $ready_total"
