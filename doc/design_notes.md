@@ -528,15 +528,18 @@ every step of vref while ready is high it checks that vref lies within 0.5% of t
 392552 checks. With the planted fault that takes ready's compare from the boost count, it printed 49141
 failures.
 
-`tb/seq_reset.sv` checks after reset that no output is unknown, on the RTL and on the mapped netlist with the
-kit's cell models (`sg13g2_stdcell.v` with its `sg13g2_udp.v`). Both gave 0 unknown outputs.
+`tb/seq_reset.sv` checks after reset that no output is unknown, and that ready rises once, at the 42nd
+rising clock edge after en and rst_n are both high and 41.0 to 42.0 us after the later of the two. It runs on
+the RTL, on the mapped netlist and on the routed netlist, both with the kit's cell models (`sg13g2_stdcell.v`
+with its `sg13g2_udp.v`). Every view gave 0 unknown outputs and 0 ready failures.
 
-`scripts/seq_flow.sh` runs the stock ORFS flow on nitro_seq (`flow/nitro_seq/`) in about 70 s, then times
-the routed design again with its SPEF, one corner at a time, with a 5% derate. `scripts/seq_flow_figures.py`
-reads the figures and fails when a corner's slack is missing or unconstrained, when the router's count and
-its report disagree, or when the flow's own worst slack differs from ours. It gave 0 routing violations,
-598.75 ns of setup slack at the slow corner and 0.128 ns of hold slack at the fast corner. The flow placed
-four delay cells on the en and rst_n paths to meet removal at the fast corner with its 0.1 ns hold margin.
+`make flow` runs the stock ORFS flow on nitro_seq (`flow/nitro_seq/`, `scripts/seq_flow.sh`) on one core
+into an emptied `build/flow/`, then times the routed design again with its SPEF, one corner at a time, with a
+5% derate, and copies the routed netlist to `build/flow/nitro_seq.v`. The seq_flow bench only reads that
+build (`scripts/seq_flow_figures.py`). It gave no routing, antenna, slew, capacitance, fanout, setup or hold
+violation, 598.75 ns of setup slack at the slow
+corner and 0.128 ns of hold slack at the fast corner. The flow placed four delay cells on the en and rst_n
+paths to meet removal at the fast corner with its 0.1 ns hold margin.
 
 | What failed | Cause | Fix |
 |---|---|---|
@@ -549,6 +552,70 @@ four delay cells on the en and rst_n paths to meet removal at the fast corner wi
 | Times printed in ps | `%0t` follows the time precision | times printed in ns by hand |
 | Icarus printed "sorry" lines for the cells' ifnone specify paths | Icarus does not support them | those lines are dropped from the compile log that the test shows, and every other line is still shown |
 | The figure reader's tests failed in a clean clone, while they passed in the working tree | their timing case was named `sta.log`, which `.gitignore` leaves out | the case is `tests/cases/seq_flow/sta.txt` |
+
+## Routed sequencer
+
+The transistor benches simulate the Yosys-mapped netlist (`build/seq/nitro_seq.v`), while the chip gets the
+netlist that ORFS routed, which has its own synthesis, delay cells, clock buffers and resized gates. Rather
+than simulate the routed netlist at transistor level, we prove the two equal and run the logic benches on
+all three views. `make flow` is a build step that `make test` depends on, so seq_flow, seq_reset and
+seq_equiv read `build/flow/` the way the rules bench reads `build/layout/nitro_ref.gds`, and no bench
+reads another's run folder.
+
+### Equivalence
+
+`scripts/seq_equiv.py` builds a miter of the two netlists on the cells' functions from the kit's typical
+Liberty, assumes rst_n low in the first step only, and asks SBY (abc pdr) to prove boost and then ready
+equal at every later step for any sequence of en and rst_n. The flops' asynchronous clears become
+same-step clears (async2sync) in both netlists alike. Any cell left after flattening, a missing port, a
+tool error or a verdict other than PASS or FAIL gives `decided = 0` and a non-zero exit. SBY copies its
+input files into one folder by name, and both netlists are called `nitro_seq.v`, so they are copied under
+the names `mapped.v` and `routed.v`.
+
+| Netlist pair | nonequivalent_outputs | decided |
+|---|---|---|
+| mapped against routed (make flow) | 0 | 1 |
+| mapped against routed with the nand2 `_28_` made a nor2 (`tests/cases/seq_equiv/wrong_gate.v`) | 2 | 1 |
+| mapped against routed with boost and ready swapped | 2 | 1 |
+| routed with a clock gate (no Liberty function) in place of `_28_` | not printed | 0 |
+
+Each proof took about 0.2 s.
+
+### Flow figures
+
+`scripts/seq_flow_figures.py` takes each count from the flow's metrics and checks it against a second
+source, failing when either is missing, unreadable or different.
+
+| Figure | Metric | Second source |
+|---|---|---|
+| drc_violations | `detailedroute__route__drc_errors` in 5_2_route.json | entries in 5_route_drc.rpt |
+| antenna_net_violations, antenna_pin_violations | `detailedroute__antenna__violating__nets`, `__pins` in 5_2_route.json | the last ANT-0002 and ANT-0001 lines of 5_2_route.log |
+| slew_violations, capacitance_violations, fanout_violations | `finish__timing__drv__max_slew`, `__max_cap`, `__max_fanout` in 6_report.json | the `*_violation_count` sections of 6_finish.rpt |
+| setup_violations, hold_violations | `finish__timing__drv__setup_violation_count`, `__hold_violation_count` in 6_report.json | the same sections of 6_finish.rpt, and the sign of our worst slack |
+| setup and hold slack at slow and fast | our own timing session (`build/flow/seq_sta.txt`) | `finish__timing__setup__ws`, `__hold__ws` within 2 ps |
+
+### What was run
+
+`make flow` took 82 s. The three benches were run with `signoff sim signoff/nitro.toml BENCH --corner tt`,
+and `python3 -m pytest -q tests` passed 214 tests.
+
+| Bench | Figures |
+|---|---|
+| seq_flow | drc 0, antenna nets 0, antenna pins 0, slew 0, capacitance 0, fanout 0, setup 0, hold 0; setup slack 598.75 ns (slow), 599.36 ns (fast); hold slack 0.3796 ns (slow), 0.1277 ns (fast) |
+| seq_reset | unknown_outputs 0, ready_failures 0; ready rose 6 times in 6 windows of 42 edges or more in each view |
+| seq_equiv | nonequivalent_outputs 0, decided 1 |
+
+With the wrong routed netlist in `build/flow/nitro_seq.v` for one run, seq_equiv printed 2 nonequivalent
+outputs and seq_reset 7 ready failures (0 unknown outputs), and both rows were missed. With N_READY = 12 in a
+copy of the RTL, the reset bench printed 8 ready failures, ready rising at edge 14, 13.0 to 14.0 us after
+en. N_READY = 39 and 41 fail as well (edges 41 and 43). These are kept in `tests/test_seq_reset.py` and
+`tests/test_seq_equiv.py`.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| SBY stopped in its preparation, "setundef can't operate ... on modules with processes" | the miter was read but never elaborated | `prep -top miter` before `flatten` |
+| The N_READY = 12 test expected 11 failures and saw 8 | windows counted by hand, with windows shorter than 14 edges among them | counted again from the stimulus: 8 windows reach 14 edges |
+| pytest was missing from the worktree's python3 | `make setup` installs it, and it had not been run there | installed with pip, as `make setup` does |
 
 ## Open points
 
