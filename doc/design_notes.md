@@ -448,75 +448,101 @@ nitro_ref alone.
 
 ## Real-number model
 
-`model/nitro_ref_model.sv` keeps nitro_ref's ports with a real vref and idda, and reads 23 parameters per
-corner from a text file (`+nitro_params=`). The settled output is a quadratic in temperature through the
-settled points at 0, 35 and 70 C. While boost is high vref approaches the precharge level with the
-replica's time constant. At the release of boost the charge that the switches inject steps vref, and the
-loop is left with a current excess (or, with a starved bias, a deficit) that decays. After that the current
-into vref is the smaller of the drive that I_7 allows at that level and the output conductance times the
-error, so the model slews far from the settled value and settles with the loop's time constant near it.
+`model/nitro_ref_model.sv` keeps nitro_ref's ports with a real vref and idda, and reads 28 parameters per
+corner from a text file (`+nitro_params=`). The settled output is a quadratic in temperature. While boost is
+high vref rises in two parts: a fast rise on the boost path and the replica's slow tail, which at ss_cold
+still creeps 9 mV in the last 4 us of boost. After the release the model has two states, as the transistors
+do. With x the distance of vref from its settled value and b the distance of the loop's target from it:
+
+    C dx/dt = g (b - x) + e        tau_b db/dt = kappa x - b        e = e_0 exp(-t / tau_e)
+
+The current into vref is limited by the drive that the loop gives at that level while vref is below its
+settled value, so a far precharge slews. At the release vref takes a charge step q / C, b starts where the
+bias-line replicas left the loop (b_release) and the loop adds a current excess e_0 that decays. The fast and
+slow modes of the transistors (3.2 to 3.7 us and 15 to 18 us) are the two eigenmodes of this pair of
+equations, and b carries the bias lines' error at the release, which decays only with the slow mode.
 
 `tb/model_bench.py` takes every parameter from short runs of nitro_ref alone at the bench's corner, on the
-netlist that signoff hands it (the extracted one, since nitro_ref has its layout key), and never from a
-wake-up time. The runs are in `tb/model/`.
+netlist that signoff hands it (the extracted one), and never from a wake-up time. The runs are in `tb/model/`.
 
 | Run | Parameters |
 |---|---|
-| settle: boosted wake-up at 0, 35 and 70 C, 300 us | settled output and its quadratic |
-| step: 1 nA into vref at 250 us, en low at 300 us | output conductance, time constant and capacitance from the 63% point, on- and off-current |
-| precharge: vref while boost is high | precharge level and its time constant from two points |
-| release: vref held at the precharge level | charge step at release, and the excess current and its decay |
-| drive: vref held at 0.1, 0.3, 0.6 and 0.9 of its settled value | drive current into vref at each level |
-| wake: boosted wake-up with 2 pF, en at 1 us, boost released at 8.5 us | the transistors' own wake-up, against which the model is compared |
+| settle: boosted wake-up at 0, 17.5, 35, 52.5 and 70 C, 300 us each | quadratic through 0, 35 and 70 C; the other two points check it |
+| step: 1 nA into the settled vref at 250 us for 100 us, en low at 350 us | C, g, kappa and tau_b from a two-exponential fit (slopes, amplitudes and final value), on- and off-current |
+| precharge: vref while boost is high | fast time constant, and the tail's level, amplitude and time constant through the last three points 1 us apart |
+| release: vref held at its precharge level across the release | charge step, and b_release, e_0 and tau_e by least squares with g, kappa and tau_b from the step run |
+| drive: vref held at 0.1, 0.3, 0.6 and 0.9 of its settled value | drive current at each level |
+| wake: boosted wake-up with 2 pF, en at 1 us, boost released at 8.5 us | the transistors' wake-up and settling after release, which the model is compared with |
 
-The bench then runs the model with the RTL of nitro_seq in Icarus (`tb/model_tb.sv`, en at 1 us), and
-prints both wake-up times and their difference. A run that ends early, a reference that has not settled
-(0.05% over its last 50 us, or I_P under 5 nA) and a parameter file with a missing or garbled line all fail.
+The bench then runs the model with the RTL of nitro_seq in Icarus (`tb/model_tb.sv`, en at 1 us, en low again
+at 150 us) and prints the model's and the transistors' wake-up, their settling from the release to within
+0.5%, the settled output at each temperature point, and the power-down current. A run that ends early, a
+reference that has not settled (0.05% over its last 50 us, or I_P under 5 nA) and a parameter file with a
+missing or garbled line all fail. The bench also compares its parameters with the committed
+`model/params/CORNER.txt` that the sequencer's bench reads: a parameter more than 2% away (of the larger
+value, or of a floor for parameters that sit near zero) fails model_params_current, and a file of other
+parameters counts as 100%. `make model-params` writes the five files.
 
-Figures of `make model-params` on the extracted netlist, which also writes `model/params/` for the
-sequencer's bench, and of `make monitor` at sf and fs (1.2 V, 27 C):
+### Figures
 
-| Corner | Model wake-up | Transistor wake-up | Difference | Precharge | Settled output |
-|---|---|---|---|---|---|
-| tt | 9.79 us | 8.58 us | 14.1% | 509.3 mV | 511.0 mV |
-| ss_cold | 21.5 us | 22.2 us | 3.0% | 558.9 mV | 593.6 mV |
-| ff_hot | 22.9 us | 28.9 us | 20.7% | 408.0 mV | 424.8 mV |
-| sf | 11.4 us | 10.2 us | 11.7% | | 553.2 mV |
-| fs | 7.8 us | 13.7 us | 43% | | 468.1 mV |
+`make model-params` on the extracted netlist (five corners) and `make monitor` (sf and fs at 1.2 V and 27 C),
+both on 2026-12-25. Wake-up is en to within 0.5% for good; settling is from the release of boost.
 
-The model's energy for one wake-up to 50 us at tt is 36.3 pJ against 39.6 pJ for the transistors.
+| Corner | Wake-up, model | Wake-up, transistors | Difference | Settling, model | Settling, transistors | Difference |
+|---|---|---|---|---|---|---|
+| tt | 27.1 us | 24.5 us | 10.5% | 19.6 us | 17.0 us | 14.8% |
+| ss_cold | 6.3 us | 6.3 us | 0.9% | 0 | 0 | 0 |
+| ff_hot | 34.5 us | 34.0 us | 1.5% | 26.9 us | 26.5 us | 1.8% |
+| ss_hot_low | 8.6 us | 8.5 us | 1.3% | 1.06 us | 1.00 us | 6.4% |
+| ff_cold_high | 31.8 us | 30.6 us | 4.1% | 24.3 us | 23.1 us | 5.2% |
+| sf (monitor) | 4.0 us | 3.4 us | 17.0% | 0 | 0 | 0 |
+| fs (monitor) | 32.8 us | 28.3 us | 16.0% | 25.3 us | 20.8 us | 21.5% |
 
-With the planted fault that leaves the replica feed open (`tests/faults/replica_feed_open.patch`, built into
-the layout and run once at tt in a copy), the precharge ended at 91.8 mV with a loop deficit of 17.8 nA, and
-the model gave a wake-up of 75.7 us against 100.8 us for the transistors, so model_wakeup fails.
+At ss_cold and sf the precharge lands inside the band before the release, so both settle in zero time and
+the wake-up is the precharge's own.
+
+| Corner | Fast mode | Slow mode (share) | C | g | kappa | tau_b | Step at release | b_release | e_0, tau_e |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.52 us | 17.2 us (32%) | 2.41 pF | 637 nS | 0.199 | 12.8 us | -3.7 mV | -7.6 mV | 7.9 nA, 3.1 us |
+| ss_cold | 3.45 us | 16.7 us (30%) | 2.41 pF | 654 nS | 0.187 | 12.7 us | -2.7 mV | -6.7 mV | 6.3 nA, 3.7 us |
+| ff_hot | 3.18 us | 15.3 us (39%) | 2.40 pF | 685 nS | 0.237 | 10.6 us | -5.4 mV | -11.4 mV | 6.2 nA, 3.7 us |
+| ss_hot_low | 3.75 us | 17.8 us (33%) | 2.41 pF | 595 nS | 0.201 | 13.2 us | -2.8 mV | -5.0 mV | 6.7 nA, 3.1 us |
+| ff_cold_high | 3.47 us | 17.3 us (32%) | 2.42 pF | 649 nS | 0.202 | 12.8 us | -5.1 mV | -7.9 mV | 7.5 nA, 3.1 us |
+
+b_release of -5 to -11 mV is the bias lines' step at the release on the extracted macro (open points), seen
+by the output as a target 5 to 11 mV low that relaxes with tau_b. The two-exponential fit leaves 0.6 to
+0.7 uV rms on the 1.9 mV step.
+
+| Corner | Settled output, worst of 0 to 70 C and the corner's temperature | Power-down current, model | Power-down current, transistors 80 to 100 us after en fell | Difference |
+|---|---|---|---|---|
+| tt | 0.040% | 0.733 nA | 0.675 nA | 8.7% |
+| ss_cold | 0.019% | 0.133 nA | 0.119 nA | 12.0% |
+| ff_hot | 0.013% | 6.66 nA | 6.71 nA | 0.7% |
+| ss_hot_low | 0.019% | 0.463 nA | 0.429 nA | 8.0% |
+| ff_cold_high | 0.013% | 1.83 nA | 1.69 nA | 8.0% |
+| sf (monitor) | 0.019% | 0.838 nA | 0.805 nA | 4.1% |
+| fs (monitor) | 0.030% | 0.800 nA | 0.635 nA | 26.0% |
+
+The model's power-down current is the step run's 20 to 40 us after en fell, and at fs the transistors' still
+falls by a fifth after that, so the model's single figure misses the later window there. At fs the settling
+after release also misses 20% (21.5%). Both are outside CI and recorded here.
+
+A trivial model, a step from the precharge to the settled value at the release, gives a wake-up of 7.5 us at
+tt against the transistors' 24.5 us (69%) and no settling against 17.0 us (100%), so it fails both rows; the
+recorded tt runs are kept as a test case (`tests/cases/model/tt`, `tests/test_model_bench.py`), where the
+committed model passes (10.3% and 14.2% on the resampled traces). The committed parameters of the one-mode
+model (23 parameters of other names) gave model_params_current 100% at every corner before the files were
+written again.
 
 | What failed | Cause | Fix |
 |---|---|---|
-| The first model, with the precharge, the drive table and one loop time constant, missed the transistors' wake-up by 62% at tt | the release of boost steps vref by -3.8 mV at tt (charge from the switches) and leaves the loop with a current excess or deficit of 2 to 12 nA that decays over 0.5 to 16 us | the release run, with vref held at the precharge level, gives the charge step and the excess, and the model adds both |
-| The model leaves ff_hot at 20.7%, over the 20% that the specification sets at typical only, and fs at 43% | the step run shows two modes, a fast one of 3.1 to 3.6 us and a slow one of 15 to 17 us with 30 to 40% of the amplitude (the bias loop following vref through the MR gates), and the model has one. At ff_hot the precharge is 17 mV low and the slow mode sets the last 0.5% | open, see below |
-
-### Attempts on the slow mode
-
-Three models with a second state for the bias loop were tried in a Python copy of the model's equations
-(scratch script), on the parameter runs of `make model-params` above. The second state b moves the level
-that the output's conductance pulls toward: C dv/dt = g (v_set + b - v) and tau_b db/dt = kappa (v - v_set) - b.
-C, g, tau_b and kappa follow exactly from the two rates, the initial slope and the final value of a
-two-exponential fit to the 1 nA step (for example C = 2.38 pF, g = 688 nS, tau_b = 10.5 us and kappa = 0.24
-at ff_hot, 1.5 uV rms).
-
-| Attempt | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| committed model, one time constant | 14.1% | -3.0% | -20.7% |
-| b at its equilibrium for the precharge level at release | 12.6% | +36.2% | -1.6% |
-| b and the excess fitted to the release run | 8.2% | +345% | +17.5% |
-| b's equilibrium taken from the drive runs below 0.9 of the settled value, no drive limit | 14.9% | +227% | +52.0% |
-
-At ss_cold the precharge is 35 mV (6%) low and the loop is far from linear there: the held release run
-draws 14.4 nA against 18.4 nA for the linear terms, and the fit puts that shortfall into an excess that never
-decays. A second state that holds at ss_cold needs a large-signal description of the bias loop, which the
-short runs do not give today, so the committed model keeps one time constant. It meets the specification's
-agreement at typical. The other corners are printed by the stretch row model_agreement_corners, which gates
-nothing.
+| The one-mode model missed the transistors' wake-up by 50.7% at tt (25.2% at ss_cold, 36.1% at ff_hot) | after the release the bias lines sit 4 to 5% low on the extracted macro and recover only through the loop's slow mode, which that model left out, while its excess term decayed in 1 to 3 us | the two-state model above, with b_release from the held release run |
+| Three earlier two-state models, tried in a scratch Python copy of the equations, broke ss_cold (+36 to +345%) | the precharge then landed 35 mV (6%) low at ss_cold, where the loop is far from linear and the fit pushed the shortfall into an excess that never decayed | with the boost cell the precharge lands within 5 mV everywhere, so the linear pair of states holds; b_release and e_0 are fitted with g, kappa and tau_b fixed by the step |
+| The first two-state model woke 25% early at ss_cold | a first-order precharge through the half-way and end points; the transistors' precharge rises fast to 585 mV and then creeps 9 mV in the last 4 us of boost, and the output enters its band during that creep | the precharge's tail from the last three points 1 us apart, added to the fast rise (0.9% at ss_cold) |
+| The model bench stopped at every corner with the committed parameter files | the files held the one-mode model's parameters, which the new check could not read | a file of other parameters counts as wholly changed, so only model_params_current misses |
+| The model's wake-up read the whole window in a test trace | en falls at 150 us in the model bench now, and the model clamps vref there, so the band was left at the end of the window | the window ends 0.2 us before en falls |
+| The step fit refused a case with a negative loop gain | it asked both modes to rise, which a two-state system need not give | only the sum must rise |
+| Icarus refused the model testbench | unpacked array parameters are not supported | the temperature points are written as a loop |
 
 ## Sequencer benches and flow
 
