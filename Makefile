@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup seq layout rules picture wakeup test unit signoff pending clean crossings crossing-runs crossing-report wakeup-mismatch model-params monitor plots
+.PHONY: all setup seq layout rules picture wakeup test unit signoff pending clean crossings crossing-runs crossing-report wakeup-mismatch model-params monitor plots seq-record
 
 all: seq layout
 
@@ -147,6 +147,11 @@ model-params: setup seq layout
 	  test -f build/model/$$corner/spec/model/$$corner/params.txt || { echo "no parameters at $$corner" >&2; exit 1; }; \
 	  cp build/model/$$corner/spec/model/$$corner/params.txt model/params/$$corner.txt; \
 	done
+
+# The sequencer's long record, outside CI: 10,000 random enable sequences on the model, 500 a run at
+# four fixed seeds and each of the five corners, two runs at a time. It ends non-zero on any failure.
+seq-record:
+	bash tb/seq_tb.sh record
 
 # Settled output at the skewed corners sf and fs, outside CI (tb/monitor.toml)
 monitor: setup seq layout
