@@ -1,9 +1,5 @@
 #!/usr/bin/env bash
 # Sequencer testbench around the nitro_ref model at every corner and seed, in Icarus
-#
-#   bash tb/seq_tb.sh              CI runs: three seeds at each corner
-#   bash tb/seq_tb.sh record       the long record: 10,000 random enable sequences, non-zero on any failure
-#   bash tb/seq_tb.sh sum LOG...   totals of finished runs
 set -euo pipefail
 
 cd "$(dirname "$0")/.."
@@ -63,6 +59,8 @@ sum_runs() {
     echo "checks = $total_checks"
 }
 
+# Modes: ci (the default), record (the long record, non-zero on any failure) and sum LOG... (totals of
+# finished runs)
 if [ "${1:-}" = sum ]; then
     shift
     [ "$#" -gt 0 ] || fail "sum needs run logs"

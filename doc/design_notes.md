@@ -520,13 +520,10 @@ nothing.
 
 ## Sequencer benches and flow
 
-`tb/seq_tb.sv` runs nitro_seq with the model at the 1 MHz bench clock and tt parameters. 400 random events
-(seed 5113) give off gaps shorter and longer than a clock period, aborted boosts, a reset in the middle and a
-stopped clock. Once a clock period it checks that boost and ready follow the count of clock edges since en
-(boost for the first eight, ready from the forty-second, both low with en), and at every rise of ready and
-every step of vref while ready is high it checks that vref lies within 0.5% of the model's settled value. It printed 0 failures in
-392552 checks. With the planted fault that takes ready's compare from the boost count, it printed 49141
-failures.
+`tb/seq_tb.sv` runs nitro_seq with the model at the 1 MHz bench clock. The boost and ready edges that it
+expects are typed in the bench from the clock and the wake-up budget, never taken from the design, and
+`tb/seq_tb.sh` runs it at three seeds with each of the five corners' model parameters and adds up the
+figures. The next section describes it and its results.
 
 `tb/seq_reset.sv` checks after reset that no output is unknown, on the RTL and on the mapped netlist with the
 kit's cell models (`sg13g2_stdcell.v` with its `sg13g2_udp.v`). Both gave 0 unknown outputs.
@@ -549,6 +546,95 @@ four delay cells on the en and rst_n paths to meet removal at the fast corner wi
 | Times printed in ps | `%0t` follows the time precision | times printed in ns by hand |
 | Icarus printed "sorry" lines for the cells' ifnone specify paths | Icarus does not support them | those lines are dropped from the compile log that the test shows, and every other line is still shown |
 | The figure reader's tests failed in a clean clone, while they passed in the working tree | their timing case was named `sta.log`, which `.gitignore` leaves out | the case is `tests/cases/seq_flow/sta.txt` |
+
+## Sequencer bench with typed counts
+
+`tb/seq_tb.sv` holds nitro_seq to the wake-up budget on the 1 MHz clock. What it expects is typed in the
+bench, and it reads no parameter of the design:
+
+| Output | Expected |
+|---|---|
+| boost | high with en for the first 8 rising edges after en (two synchroniser periods and six counts), so it falls 7.0 to 8.0 us after en |
+| ready | high from the 42nd rising edge after en, 41.0 to 42.0 us after en, and only while vref is within 0.5% of the model's settled value |
+| both | low 0.5 ns after en falls, never unknown, changing only at a rising clock edge or with en or rst_n |
+| without a clock | boost stays high and ready stays low, and ready never rises |
+
+The count starts when en and rst_n are both high, so a reset during a wake-up starts it again. The bench
+counts the edges in its clock generator, just ahead of each edge, and samples the outputs 0.5 ns after
+every edge, every change of en or rst_n, and once a period while the clock is stopped. The boost and ready
+times are checked whenever the clock ran through the whole wake-up. Where the start lies within 3 ns of a
+rising edge that edge may be counted or not, and the bench then accepts both outcomes, for the count and
+for the two times (whose windows widen by 3 ns). Everywhere else exactly one outcome passes. In the
+zero-delay RTL only a start at the same instant as an edge can go either way.
+
+The ready check uses the model's own settled value at the temperature of its parameter file
+(`ref_model.settled(ref_model.temp_c)`), so the bench never parses those files.
+
+### Stimulus
+
+A run has 200 random enable sequences by default (`+seed=` is required, `+events=` sets the count):
+
+| Sequence | Share |
+|---|---|
+| en pulse shorter than one clock period | 2/16 |
+| en falls during boost | 2/16 |
+| en falls while vref settles | 3/16 |
+| full wake-up, en held up to 15 periods past ready | 3/16 |
+| reset pulse during the wake-up | 2/16 |
+| clock stopped for 2 to 30 periods during boost | 1/16 |
+| clock stopped for 2 to 30 periods during settling | 2/16 |
+| clock stopped before en rises, restarted 2 to 20 periods later | 1/16 |
+
+Off gaps are shorter than one period half the time and 1 to 30 periods otherwise, and one gap in ten holds
+a reset pulse. The phases of en's rise and fall against the clock are swept. The clock rises 500 ns into
+each period, and every fourth edge of en lands 495 to 505 ns into the period, one nanosecond further each
+time. The others step across the whole period by 7 ns from a start that depends on the seed. A run at tt
+had 31 starts within 3 ns of a rising edge.
+
+`tb/seq_tb.sh` runs the bench with each of `model/params/tt.txt`, `ss_cold.txt`, `ff_hot.txt`,
+`ss_hot_low.txt` and `ff_cold_high.txt` at three seeds (5113, 7919 and 2749, moved on by 1009 for each
+corner so that no two runs share a stimulus), two runs at a time. It prints each run's line and the sums
+`failures = N` and `checks = N`. A missing parameter file, a run that stops, and a run that prints no
+figures or prints them twice make it exit non-zero without sums. `tb/seq_tb.sh sum LOG...` gives the sums
+of finished runs, which the tests use.
+
+### Results
+
+Only tt, ss_cold and ff_hot had parameter files when these runs were made. For every run below,
+`ss_hot_low.txt` and `ff_cold_high.txt` were uncommitted stand-ins: ss_cold's parameters at 70 C and
+ff_hot's at 0 C. The model was `model/nitro_ref_model.sv` as it stood at the start of this branch.
+
+| Run | Figures |
+|---|---|
+| committed design, `signoff sim signoff/nitro.toml seq_tb` | 0 failures in 2561301 checks, 44 s wall on 2 cores |
+| `tests/faults/n_ready_12.patch`, fifteen runs | 1471107 failures in 8688379 checks, at least 7338 in every run |
+| the bench before the typed counts, same patch, its one run at tt | 0 failures in 364282 checks |
+| `tests/faults/ready_from_boost_count.patch`, fifteen runs | 2433322 failures in 10276130 checks |
+| N_READY = 41 (ready one edge late), 40 sequences at tt | 57 failures in 35193 checks |
+| N_BOOST = 5 (boost one edge early), 40 sequences at tt | 103 failures in 37399 checks |
+| one-flop synchroniser, 40 sequences at tt | 154 failures in 39599 checks |
+| flops cleared by rst_n alone, 40 sequences at tt | 118755 failures in 140902 checks |
+| committed design, 40 sequences at tt | 0 failures in 37393 checks |
+
+The wrong designs of the last rows are patches in `tests/cases/seq_tb/`, and `tests/test_seq_tb.py` runs
+each of them and both faults. At tt the model settles in about 10 us, so the vref check alone can't see
+N_READY = 12 there, and only the typed count catches it. The largest vref error at a ready rise was
+0.003% at tt, 0.001% at ss_cold and 0.255% at ff_hot, where the model's slow release excess
+(tau_x_ns 18.5 us) is still decaying at 41 us.
+
+`make seq-record` runs 10,000 random enable sequences outside CI: 500 a run at four seeds (1201, 1301,
+1409 and 1511, moved on by 1009 for each corner) at each of the five corners, two runs at a time. It prints
+the same lines and ends non-zero on any failure. Run once on the model as it stood, with the three
+committed parameter files and the two stand-ins above, it gave 0 failures in 8970293 checks in 159 s
+(310 s of CPU). The sequences were 1287 short pulses, 1207 aborted boosts, 1821 aborted wake-ups, 1902
+full wake-ups, 1229 with a reset, 642 with the clock stopped in boost, 1294 in settling and 618 at en, with
+1541 starts within 3 ns of a rising edge. It must be run again on the new model with its five parameter
+files.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The count messages printed two spaces where one count was shown | Icarus prints an empty string given to `%s` as one space | one message with one count and another with both |
+| The first record ran the same stimulus at every corner, so its 10,000 sequences held only 2,000 different ones | each seed was used unchanged at all five corners | each corner's seeds are moved on by 1009, in CI and in the record |
 
 ## Open points
 
