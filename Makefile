@@ -15,9 +15,10 @@ all: seq layout
 
 # tools and the one Python package the tests import
 setup:
-	@for tool in ngspice yosys magic signoff $(PYTHON) $(PYTHON_EXE); do \
+	@for tool in ngspice yosys yosys-abc sby iverilog vvp openroad magic signoff $(PYTHON) $(PYTHON_EXE); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -f $(STDCELL_SPICE) || { echo "missing kit: $(STDCELL_SPICE)" >&2; exit 1; }
+	@test -f $${FLOW_HOME:-/opt/orfs/flow}/Makefile || { echo "missing ORFS flow: $${FLOW_HOME:-/opt/orfs/flow}" >&2; exit 1; }
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 	@$(PYTHON_EXE) -c 'import klayout.db' || { echo "$(PYTHON_EXE) has no klayout module" >&2; exit 1; }
 
@@ -68,10 +69,12 @@ wakeup: setup seq layout
 	signoff sim signoff/nitro.toml wakeup --corner tt
 
 # Own tests, then the whole sign-off; the open list is printed whatever the verdict.
-test: setup seq flow layout unit
+# The builds and the unit tests go side by side, because the flow alone takes over a minute.
+test: setup
+	@$(MAKE) --no-print-directory -j4 seq flow layout unit
 	@$(MAKE) --no-print-directory signoff; rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # Crossings outside CI: the macro-alone wake-up at every process, both supply ends and both temperature

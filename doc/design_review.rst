@@ -50,8 +50,8 @@ Findings on the plan
        would never be caught.
      - Plant a fault that removes the precharge altogether (replica feed left open). The model slews at
        I_7 / C while far from its settled value. Every fault is run once before it is listed.
-     - the fault replica_feed_open on model_wakeup in signoff/nitro.toml (model wake-up 75.7 us at tt when
-       run once)
+     - open: no planted fault moves a figure of the model today (``signoff/pending``). replica_feed_open,
+       now one open unit of two, is caught by wakeup_ref_precharge instead.
    * - R5
      - serious
      - A precharged vref on 2.4 pF drifts less than 0.1 mV in 150 us, so a loop that never restarts looks
@@ -59,15 +59,16 @@ Findings on the plan
        releases as soon as the precharge lifts it.
      - Settled values come from an independent started instance in the same deck, every transient bench
        prints the bias current at its end, and the injector senses the bias current.
-     - wakeup, cycle and startup (ip_na and the settled instance); runs with the injectors and the
-       bias-line precharge disconnected, in the design notes
+     - wakeup, cycle and startup (ip_na and the settled instance); the fault injector_disabled on startup
+       (83 to 95% at tt, ss_cold and ss_hot_low)
    * - R6
      - serious
      - Dropping one row's substrate tie can't break LU.b, because the neighbouring ties lie within a row
        pitch.
      - The layout fault drops every tie of a whole NMOS group, and our own rule script prints the worst
        distance for the clean and the faulted layout.
-     - the layout fault startup_ties_dropped in signoff/nitro_ref.toml, caught by ``make rules``
+     - the layout fault startup_ties_dropped in signoff/nitro.toml, caught by the lu_b row of our own
+       rule script
    * - R7
      - serious
      - An off gap of en shorter than one or two clock periods leaves the synchroniser high, so the counter
@@ -320,8 +321,8 @@ Findings on the drawn macro and on the wake-up change
 
 The drawn macro was reviewed with runs at corners the benches did not use, and the wake-up change was
 worked by hand. Figures of the fixes are in the design notes (Boost feed) and the README. The layout
-findings L1 to L3 and the model and sequencer findings V1 to V3 belong to later steps; L1 was mended in
-part here (below).
+findings L1 to L3 belong to a later step; L1 was mended in part here (below). The model and sequencer
+findings V1 to V3 were mended in the model step.
 
 .. list-table::
    :header-rows: 1
@@ -418,3 +419,34 @@ part here (below).
        replica clamps switch on en instead of pre. Coupling of nrep, prep, pbias and nbias to every
        switching line is now 2.5 fF or less.
      - wakeup_ref on the extracted netlist at every corner
+   * - V1
+     - serious
+     - model_agreement could not fail a trivial model: a step to the settled value at the release scored
+       12.3% against the one-mode model's 14.1%, because the transistors settle in two modes (3.2 to 3.7 us,
+       and 15 to 18 us carrying about a third) and the bias lines leave the release 4 to 5% low.
+     - A model with two states after the release, vref on the output capacitance and the bias loop's own
+       state, whose four constants come from a two-exponential fit to a 1 nA step, with the bias state and
+       the current excess at the release fitted to a run that holds vref across the release. Rows of our
+       own at every corner on the wake-up and on the settling after the release, the settled output at
+       five temperatures and the power-down current; the committed parameters are checked against each run.
+     - model_agreement, model_agreement_corners, model_settling, model_settled_output, model_power_down,
+       model_params_current; the trivial model as a test case of the model bench (tests/cases/model/tt)
+   * - V2
+     - serious
+     - seq_tb took its expected edges from the design's own N_BOOST and N_READY, so N_READY = 12 passed
+       (0 failures in 364282 checks); it read only the typical parameters and ran one seed.
+     - Expected edges typed in the bench from the 1 MHz clock and the wake-up budget (boost for 8 edges,
+       ready from the 42nd); three seeds at each of the five corners' parameter files; short en pulses,
+       en swept across the clock phase, a clock stopped in boost and in settling, and resets in a wake-up.
+       10,000 random sequences in ``make seq-record``.
+     - sequencer_bench; the faults n_ready_12 and ready_from_boost_count; tests/test_seq_tb.py
+   * - V3
+     - moderate
+     - The loop simulated the Yosys netlist and never saw the routed one, the flow figures read only the
+       routing count and two slacks, and seq_reset did not check that ready rises.
+     - The routed netlist is proved equal to the mapped one (SBY on the cells' Liberty functions, from
+       reset); the flow's figures read routing, antenna, slew, capacitance, fanout, setup and hold counts
+       against a second source each; seq_reset runs on the RTL, the mapped and the routed netlist and
+       checks that ready rises at the 42nd edge.
+     - sequencer_equivalence, sequencer_equivalence_decided, the sequencer_antenna, _slew,
+       _capacitance, _fanout, _setup_violations and _hold_violations rows, sequencer_ready

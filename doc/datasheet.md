@@ -20,14 +20,15 @@ Every figure names its source:
   `.ci/run` (`make test`) on 2026-12-25 that the README's results table records. signoff itself marks the
   wakeup and cycle rows "met on the schematic", because the sequencer in those benches has no layout.
 - **model**: `model/nitro_ref_model.sv` in Icarus, on parameters that the model bench takes from extracted
-  nitro_ref runs at the same corner, in the same run.
+  nitro_ref runs at the same corner (`make model-params`, which writes the committed files that the
+  sequencer's bench reads; the bench in CI checks them against its own run).
 - **logic**: the sequencer's own benches and flow, in the same run.
-- **monitor**: `make monitor`, the model bench's extracted runs at sf and fs (1.2 V, 27 C), outside CI.
+- **monitor**: `make monitor`, the model bench's extracted runs at sf and fs (1.2 V, 27 C), outside CI, on
+  2026-12-25.
 
 The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C), ff_hot (ff, 1.32 V, 70 C), ss_hot_low (ss,
 1.08 V, 70 C) and ff_cold_high (ff, 1.32 V, 0 C), with worst-case passives at the ss corners and best-case
-at the ff ones. The extracted figures come from the clean-clone run of 2026-12-25 that the README records,
-the monitor figures from an earlier `make monitor` on the macro before the boost block was redrawn.
+at the ff ones. The extracted figures come from the clean-clone run of 2026-12-25 that the README records.
 
 ## Pins
 
@@ -81,13 +82,35 @@ here.
 | Analog supply current, on, tt | at most 400 nA | 210.3 nA | extracted, iq bench |
 | Analog supply current, power-down | at most 20 nA | 6.66 nA (ff_hot) | extracted, iq bench |
 | Output error after a 10 us supply ramp, en high | at most 0.5% | 6.7e-4% (ss_cold) | extracted, startup bench |
-| Model wake-up, tt | at most 50 us | 12.1 us | model |
-| Model wake-up against the transistors, tt | at most 20% | 50.7%, open | model and extracted, model bench |
+| Model wake-up, tt | at most 50 us | 27.1 us | model, model bench |
+| Model wake-up against the transistors, tt | at most 20% | 10.5% | model and extracted, model bench |
 
-The model misses the transistors by 50.7% at tt (25.2% at ss_cold and 36.1% at ff_hot, printed). The
-precharge now lands within 5 mV of the settled output, so what is left after the release is the bias lines'
-step of about 10% on the extracted macro and the loop's slow mode, which the one-mode model leaves out
-(design notes, Power-down levels and Real-number model).
+## Model
+
+`model/nitro_ref_model.sv` is a real-number model of nitro_ref with the same ports. Its settled output is a
+quadratic in temperature, and after the release of boost it has two states, vref on the output capacitance
+and the bias loop's own state, so it shows both of the loop's modes. Every parameter comes from short
+extracted runs of nitro_ref at the same corner, never from a wake-up time. The figures below come from
+`make model-params` (five corners) and `make monitor` (sf and fs), both on the extracted netlist on
+2026-12-25; the transistor figures are nitro_ref alone in the model bench's own wake run (en at 1 us, boost
+released at 8.5 us, 2 pF), so they differ a little from the wakeup bench above, which has the sequencer in
+the loop.
+
+| Corner | Wake-up, model | Wake-up, extracted | Difference | Settled output, model | Settled output, extracted | Power-down, model | Power-down, extracted |
+|---|---|---|---|---|---|---|---|
+| tt | 27.1 us | 24.5 us | 10.5% | 511.1 mV | 511.0 mV | 0.73 nA | 0.67 nA |
+| ss_cold | 6.3 us | 6.3 us | 0.9% | 593.6 mV | 593.6 mV | 0.13 nA | 0.12 nA |
+| ff_hot | 34.5 us | 34.0 us | 1.5% | 423.5 mV | 423.5 mV | 6.66 nA | 6.71 nA |
+| ss_hot_low | 8.6 us | 8.5 us | 1.3% | 594.2 mV | 594.2 mV | 0.46 nA | 0.43 nA |
+| ff_cold_high | 31.8 us | 30.6 us | 4.1% | 424.1 mV | 424.1 mV | 1.83 nA | 1.69 nA |
+| sf (monitor) | 4.0 us | 3.4 us | 17.0% | 553.2 mV | 553.2 mV | 0.84 nA | 0.81 nA |
+| fs (monitor) | 32.8 us | 28.3 us | 16.0% | 468.1 mV | 468.0 mV | 0.80 nA | 0.63 nA |
+
+The specification holds the wake-up agreement at tt within 20%; rows of our own hold it at the five corners,
+with the settling after the release within 20%, the settled output within 0.1% at 0, 17.5, 35, 52.5 and
+70 C and the power-down current within 20%. At fs, outside CI, the settling after the release misses by
+21.5% and the power-down current by 26% (design notes, Real-number model). The sequencer's self-checking
+bench runs around this model with the parameters of all five corners.
 
 ## Wake-up
 
@@ -96,7 +119,8 @@ step of about 10% on the extracted macro and the loop's slow mode, which the one
 When en rises the sequencer raises boost at once. A small self-biased cell starts within 1 us and feeds a
 replica that precharges vref and replicas that drive the bias lines, and an injector kicks the bias loop.
 Boost falls 7.0 us after en at the earliest phase, and the loop then settles vref through its fast mode
-(about 5.5 us) and its slow mode (15 to 17 us). The plot shows vref at each corner and boost and ready at tt
+(3.2 to 3.7 us) and its slow mode (15 to 18 us, about a third of the error), both from a small step on the
+extracted macro in the model bench. The plot shows vref at each corner and boost and ready at tt
 (extracted, wakeup bench).
 
 | Figure | tt | ss_cold | ff_hot | ss_hot_low | ff_cold_high | Source |
@@ -104,8 +128,8 @@ Boost falls 7.0 us after en at the earliest phase, and the loop then settles vre
 | Precharge error when boost falls | 5.2 mV | 1.7 mV | 4.2 mV | 3.8 mV | 3.7 mV | extracted, wakeup bench |
 | Boost cell current (one mirror unit) | 748 nA | 701 nA | 822 nA | 801 nA | 701 nA | extracted, wakeup_ref |
 | Bias lines at the release, worse of the two | 0.9% | 3.8% | 1.9% | 1.8% | 1.6% | extracted, wakeup_ref |
-| Energy from vdda, en to ready | 64.5 pJ | 48.9 pJ | 99.2 pJ | | | extracted, model bench |
-| The same, model | 60.7 pJ | 46.7 pJ | 88.0 pJ | | | model |
+| Energy from vdda, en to ready | 64.5 pJ | 48.9 pJ | 99.2 pJ | 55.3 pJ | 86.2 pJ | extracted, model bench (`make model-params`) |
+| The same, model | 60.7 pJ | 46.7 pJ | 88.0 pJ | 53.1 pJ | 75.7 pJ | model (`make model-params`) |
 
 Under mismatch (eight fixed-seed samples at ss_hot_low and at ff_cold_high) the precharge lands 0.6 to
 30.8 mV from each sample's own settled output and the wake-up takes 5.2 to 52.5 us, so ready comes before

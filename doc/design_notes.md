@@ -710,8 +710,8 @@ ff_hot's at 0 C. The model was `model/nitro_ref_model.sv` as it stood at the sta
 | committed design, 40 sequences at tt | 0 failures in 37393 checks |
 
 The wrong designs of the last rows are patches in `tests/cases/seq_tb/`, and `tests/test_seq_tb.py` runs
-each of them and both faults. At tt the model settles in about 10 us, so the vref check alone can't see
-N_READY = 12 there, and only the typed count catches it. The largest vref error at a ready rise was
+each of them and both faults. With that model tt settled in about 10 us, so the vref check alone could not
+see N_READY = 12 there, and only the typed count caught it. The largest vref error at a ready rise was
 0.003% at tt, 0.001% at ss_cold and 0.255% at ff_hot, where the model's slow release excess
 (tau_x_ns 18.5 us) is still decaying at 41 us.
 
@@ -721,8 +721,19 @@ the same lines and ends non-zero on any failure. Run once on the model as it sto
 committed parameter files and the two stand-ins above, it gave 0 failures in 8970293 checks in 159 s
 (310 s of CPU). The sequences were 1287 short pulses, 1207 aborted boosts, 1821 aborted wake-ups, 1902
 full wake-ups, 1229 with a reset, 642 with the clock stopped in boost, 1294 in settling and 618 at en, with
-1541 starts within 3 ns of a rising edge. It must be run again on the new model with its five parameter
-files.
+1541 starts within 3 ns of a rising edge.
+
+The same runs on the two-state model, with the five parameter files of `make model-params`:
+
+| Run | Figures |
+|---|---|
+| committed design, `signoff sim signoff/nitro.toml seq_tb` | 0 failures in 2561301 checks |
+| `tests/faults/n_ready_12.patch`, fifteen runs | 2376486 failures in 8688379 checks; 7338 to 8429 a run at ss_cold and ss_hot_low, where only the count catches it, and 203598 to 324314 at tt, ff_hot and ff_cold_high, where the model is still settling at 14 us |
+| `tests/faults/ready_from_boost_count.patch`, fifteen runs | 3421016 failures in 10276130 checks |
+| `make seq-record`, 10,000 sequences | 0 failures in 8970293 checks |
+
+The largest vref error at a ready rise was 0.230% at tt, 0.156% at ss_cold, 0.318% at ff_hot, 0.135% at
+ss_hot_low and 0.291% at ff_cold_high, all inside the 0.5% band.
 
 | What failed | Cause | Fix |
 |---|---|---|
