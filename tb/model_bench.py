@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (MeasureError, column, drift_pct, first_crossing, mean_between, need,  # noqa: E402
-                     read_params, read_points, read_table, settle_time, step_time_constant, value_at)
+                     read_params, read_points, read_table, settle_time, value_at)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "tb", "model")
@@ -34,18 +34,18 @@ SETTLED_DRIFT_PCT = 0.05
 IP_MIN = 5e-9
 IP_RATIO = 0.10
 
-PARAMETERS = ("temp_c", "temp_ref_c", "vset_ref", "vset_slope", "vset_curve", "v_pre", "tau_pre_ns", "pre_tail",
-              "tau_tail_ns",
+PARAMETERS = ("temp_c", "temp_ref_c", "vset_ref", "vset_slope", "vset_curve",
+              "v_pre", "tau_pre_ns", "pre_tail", "tau_tail_ns",
               "c_out", "g_out", "kappa", "tau_bias_ns", "q_release", "b_release", "e_release", "tau_e_ns",
               "drive_v0", "drive_v1", "drive_v2", "drive_v3", "drive_i0", "drive_i1", "drive_i2", "drive_i3",
               "i_on", "i_boost", "i_off")
 
-# A committed parameter may differ from a fresh one by this fraction of the larger of the two, or of its
-# floor where the parameter can sit near zero (each floor moves vref by well under a tenth of the band).
-PARAMS_TOLERANCE_PCT = 2.0
-PARAMS_FLOOR = {"temp_c": 1.0, "pre_tail": 1e-3, "vset_slope": 1e-5, "vset_curve": 1e-7, "q_release": 0.5e-15, "b_release": 0.5e-3,
-                "e_release": 0.5e-9, "kappa": 0.02, "drive_i0": 1e-9, "drive_i1": 1e-9, "drive_i2": 1e-9,
-                "drive_i3": 1e-9, "i_off": 0.1e-9}
+# A committed parameter's change is taken in percent of the larger of the two values, or of its floor where
+# the parameter can sit near zero (each floor moves vref by well under a tenth of the band). The limit is
+# the model_params_current row.
+PARAMS_FLOOR = {"temp_c": 1.0, "vset_slope": 1e-5, "vset_curve": 1e-7, "pre_tail": 1e-3, "q_release": 0.5e-15,
+                "b_release": 0.5e-3, "e_release": 0.5e-9, "kappa": 0.02, "drive_i0": 1e-9, "drive_i1": 1e-9,
+                "drive_i2": 1e-9, "drive_i3": 1e-9, "i_off": 0.1e-9}
 
 
 # parameter fits

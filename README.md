@@ -29,7 +29,8 @@ resistor. Every device is sg13_lv, on a 1.08 to 1.32 V supply over 0 to 70 C, wi
    clk, rst_n, en ──► nitro_seq (SystemVerilog, sg13g2_stdcell) ──► boost, ready
 
    model: nitro_ref_model (real vref, idda) ◄── parameters from extracted nitro_ref runs (tb/model_bench.py)
-          nitro_seq + nitro_ref_model ──► seq_tb (Icarus, random enable sequences)
+          nitro_seq + nitro_ref_model ──► seq_tb (Icarus, random enable sequences, five corners)
+          nitro_seq mapped (Yosys) ≡ routed (ORFS) ──► seq_equiv (SBY proof)
 ```
 
 A self-biased loop (M1, M2 and the triode string MR1) sets the bias current I_P, about 13 nA. The core
@@ -50,20 +51,21 @@ mirror and tail rows have dummies at their ends.
 
 ![nitro_ref layout](doc/nitro_ref_layout.png)
 
-`model/nitro_ref_model.sv` is a real-number model of nitro_ref with the same ports. It takes its parameters
-from short runs of the extracted macro at each corner and gives the settled output against temperature, the
-wake-up, the supply currents and, with nitro_seq, the ready flag. `doc/datasheet.md` holds the macro's
-figures, pins and plots.
+`model/nitro_ref_model.sv` is a real-number model of nitro_ref with the same ports. After the release of boost
+it has two states, vref on the output capacitance and the bias loop's own state, so it shows the loop's fast
+and slow modes. It takes its parameters from short runs of the extracted macro at each corner (a temperature
+sweep, a small current step, the precharge, a release with vref held, the drive currents), never from a
+wake-up time, and gives the settled output against temperature, the wake-up, the supply currents and, with
+nitro_seq, the ready flag. `doc/datasheet.md` holds the macro's figures, pins and plots.
 
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-25 (8 cores),
 both configurations side by side, on the circuit and layout as committed, which ended with exit code 0.
 `signoff/nitro_ref.toml` gave SIGNOFF PASS and `signoff/nitro.toml` SIGNOFF OPEN: every locked row is met
-at the five corners but model_agreement, which is open in `signoff/pending` with the rows of our own that
-missed, and all five planted faults were caught. An earlier clean-clone run of the same circuit gave the
-same figures; in it the replica-feed fault, then with both feed units open, gave no figures at three corners,
-so it was replaced by the one-unit fault described below.
+at the five corners, 49 of 53 row items in all, the four that missed are rows of our own open in
+`signoff/pending`, and all seven planted faults were caught. The transistor figures are those of the earlier
+clean-clone runs of the same circuit; the model, the sequencer's benches and their rows are new in this run.
 "Extracted" means nitro_ref simulated from the netlist that signoff extracted from the built layout, with the
 transistor-level sequencer in the loop where the bench has one (signoff marks those rows "met on the
 schematic", because the sequencer has no layout). "Model" is the real-number model on parameters from the
@@ -89,10 +91,10 @@ with worst-case passives at the ss corners and best-case at the ff ones.
 | lu_b, wide-metal spacing rules | at most 20 um, no violation | 16.78 um, 0 | | | | | rules bench on the built GDS |
 | VREF settled | (no row) | 511.0 mV | 593.7 mV | 423.5 mV | 594.2 mV | 424.1 mV | extracted, wakeup bench |
 | precharge error at the end of boost | (no row) | 5.2 mV | 1.7 mV | 4.2 mV | 3.8 mV | 3.7 mV | extracted, wakeup bench |
-| model_wakeup: the model's wake-up | at most 50 us | 12.1 us | | | | | model, model bench |
-| model_agreement: model against transistors | at most 20% at tt | 50.7% (open) | 25.2% (stretch) | 36.1% (stretch) | | | model and extracted, model bench |
-| sequencer_bench, sequencer_checks | 0 failures, at least 1 check | 0 of 392552 | | | | | logic, seq_tb |
-| sequencer_reset | 0 | 0 | | | | | logic, seq_reset |
+| model_wakeup: the model's wake-up | at most 50 us | 27.1 us | | | | | model, model bench |
+| model_agreement: model against transistors | at most 20% at tt | 10.5% | | | | | model and extracted, model bench |
+| sequencer_bench, sequencer_checks: fifteen runs, five corners' model parameters | 0 failures, at least 1 check | 0 of 2561301 | | | | | logic, seq_tb |
+| sequencer_reset: RTL, mapped and routed netlists | 0 | 0 | | | | | logic, seq_reset |
 | sequencer_route, _setup, _hold | 0, at least 0 ns, at least 0 ns | 0, 598.75 ns, 0.128 ns | | | | | logic, seq_flow |
 
 Rows of our own in the same run:
@@ -109,6 +111,14 @@ Rows of our own in the same run:
 | boost_start: boost cell within 5% of its current after pre | at most 1 us | 0.60 us | 0.97 us | 0.05 us | 0.99 us | 0.47 us | schematic, boost_start |
 | iq_on_split: logic supply at 1.08 V | at most 400 nA | | | 284.9 nA | | | extracted, iq bench |
 | tc_settled, line_settled: largest drift of a point over its last 50 us | at most 0.05% | 0.0010%, 0.0008% | 0.0010%, 0.0010% | 0.0009%, 0.0007% | | | extracted, tc and line benches |
+| model_agreement_corners: model wake-up against nitro_ref alone | at most 20% | 10.5% | 0.9% | 1.5% | 1.3% | 4.1% | model and extracted, model bench |
+| model_settling: release of boost to within 0.5% | at most 20% | 14.8% | 0% | 1.8% | 6.4% | 5.2% | model and extracted, model bench |
+| model_settled_output: worst of five temperatures and the corner's own | at most 0.1% | 0.040% | 0.019% | 0.013% | 0.019% | 0.013% | model and extracted, model bench |
+| model_power_down: against nitro_ref 80 to 100 us after en fell | at most 20% | 8.7% | 12.0% | 0.7% | 8.0% | 8.0% | model and extracted, model bench |
+| model_params_current: committed parameters against this run's | at most 2% | 3e-7% | 4e-7% | 4e-7% | 4e-7% | 4e-7% | model bench |
+| sequencer_ready: ready at the 42nd edge, three netlists | 0 failures | 0 | | | | | logic, seq_reset |
+| sequencer_equivalence, _decided: routed against mapped netlist | 0, decided | 0, 1 | | | | | logic, seq_equiv |
+| sequencer_antenna_nets, _pins, _slew, _capacitance, _fanout, _setup_violations, _hold_violations | 0 each | 0 each | | | | | logic, seq_flow |
 
 Eight fixed-seed mismatch samples of wakeup_ref at each of ss_hot_low and ff_cold_high, each judged against
 its own settled run: the precharge was 0.6 to 30.8 mV from it (at most 30 mV), the wake-up 5.2 to 52.5 us
@@ -116,36 +126,38 @@ its own settled run: the precharge was 0.6 to 30.8 mV from it (at most 30 mV), t
 in `signoff/pending`; `doc/design_notes.md`, Wake-up under mismatch). The layout, in the same run: DRC without
 a violation, LVS matched, an area of 55936 um2 from LVS. Planted faults caught: M6 drawn long (tc), one of the
 two replica feed units left open (wakeup_ref_precharge; 62 to 81 mV low when run once), the boost cell's
-resistor gated from pre (wakeup_ref_precharge), ready's compare taken from the boost count (sequencer_bench)
-and the substrate ties of one NMOS group dropped (lu_b).
+resistor gated from pre (wakeup_ref_precharge), both start-up injectors disconnected (startup; 83 to 95%
+at tt, ss_cold and ss_hot_low when run once), ready's compare taken from the boost count and N_READY = 12
+(sequencer_bench), and the substrate ties of one NMOS group dropped (lu_b). No planted fault moves a figure of
+the model yet (`signoff/pending`).
 
-Wall times of that run: 1852 s (30.9 min) in all. Set-up, the builds and the unit tests took under a
-minute; `signoff/nitro_ref.toml` took 130 s beside the other run; `signoff/nitro.toml` took 1826 s, of which
-the benches took 1591 s and the five faults 234 s after them. The earlier run took 1638 s. By bench (one
-simulation a core, longest single run and the sum of all runs, from the run folders' file times):
+Wall times of that run: 1750 s (29.2 min) in all. Set-up, the builds (the sequencer's ORFS flow among them)
+and the unit tests took 84 s side by side; `signoff/nitro_ref.toml` took 114 s beside the other run;
+`signoff/nitro.toml` took 1666 s, of which the benches took 1436 s and the seven faults 230 s after them. By
+bench (one simulation a core, longest single run and the sum of all runs, from the run folders' file times):
 
 | Bench | Runs | Longest run | Sum of runs |
 |---|---|---|---|
-| cycle | 1 | 1589 s | 1589 s |
-| wakeup | 5 | 1125 s | 5082 s |
-| tc | 35 (5 corners, 30 samples) | 99 s | 1614 s |
-| wakeup_ref | 21 (5 corners, 16 samples) | 62 s | 966 s |
-| model | 3 | 115 s | 313 s |
-| startup | 5 | 60 s | 280 s |
-| boost_start | 5 | 55 s | 264 s |
-| line | 5 | 27 s | 127 s |
-| seq_flow | 1 | 95 s | 95 s |
-| iq | 6 | 12 s | 66 s |
-| seq_tb | 1 | 16 s | 16 s |
-| psrr, seq_reset, rules | 1 each | 2 s or less | |
+| cycle | 1 | 1434 s | 1434 s |
+| wakeup | 5 | 985 s | 4489 s |
+| tc | 35 (5 corners, 30 samples) | 93 s | 1524 s |
+| wakeup_ref | 21 (5 corners, 16 samples) | 55 s | 852 s |
+| model | 5 | 133 s | 625 s |
+| startup | 5 | 74 s | 311 s |
+| boost_start | 5 | 58 s | 268 s |
+| line | 5 | 32 s | 138 s |
+| seq_tb | 1 (fifteen Icarus runs, two at a time) | 76 s | 76 s |
+| iq | 6 | 16 s | 69 s |
+| psrr, seq_reset, seq_flow, seq_equiv, rules | 1 each | 3 s or less | |
 
 The cycle bench alone sets the time: its transistor-level counter costs about 150 time points a clock
 period over 192 clock periods (`doc/design_notes.md`, Bench repairs).
 
 ## Set-up and use
 
-NITRO needs ngspice 45, Yosys with read_slang, Magic, Python 3 with pytest, a Python with the klayout module
-(`$PYTHON_EXE`, by default /opt/eda/bin/python3) and the IHP SG13G2 PDK under `$PDK_ROOT`, and it needs `signoff`,
+NITRO needs ngspice 45, Yosys with read_slang, SBY, Icarus Verilog, OpenROAD with the stock ORFS flow under
+`$FLOW_HOME`, Magic, Python 3 with pytest, a Python with the klayout module (`$PYTHON_EXE`, by default
+/opt/eda/bin/python3) and the IHP SG13G2 PDK under `$PDK_ROOT`, and it needs `signoff`,
 the project's sign-off command, which runs the benches at every corner and holds each figure
 to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Until then
 `signoff/pending` lists, row by row, what is not met or not built yet.
@@ -159,7 +171,8 @@ make wakeup
 make test
 ```
 
-CI runs `.ci/run`, which calls `make test`. That runs the project's own tests and then `make signoff`, which
+CI runs `.ci/run`, which calls `make test`. That builds the sequencer's netlists (Yosys, and ORFS with `make
+flow`) and the layout while it runs the project's own tests, and then `make signoff`, which
 runs `signoff run` on both configurations side by side: `signoff/nitro_ref.toml` (kind analog: DRC, LVS,
 extraction and tc on the extracted netlist) and `signoff/nitro.toml` (every row of the specification, with
 nitro_ref simulated from its extracted netlist, the layout rule rows from our own measurement of the built
@@ -174,10 +187,12 @@ mismatch samples of wakeup_ref at ss_hot_low and at ff_cold_high, each judged ag
 settled output (`scripts/wakeup_mismatch.py`). Each keeps to a few simulations at a time (`CROSSING_JOBS`,
 `MISMATCH_JOBS`).
 
-`make model-params` runs the model bench at tt, ss_cold and ff_hot and copies the parameters that it writes into
-`model/params/`, which the sequencer's bench reads. `make monitor` runs the same bench at sf and fs for the
-datasheet's settled outputs (`tb/monitor.toml`), and `make plots RUN=FOLDER` redraws the datasheet's plots
-from a sign-off run folder.
+`make model-params` runs the model bench at the five corners and copies the parameters that it writes into
+`model/params/`, which the sequencer's bench reads; in CI the model bench fails model_params_current when a
+committed file is more than 2% away from its own run. `make monitor` runs the same bench at sf and fs for
+the datasheet's settled outputs and the model's agreement there (`tb/monitor.toml`). `make seq-record` runs
+10,000 random enable sequences of the sequencer around the model at the five corners. `make plots RUN=FOLDER`
+redraws the datasheet's plots from a sign-off run folder.
 
 ## Layout of the repository
 
@@ -187,8 +202,8 @@ from a sign-off run folder.
 | `layout/nitro_ref.tcl` | Magic script that draws nitro_ref from the kit's device generators |
 | `rtl/nitro_seq.sv` | wake-up sequencer |
 | `model/` | real-number model of nitro_ref and its parameters at each corner (generated by `make model-params`) |
-| `flow/nitro_seq/` | the sequencer's configuration and constraints for the stock ORFS flow |
-| `scripts/` | synthesis of the sequencer, the writer of its transistor netlist, the bench clock's writer, our own layout rule measurement, the layout picture, the wake-up mismatch summary, the sequencer's flow with its figure reader, and the datasheet's plots |
+| `flow/nitro_seq/` | the sequencer's configuration and constraints for the stock ORFS flow (`make flow`) |
+| `scripts/` | synthesis of the sequencer, the writer of its transistor netlist, the bench clock's writer, our own layout rule measurement, the layout picture, the wake-up mismatch summary, the sequencer's flow with its figure reader, the equivalence proof of the routed sequencer, and the datasheet's plots |
 | `tb/` | ngspice benches and `measure.py`, which turns their data into figures, the model bench and its decks, and the sequencer's testbenches |
 | `signoff/` | sign-off configuration, the locked limits and the open list |
 | `tests/` | tests of our own scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
