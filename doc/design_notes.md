@@ -748,8 +748,9 @@ ss_hot_low and 0.291% at ff_cold_high, all inside the 0.5% band.
   coupling capacitors of pre_n (or of nitro_power's inner nets) from a scratch copy of the netlist brings
   tt back to 8.5 to 9.1 us, and no single coupling does it alone. Shielding the quiet nets (review L1) is
   the next step.
-- The one-mode model misses the transistors' wake-up by 50.7% at tt, because of that step and the slow
-  mode; the two-mode model is the next step.
+- The two-state model meets its rows at the five corners, and outside CI misses two of them at fs (settling
+  after the release 21.5%, power-down current 26%; Real-number model). No planted circuit fault moves a
+  figure of the model yet.
 - Under mismatch the wake-up passes ready in some samples at ss_hot_low and ff_cold_high (Wake-up under
   mismatch). N_READY = 44 is the lever the plan allows; it moves ready to 45.0 to 46.0 us.
 - The slow mode is 15 to 17 us at every corner (wakeup_ref, printed), and sets the last 0.5% of every slow
@@ -757,5 +758,5 @@ ss_hot_low and 0.291% at ff_cold_high, all inside the 0.5% band.
 - The boost block draws about 3 uA while boost is high and 2.5 nA at ff_hot while off.
 - The macro is 0.056 mm2, against the plan's 0.02 mm2, mostly in routing channels; the compact redraw is a
   later step.
-- The cycle bench, with the transistor-level counter in it, is the critical path of the sign-off (1342 s of
-  the 1638 s clean-clone run in the README).
+- The cycle bench, with the transistor-level counter in it, is the critical path of the sign-off (1434 s of
+  the 1750 s clean-clone run in the README).
