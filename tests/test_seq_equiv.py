@@ -11,7 +11,6 @@ CASES = os.path.join(ROOT, "tests", "cases", "seq_equiv")
 SCRIPT = os.path.join(ROOT, "scripts", "seq_equiv.py")
 MAPPED = os.path.join(CASES, "mapped.v")
 ROUTED = os.path.join(CASES, "routed.v")
-WRONG = os.path.join(CASES, "wrong_gate.v")
 
 
 def run(tmp_path, first, second):
@@ -37,9 +36,12 @@ def test_routed_equivalent_to_mapped(tmp_path, first, second):
     assert figures == {"nonequivalent_outputs": "0", "decided": "1"}
 
 
-@pytest.mark.parametrize("first, second", [(MAPPED, WRONG), (WRONG, MAPPED)])
-def test_one_gate_changed_is_caught(tmp_path, first, second):
-    done, figures = run(tmp_path, first, second)
+# the nand2 _28_ (count[0] and en_sync) made a nor2
+@pytest.mark.parametrize("wrong_first", [False, True])
+def test_one_gate_changed_is_caught(tmp_path, wrong_first):
+    wrong = edited(tmp_path, "sg13g2_nand2_1 _28_ (.Y(_09_)", "sg13g2_nor2_1 _28_ (.Y(_09_)")
+    first, second = (wrong, MAPPED) if wrong_first else (MAPPED, wrong)
+    done, figures = run(tmp_path / "run", first, second)
     assert done.returncode == 0, done.stderr
     assert figures == {"nonequivalent_outputs": "2", "decided": "1"}
     assert "boost: NOT equivalent" in done.stdout

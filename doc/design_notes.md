@@ -598,7 +598,7 @@ the names `mapped.v` and `routed.v`.
 | Netlist pair | nonequivalent_outputs | decided |
 |---|---|---|
 | mapped against routed (make flow) | 0 | 1 |
-| mapped against routed with the nand2 `_28_` made a nor2 (`tests/cases/seq_equiv/wrong_gate.v`) | 2 | 1 |
+| mapped against routed with the nand2 `_28_` made a nor2 (an edit of `tests/cases/seq_equiv/routed.v` in the test) | 2 | 1 |
 | mapped against routed with boost and ready swapped | 2 | 1 |
 | routed with a clock gate (no Liberty function) in place of `_28_` | not printed | 0 |
 
