@@ -1,9 +1,11 @@
 * nitro_bias: self-biased current source M1, M2, MR1 with its PMOS mirror
 .subckt nitro_bias vdda vss on on_n pbias nbias vref
 
-* PMOS mirror, 16 um2 units, long for line rejection
-xmp1 nbias pbias vdda vdda sg13_lv_pmos w=1u l=16u
-xmp2 pbias pbias vdda vdda sg13_lv_pmos w=1u l=16u
+* PMOS mirror, 4 um2 units, long for line rejection
+* The ten mirror units' gates on pbias set the loop's slow mode. At 16 um2 a unit it took 15 to 16 us,
+* at 4 um2 it takes 6 to 7 us, and a unit's threshold spread grows only to 1.1 mV (A_VT 2.2 mV um).
+xmp1 nbias pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
+xmp2 pbias pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
 
 * M1, reference of every tail sink, 16 um2 for matching
 xm1 nbias nbias m1_source vss sg13_lv_nmos w=2u l=8u

@@ -138,14 +138,14 @@ xnrep_off nrep on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * pbias replica, eight mirror units on eight M1 units
 xprep_sw prep_top on_n vdda vdda sg13_lv_pmos w=1u l=0.5u
-xprep0 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
-xprep1 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
-xprep2 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
-xprep3 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
-xprep4 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
-xprep5 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
-xprep6 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
-xprep7 prep prep prep_top vdda sg13_lv_pmos w=1u l=16u
+xprep0 prep prep prep_top vdda sg13_lv_pmos w=0.5u l=8u
+xprep1 prep prep prep_top vdda sg13_lv_pmos w=0.5u l=8u
+xprep2 prep prep prep_top vdda sg13_lv_pmos w=0.5u l=8u
+xprep3 prep prep prep_top vdda sg13_lv_pmos w=0.5u l=8u
+xprep4 prep prep prep_top vdda sg13_lv_pmos w=0.5u l=8u
+xprep5 prep prep prep_top vdda sg13_lv_pmos w=0.5u l=8u
+xprep6 prep prep prep_top vdda sg13_lv_pmos w=0.5u l=8u
+xprep7 prep prep prep_top vdda sg13_lv_pmos w=0.5u l=8u
 xprep_off prep on vdda vdda sg13_lv_pmos w=0.15u l=1u
 * two cascodes against five in the level diode, which offsets their higher drain voltage
 xpcas_0 prep sink_gate psink_drain vss sg13_lv_nmos w=1u l=4u

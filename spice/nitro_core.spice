@@ -1,10 +1,10 @@
 * nitro_core: M4 on MR2 and the source-coupled pairs M3/M6, M5/M7
 .subckt nitro_core vdda vss on on_n pbias nbias vref
 
-* M4 leg, 3 I_P from three 16 um2 PMOS units
-xmp4_0 m4_gate pbias vdda vdda sg13_lv_pmos w=1u l=16u
-xmp4_1 m4_gate pbias vdda vdda sg13_lv_pmos w=1u l=16u
-xmp4_2 m4_gate pbias vdda vdda sg13_lv_pmos w=1u l=16u
+* M4 leg, 3 I_P from three mirror units
+xmp4_0 m4_gate pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
+xmp4_1 m4_gate pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
+xmp4_2 m4_gate pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
 
 * M4, eight MR units in parallel so its threshold tracks MR1 and MR2
 xm4_0 m4_gate m4_gate vr2 vss sg13_lv_nmos w=0.15u l=8u
@@ -42,8 +42,8 @@ xsw_mr2c mr2c_foot on vss vss sg13_lv_nmos w=0.15u l=0.5u
 * simulation with the fingers as drawn. The kit's lv NMOS carries two to four
 * times more current per um in a 12 or 16 um finger than in a 1 um one, so a
 * pair's ratio depends on its finger width as well as its total width.
-xmp6_0 m6_gate pbias vdda vdda sg13_lv_pmos w=1u l=16u
-xmp6_1 m6_gate pbias vdda vdda sg13_lv_pmos w=1u l=16u
+xmp6_0 m6_gate pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
+xmp6_1 m6_gate pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
 xm6 m6_gate m6_gate pair1 vss sg13_lv_nmos w=1u l=4u
 * M3, two fingers either side of M6
 xm3_0 m3_drain m4_gate pair1 vss sg13_lv_nmos w=12u l=4u
@@ -64,9 +64,9 @@ xmt1_2 pair1 nbias tail1_foot vss sg13_lv_nmos w=2u l=8u
 xsw_tail1 tail1_foot on vss vss sg13_lv_nmos w=0.45u l=0.5u
 
 * Second pair, I_5 = I_7 = 3 I_P for the output time constant
-xmp7_0 vref pbias vdda vdda sg13_lv_pmos w=1u l=16u
-xmp7_1 vref pbias vdda vdda sg13_lv_pmos w=1u l=16u
-xmp7_2 vref pbias vdda vdda sg13_lv_pmos w=1u l=16u
+xmp7_0 vref pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
+xmp7_1 vref pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
+xmp7_2 vref pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
 xm7 vref vref pair2 vss sg13_lv_nmos w=1u l=4u
 * M5, two fingers either side of M7
 xm5_0 m5_drain m6_gate pair2 vss sg13_lv_nmos w=16u l=4u

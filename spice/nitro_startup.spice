@@ -11,7 +11,7 @@
 * injector alone can't satisfy the leg and lets go only once the loop's own
 * current passes about the injector's.
 xsense_sw sense_top on_n vdda vdda sg13_lv_pmos w=0.5u l=0.5u
-xsense_p sense pbias sense_top vdda sg13_lv_pmos w=1u l=16u
+xsense_p sense pbias sense_top vdda sg13_lv_pmos w=0.5u l=8u
 xsense_n sense nbias vss vss sg13_lv_nmos w=1u l=16u
 xsense_ka sense kick sense_kmid vss sg13_lv_nmos w=0.15u l=26u
 xsense_kb sense_kmid kick vss vss sg13_lv_nmos w=0.15u l=26u

@@ -46,9 +46,9 @@ xsettled vdda 0 en_settled boost_settled vref_settled nitro_ref
 csettled vref_settled 0 2p
 
 * bias current probes, a copy of one mirror unit on each pbias
-xprobe probe_dut xdut.xref.pbias vdda vdda sg13_lv_pmos w=1u l=16u
+xprobe probe_dut xdut.xref.pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
 vprobe probe_dut 0 0.5
-xprobe_settled probe_settled xsettled.pbias vdda vdda sg13_lv_pmos w=1u l=16u
+xprobe_settled probe_settled xsettled.pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
 vprobe_settled probe_settled 0 0.5
 
 .control

@@ -16,7 +16,7 @@ cload vref 0 2p
 
 * bias current probe on its own supply, so it stays out of the analog current
 vprobe_supply probe_supply 0 {vdd}
-xprobe probe_dut xdut.pbias probe_supply probe_supply sg13_lv_pmos w=1u l=16u
+xprobe probe_dut xdut.pbias probe_supply probe_supply sg13_lv_pmos w=0.5u l=8u
 vprobe probe_dut 0 0.5
 
 .control

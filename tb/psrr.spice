@@ -7,7 +7,7 @@ cload vref 0 2p
 .nodeset v(xdut.pbias)={vdd-0.38} v(xdut.nbias)=0.14 v(vref)=0.55
 
 * bias current probe, a copy of one mirror unit
-xprobe probe_dut xdut.pbias vdda vdda sg13_lv_pmos w=1u l=16u
+xprobe probe_dut xdut.pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
 vprobe probe_dut 0 0.5
 
 .control

@@ -43,9 +43,9 @@ csettled vref_settled 0 2p
 istep 0 vref_settled pwl(0 0 {t_step} 0 {t_step+10n} 1n)
 
 * bias current probes, a copy of one mirror unit on each pbias
-xprobe probe_dut xdut.xref.pbias vdda vdda sg13_lv_pmos w=1u l=16u
+xprobe probe_dut xdut.xref.pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
 vprobe probe_dut 0 0.5
-xprobe_settled probe_settled xsettled.pbias vdda vdda sg13_lv_pmos w=1u l=16u
+xprobe_settled probe_settled xsettled.pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
 vprobe_settled probe_settled 0 0.5
 
 .control

@@ -46,7 +46,7 @@ cload vref vlow 2p
 istep vlow vref pwl(0 0 {t_step} 0 {t_step+10n} 1n)
 
 * bias line probes, a mirror unit on pbias and an M1 unit on nbias
-xprobe_p probe_p xdut.pbias vhigh vhigh sg13_lv_pmos w=1u l=16u
+xprobe_p probe_p xdut.pbias vhigh vhigh sg13_lv_pmos w=0.5u l=8u
 vprobe_p probe_p vlow 0.5
 xprobe_n probe_n xdut.nbias vlow vlow sg13_lv_nmos w=2u l=8u
 vprobe_n probe_n vlow 0.5

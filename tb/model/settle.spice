@@ -15,7 +15,7 @@ xdut vdda 0 en boost vref nitro_ref
 cload vref 0 2p
 
 * bias current probe, a copy of one mirror unit
-xprobe probe_dut xdut.pbias vdda vdda sg13_lv_pmos w=1u l=16u
+xprobe probe_dut xdut.pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
 vprobe probe_dut 0 0.5
 
 .control

@@ -19,7 +19,7 @@ istep 0 vref pwl(0 0 {t_step} 0 {t_step+10n} 1n)
 
 * bias current probe on its own supply, so it stays out of the analog current
 vprobe_supply probe_supply 0 {vdd}
-xprobe probe_dut xdut.pbias probe_supply probe_supply sg13_lv_pmos w=1u l=16u
+xprobe probe_dut xdut.pbias probe_supply probe_supply sg13_lv_pmos w=0.5u l=8u
 vprobe probe_dut 0 0.5
 
 .control
