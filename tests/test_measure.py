@@ -538,6 +538,18 @@ def test_tail_time_constant_ignores_the_final_value_and_a_dead_fast_mode():
         assert measure.tail_time_constant(time, rising, 20e-6, 95e-6) == pytest.approx(16e-6, rel=0.01)
 
 
+def slow_mode_case(name):
+    table = measure.read_table(os.path.join(CASES, "slow_mode", name, "vref_step.dat"))
+    step = table["time"][0]
+    window = (step + measure.FAST_MODE_GONE, step + measure.FAST_MODE_GONE + measure.TAIL_WINDOW)
+    return measure.tail_time_constant(table["time"], table["vref"], *window)
+
+
+def test_slow_mode_of_the_16um2_mirror_fails_the_row_and_the_4um2_one_meets_it():
+    assert slow_mode_case("mirror_16um2") == pytest.approx(15.45e-6, rel=0.01)
+    assert slow_mode_case("mirror_4um2") == pytest.approx(6.59e-6, rel=0.01)
+
+
 def test_tail_time_constant_fails_on_a_flat_tail():
     time = [index * 1e-6 for index in range(101)]
     with pytest.raises(measure.MeasureError, match="no decaying tail"):
