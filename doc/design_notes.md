@@ -740,6 +740,37 @@ ss_hot_low and 0.291% at ff_cold_high, all inside the 0.5% band.
 | The count messages printed two spaces where one count was shown | Icarus prints an empty string given to `%s` as one space | one message with one count and another with both |
 | The first record ran the same stimulus at every corner, so its 10,000 sequences held only 2,000 different ones | each seed was used unchanged at all five corners | each corner's seeds are moved on by 1009, in CI and in the record |
 
+## Slow mode
+
+Every error that is left at the release of boost decays with the bias loop's slow mode, which was 14.1 to
+15.9 us at the five corners (schematic, wakeup_ref's tau_slow_us, the tail of the settled output's response
+to a 1 nA step). To find the node that sets it, we added 0.5 pF to one loop node at a time in scratch copies
+of tb/wakeup_ref.spice (schematic, tt, signoff sim):
+
+| Added 0.5 pF on | tau_slow | Change |
+|---|---|---|
+| none | 15.45 us | |
+| pbias | 20.71 us | +5.26 us |
+| nbias | 15.99 us | +0.53 us |
+| vref | 15.71 us | +0.26 us |
+
+pbias sets it, at about 10.5 us a pF, so the mode is pbias's own capacitance (about 1.4 pF, the gates of the
+ten 1/16 um mirror units, the sense legs and the bench's probe) over the mirror diode's conductance,
+stretched by the loop gain. A larger I_P would also shorten it, but the capacitance is the cheaper lever.
+
+| Trial (schematic) | tau_slow | vref at tt | Result |
+|---|---|---|---|
+| only the eight legs (MP4, MP6, MP7) and the slow sense leg at 0.5/8 um | 8.0 us at tt, 9.1 us at ss_hot_low | 536.2 mV, 25 mV high | rejected: legs of another length than MP2 copy I_P with a ratio error, which moved vref and I_P (+10%) |
+| every mirror unit on pbias at 0.5/8 um (MP1, MP2, the legs, the sense leg, the pbias replica's eight units and the benches' probes) | 6.6 / 6.3 / 7.0 / 6.6 us at tt / ss_cold / ss_hot_low / ff_cold_high | 511.9 mV | kept |
+
+The units keep W/L = 1/16, so their inversion level, saturation voltage and the mirror ratios stay as they
+were, and L = 8 um keeps the legs' line rejection (line 1.3 mV at tt, schematic). Each unit's threshold
+spread grows from 0.55 to 1.1 mV. On the schematic at tt the box TC is 47.4 ppm/C and the worst of thirty
+mismatch samples 84.9 ppm/C (tc bench), against 75 ppm/C before, and PSRR is 45.4 dB.
+
+The row wakeup_ref_slow_mode holds tau_slow at 11 us at every corner. The settled steps of both designs at
+tt are kept as test cases (tests/cases/slow_mode): the 16 um2 mirror gives 15.45 us and fails the row.
+
 ## Open points
 
 - On the extracted macro both bias lines step by about 10% within 0.1 us of the release of boost at tt and
@@ -753,8 +784,6 @@ ss_hot_low and 0.291% at ff_cold_high, all inside the 0.5% band.
   figure of the model yet.
 - Under mismatch the wake-up passes ready in some samples at ss_hot_low and ff_cold_high (Wake-up under
   mismatch). N_READY = 44 is the lever the plan allows; it moves ready to 45.0 to 46.0 us.
-- The slow mode is 15 to 17 us at every corner (wakeup_ref, printed), and sets the last 0.5% of every slow
-  wake-up.
 - The boost block draws about 3 uA while boost is high and 2.5 nA at ff_hot while off.
 - The macro is 0.056 mm2, against the plan's 0.02 mm2, mostly in routing channels; the compact redraw is a
   later step.
