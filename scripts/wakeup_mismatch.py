@@ -3,12 +3,13 @@
 
 import argparse
 import os
+import statistics
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tb"))
 
-from measure import MeasureError, wakeup_ref  # noqa: E402
+from measure import READY_AFTER_EN, MeasureError, wakeup_ref  # noqa: E402
 
 # figure, heading, unit, format, and whether the worst is the largest
 COLUMNS = (
@@ -24,6 +25,13 @@ COLUMNS = (
 )
 WIDTH = 10
 
+# Every sample must wake within the limit, with ready after the output settled and the precharge within
+# its budget; the mean plus three sigma of the longest of each sample's three wake-ups must come before
+# ready, because the worst of thirty samples shows only about two sigma.
+WAKEUP_MAX_US = 50.0
+PRECHARGE_MAX_MV = 30.0
+READY_US = READY_AFTER_EN * 1e6
+
 
 def corner_of(label):
     """Corner of a sample folder named CORNER_sample_N."""
@@ -35,6 +43,46 @@ def worst(results, name, largest):
     pick = max if largest else min
     label, figures = pick(results, key=lambda item: item[1][name])
     return label, figures[name]
+
+
+def longest_wake(figures):
+    return max(figures["wakeup_us"], figures["wakeup_low_us"], figures["wakeup_high_us"])
+
+
+def mean_three_sigma(values):
+    """Mean plus three sample standard deviations, or None for fewer than two values."""
+    if len(values) < 2:
+        return None
+    return statistics.mean(values) + 3 * statistics.stdev(values)
+
+
+def sample_misses(figures):
+    misses = []
+    if longest_wake(figures) > WAKEUP_MAX_US:
+        misses.append(f"wake-up {longest_wake(figures):.1f} us")
+    if figures["ready_margin_us"] < 0:
+        misses.append(f"ready {-figures['ready_margin_us']:.1f} us early")
+    if figures["precharge_error_mv"] > PRECHARGE_MAX_MV:
+        misses.append(f"precharge {figures['precharge_error_mv']:.1f} mV")
+    return misses
+
+
+def judge(corner, mine):
+    """Print both readings of one corner's record."""
+    missed = [(label, sample_misses(figures)) for label, figures in mine]
+    missed = [(label, misses) for label, misses in missed if misses]
+    print(f"every sample at {corner}: {len(mine) - len(missed)} of {len(mine)} within {WAKEUP_MAX_US:g} us, "
+          f"ready after settling and precharge within {PRECHARGE_MAX_MV:g} mV")
+    for label, misses in missed:
+        print(f"  missed {label}: {', '.join(misses)}")
+    wake = mean_three_sigma([longest_wake(figures) for _, figures in mine])
+    if wake is None:
+        print(f"mean plus three sigma at {corner}: not judged, one sample")
+        return
+    verdict = "before" if wake <= READY_US else "after"
+    print(f"mean plus three sigma at {corner}: wake-up {wake:.1f} us, {verdict} ready at {READY_US:.1f} us")
+    for name, unit in (("precharge_error_mv", "mV"), ("bias_error_pct", "%")):
+        print(f"  {name} = {mean_three_sigma([figures[name] for _, figures in mine]):.1f} {unit}")
 
 
 def main(argv):
@@ -66,6 +114,7 @@ def main(argv):
                 continue
             label, value = worst(mine, name, largest)
             print(f"  {name} = {form.format(value)} {unit} ({label})")
+        judge(corner, mine)
     return 1 if failures else 0
 
 

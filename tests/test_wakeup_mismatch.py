@@ -2,6 +2,7 @@
 
 import os
 import shutil
+import statistics
 import subprocess
 import sys
 
@@ -86,3 +87,38 @@ def test_garbled_file_fails(tmp_path):
     result = run([folder])
     assert result.returncode == 1
     assert "failed: " in result.stdout and "wakeup_ref_high.dat" in result.stdout
+
+
+@pytest.mark.parametrize("taus, verdict", [((5e-6, 8e-6, 11e-6), "after"), ((6e-6, 5.5e-6, 5e-6), "before")])
+def test_mean_plus_three_sigma_of_the_longest_wake(tmp_path, taus, verdict):
+    folders, wakes = [], []
+    for index, tau in enumerate(taus, start=1):
+        folders.append(tmp_path / f"ff_cold_high_sample_{index}")
+        runs = sample(folders[-1], op=dict(tau=tau))
+        wakes.append(max(ref_wake_us(run) for run in runs.values()))
+    expected = statistics.mean(wakes) + 3 * statistics.stdev(wakes)
+    result = run(folders)
+    assert result.returncode == 0, result.stdout + result.stderr
+    line = next(line for line in result.stdout.splitlines() if line.startswith("mean plus three sigma"))
+    assert float(line.split("wake-up ")[1].split()[0]) == pytest.approx(expected, abs=0.1)
+    assert f"us, {verdict} ready at 41.0 us" in line
+
+
+def test_every_sample_reading_names_each_miss(tmp_path):
+    folders = [tmp_path / f"ss_hot_low_sample_{index}" for index in (1, 2, 3)]
+    sample(folders[0], op=dict(precharge=-0.02))
+    sample(folders[1], op=dict(precharge=-0.035, tau=2e-6))
+    late = sample(folders[2], op=dict(precharge=-0.02, tau=18e-6))
+    result = run(folders)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "every sample at ss_hot_low: 1 of 3 within 50 us" in result.stdout
+    assert "missed ss_hot_low_sample_2: precharge 35.0 mV" in result.stdout
+    early = ref_wake_us(late["op"]) - 41.0
+    assert f"missed ss_hot_low_sample_3: ready {early:.1f} us early" in result.stdout
+    assert "missed ss_hot_low_sample_1" not in result.stdout
+
+
+def test_one_sample_is_not_judged_by_its_spread(tmp_path):
+    sample(tmp_path / "ss_hot_low_sample_1")
+    result = run([tmp_path / "ss_hot_low_sample_1"])
+    assert "mean plus three sigma at ss_hot_low: not judged, one sample" in result.stdout
