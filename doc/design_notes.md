@@ -768,6 +768,12 @@ were, and L = 8 um keeps the legs' line rejection (line 1.3 mV at tt, schematic)
 spread grows from 0.55 to 1.1 mV. On the schematic at tt the box TC is 47.4 ppm/C and the worst of thirty
 mismatch samples 84.9 ppm/C (tc bench), against 75 ppm/C before, and PSRR is 45.4 dB.
 
+With this change alone (the boost cell as before), eight mismatch samples of wakeup_ref at ff_cold_high
+on the extracted macro (signoff sim, `--samples 8`) all woke within 31.0 us with ready at least 9.9 us
+after settling, against 52.5 us and ready 11.6 us early for the same seeds before. The precharge error
+still reached 29.3 mV and the bias lines 22.2%, and the mean plus three sigma of the wake-up over the eight
+was 46.3 us, after ready, so the cell's own mismatch still had to come down.
+
 The row wakeup_ref_slow_mode holds tau_slow at 11 us at every corner. The settled steps of both designs at
 tt are kept as test cases (tests/cases/slow_mode): the 16 um2 mirror gives 15.45 us and fails the row.
 
