@@ -145,13 +145,17 @@ def settle_time(time, values, target, tolerance, start, end=None):
             last_out = index
     if last_out is None:
         return 0.0
-    if time[last_out] >= end or last_out + 1 >= len(time):
+    if last_out + 1 >= len(time):
         raise MeasureError("the waveform is outside its band at the end of the window")
     # interpolate the exit from the band between the last outside sample and the next one
     t0, t1 = time[last_out], time[last_out + 1]
     v0, v1 = values[last_out], values[last_out + 1]
     edge = target + band if v0 > target else target - band
     when = t0 + (t1 - t0) * (edge - v0) / (v1 - v0) if v1 != v0 else t1
+    # An exit past the window is no exit. A window end a rounding error after the last outside sample
+    # would otherwise take the next sample's slope far beyond the window.
+    if when > end or abs(v1 - target) > band:
+        raise MeasureError("the waveform is outside its band at the end of the window")
     return when - start
 
 

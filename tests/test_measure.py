@@ -66,6 +66,15 @@ def test_settle_time_fails_when_never_settled():
         measure.settle_time(time, values, 0.5, 0.005, 0.0)
 
 
+def test_settle_time_fails_when_outside_at_a_rounded_window_end():
+    # a window end a rounding error past the last sample in it, as 150 us - 0.2 us gives
+    time = [index * 50e-9 for index in range(3001)]
+    values = [0.07 + 1e-6 * index for index in range(3001)]
+    end = time[2996] * (1 + 1e-15)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, values, 0.5, 0.005, 0.0, end)
+
+
 def test_step_time_constant():
     time = [index * 1e-7 for index in range(1001)]
     values = exponential(time, 20e-6, 0.450, 0.452, 4e-6)
