@@ -50,8 +50,10 @@ Findings on the plan
        would never be caught.
      - Plant a fault that removes the precharge altogether (replica feed left open). The model slews at
        I_7 / C while far from its settled value. Every fault is run once before it is listed.
-     - open: no planted fault moves a figure of the model today (``signoff/pending``). replica_feed_open,
-       now one open unit of two, is caught by wakeup_ref_precharge instead.
+     - the fault precharge_from_nrep on model_wakeup: vref precharged to the nbias level (147 mV), model
+       not settled in its 148.8 us window, transistors 125.0 us (extracted, model bench, tt, run once).
+       Removing the precharge altogether left the settled runs unsettled at 0 C. replica_feed_open, now
+       one open unit of two, is caught by wakeup_ref_precharge.
    * - R5
      - serious
      - A precharged vref on 2.4 pF drifts less than 0.1 mV in 150 us, so a loop that never restarts looks

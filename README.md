@@ -128,8 +128,9 @@ a violation, LVS matched, an area of 55936 um2 from LVS. Planted faults caught: 
 two replica feed units left open (wakeup_ref_precharge; 62 to 81 mV low when run once), the boost cell's
 resistor gated from pre (wakeup_ref_precharge), both start-up injectors disconnected (startup; 83 to 95%
 at tt, ss_cold and ss_hot_low when run once), ready's compare taken from the boost count and N_READY = 12
-(sequencer_bench), and the substrate ties of one NMOS group dropped (lu_b). No planted fault moves a figure of
-the model yet (`signoff/pending`).
+(sequencer_bench), and the substrate ties of one NMOS group dropped (lu_b). The fault aimed at the model, the
+precharge switch wired to nrep, came after this run and was not part of it. Run once on its own (extracted,
+model bench, tt), it failed model_wakeup, as the model did not settle within its 148.8 us window.
 
 Wall times of that run: 1750 s (29.2 min) in all. Set-up, the builds (the sequencer's ORFS flow among them)
 and the unit tests took 84 s side by side; `signoff/nitro_ref.toml` took 114 s beside the other run;

@@ -544,6 +544,55 @@ written again.
 | The step fit refused a case with a negative loop gain | it asked both modes to rise, which a two-state system need not give | only the sum must rise |
 | Icarus refused the model testbench | unpacked array parameters are not supported | the temperature points are written as a loop |
 
+### A fault that moves the model
+
+The specification asks for a planted circuit fault that moves a figure of the model. The natural target is
+model_wakeup at tt, and the natural lever is the precharge. A vref that starts far below its settled value
+has to climb on the drive table, and below about 300 mV the loop drives very little. The unchanged macro
+gives the reference figures (extracted, model bench, tt, run once beside the candidates):
+
+| Figure | Value |
+|---|---|
+| wake-up, model and transistors | 23.9 us and 22.9 us (4.2%) |
+| settling after the release, model and transistors | 16.3 us and 15.4 us |
+| precharge at the release | 507.1 mV, settled output 511.9 mV |
+| fast and slow mode | 4.06 us and 8.56 us (25% slow share), tau_b 7.43 us, kappa 0.065 |
+| drive at 51, 154, 307 and 461 mV | 0.41, 1.61, 12.2 and 18.1 nA |
+
+In the same run model_params_current missed at 98% (drive_i0), because `model/params/` still holds the
+parameters from before the pbias mirror units went to 4 um2 (20.3 nA of drive at 51 mV against 0.41 nA
+now). The files were not rewritten here.
+
+With those drive currents, a vref that starts at 154 mV needs 2.4 pF x 154 mV x ln(12.2 / 1.6) / 10.6 nA,
+about 70 us, to reach 307 mV, so any slip that leaves the precharge under about 250 mV passes 50 us by
+hand. The transistors must still come back, though. The bench needs them settled within 250 us at 0 C in
+its settle run and back at their bias current by 150 us in the wake run, or it gives no figures at all. We
+ran two slips in the precharge path, each built into the layout (`make layout`) and run once with
+`signoff sim signoff/nitro.toml model --corner tt` on the extracted netlist.
+
+| Slip | By hand | Run |
+|---|---|---|
+| precharge switch's outer device on nrep instead of replica, as in the nbias switch below it (`tests/faults/precharge_from_nrep.patch`) | vref lands near nbias, 138 mV at tt, and the model wakes near 130 us | precharge 147.0 mV at the release (level 147.9 mV); model not settled in its 148.8 us window (still 72 mV at 150 us); transistors 125.0 us; model_wakeup missed, model_agreement met at 19.1%, model_settling missed at 20.2% |
+| nitro_power's replica port on a net of its own in nitro_ref.spice, so the switch closes onto nothing and only the core's leg charges vref while boost is high | 3 I_P, about 40 nA, on 2.4 pF for 7.5 us leaves vref near 120 mV, and the model wakes past 130 us | No figures. In the settle run at 0 C vref was still at 314 mV after 250 us and reached 504 mV at 300 us (37.8% over the last 50 us), so the bench stopped there |
+
+The first slip is kept as the fault, with fails = "spec:model_wakeup". Its figure is the model's own, not a
+bench failure. The model is far outside its linear range there, though. The release run, with vref held
+at 147 mV, gave b_release = 1.23 V and an excess of -714 nA at the 20 us end of its range (72.7 nA rms left
+over), so the model's vref first falls to 47 mV after the release and then creeps up on the drive table.
+The transistors instead climb about 30 mV in the first 10 us after the release, while their bias current
+falls from 8.8 to 1.3 nA, then creep at under 2 mV/us and speed up only above 300 mV.
+
+Two other slips were worked by hand and not run, because their estimates did not clearly pass 50 us. The
+precharge switch on prep lands vref about 190 mV high, and the linear pair of states gives a wake-up of
+about 33 us from there. The nbias switch's middle-node pull-up gated by pre_n instead of pre pushes about
+1 uA into nrep while boost is high, roughly eight times the bias current at the release. Brought back
+through the 8.6 us slow mode, that gives about 50 us, too close to the limit.
+
+The first run of the kept slip printed a model wake-up of 1740 us. The model bench's window ends 0.2 us
+before en falls, a rounding error after a sample, so `settle_time` in `tb/measure.py` took the exit from
+the band from the slope to the next sample, past the window. An exit past the window now counts as not
+settled, and the same simulation gives the 148.8 us window (`tests/test_measure.py` holds the case).
+
 ## Sequencer benches and flow
 
 `tb/seq_tb.sv` runs nitro_seq with the model at the 1 MHz bench clock. The boost and ready edges that it
@@ -749,8 +798,8 @@ ss_hot_low and 0.291% at ff_cold_high, all inside the 0.5% band.
   tt back to 8.5 to 9.1 us, and no single coupling does it alone. Shielding the quiet nets (review L1) is
   the next step.
 - The two-state model meets its rows at the five corners, and outside CI misses two of them at fs (settling
-  after the release 21.5%, power-down current 26%; Real-number model). No planted circuit fault moves a
-  figure of the model yet.
+  after the release 21.5%, power-down current 26%; Real-number model). The fault precharge_from_nrep
+  moves model_wakeup, but through a release fit far outside the model's linear range.
 - Under mismatch the wake-up passes ready in some samples at ss_hot_low and ff_cold_high (Wake-up under
   mismatch). N_READY = 44 is the lever the plan allows; it moves ready to 45.0 to 46.0 us.
 - The slow mode is 15 to 17 us at every corner (wakeup_ref, printed), and sets the last 0.5% of every slow
