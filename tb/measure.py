@@ -537,16 +537,21 @@ START_BAND = 0.05
 START_GUARD = 10e-9
 START_CURRENT_MIN = 100e-9
 START_RUNS = ("op", "vss", "vdda")
+# A run from vss starts with feed_gate low and the probe at tens of uA, one from vdda with the probe near
+# zero. Two runs of one start agree to ten digits at their first row (tests/cases/boost_start), so 1%
+# refuses rail runs that start alike and stays far below the real difference.
+START_ALIKE = 0.01
 
 
 def boost_start(folder):
     params = read_params(os.path.join(folder, "boost_start.par"))
     end = need(params, "t_end")
     expected = int(need(params, "pulses"))
-    starts, settled = [], []
+    starts, settled, first_probe = [], [], {}
     for run in START_RUNS:
         table = read_table(os.path.join(folder, f"boost_start_{run}.dat"))
         time, pre, probe = column(table, "time"), column(table, "pre"), column(table, "probe")
+        first_probe[run] = probe[0]
         if time[-1] < end * (1 - 1e-6):
             raise MeasureError(f"run {run} ended at {time[-1]:g}, before {end:g}")
         level = logic_level(pre)
@@ -567,11 +572,16 @@ def boost_start(folder):
                                    f"{index + 1} (at least {START_CURRENT_MIN * 1e9:g} nA)")
             starts.append(settle_time(time, probe, target, START_BAND, rise, stop))
             settled.append(abs(target))
-    first = settled[0]
+
+    low, high = first_probe["vss"], first_probe["vdda"]
+    if abs(low - high) <= START_ALIKE * max(abs(low), abs(high)):
+        raise MeasureError(f"runs vss and vdda start alike: probe current {low * 1e6:.4g} and {high * 1e6:.4g} uA "
+                           f"at the first row (they must differ by more than {START_ALIKE * 100:g}%)")
+
     return {
         "start_us": max(starts) * 1e6,
-        "start_settled_na": first * 1e9,
-        "start_spread_pct": (max(settled) - min(settled)) / first * 100,
+        "start_settled_na": settled[0] * 1e9,
+        "start_spread_pct": (max(settled) - min(settled)) / settled[0] * 100,
     }
 
 

@@ -16,6 +16,8 @@ PULSES = ((15e-6, 22e-6), (24e-6, 31e-6), (60e-6, 67e-6))
 END = 70e-6
 OFF_CURRENT = 12e-6
 SETTLED = 0.7e-6
+# probe current at the first row: from vdda the mirror is still off and only feed_gate's fall couples in
+FIRST_CURRENT = {"op": OFF_CURRENT, "vss": OFF_CURRENT, "vdda": -0.7e-6}
 
 # cell current after pre's rise, linear between the points, then flat at SETTLED
 TYPICAL = ((0.5e-6, 1.0e-6), (1.0e-6, 0.72e-6), (2.0e-6, SETTLED))
@@ -26,8 +28,8 @@ TYPICAL_START_US = 0.5 + 0.5 * (1.0 - 0.735) / (1.0 - 0.72) - 0.0005
 SLOW_START_US = 0.5 + 1.0 * (1.5 - 0.735) / (1.5 - 0.72) - 0.0005
 
 
-def run_rows(shapes, scales, sign=1.0):
-    rows = [(0.0, 0.0, OFF_CURRENT)]
+def run_rows(shapes, scales, sign=1.0, first=OFF_CURRENT):
+    rows = [(0.0, 0.0, first), (5e-9, 0.0, OFF_CURRENT)]
     for (start, stop), shape, scale in zip(PULSES, shapes, scales):
         rows.append((start, 0.0, OFF_CURRENT))
         rows.append((start + 1e-9, VDD, OFF_CURRENT))
@@ -45,13 +47,14 @@ def write_run(path, rows):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def write_case(folder, shapes=None, scales=None, sign=1.0, end=END):
+def write_case(folder, shapes=None, scales=None, sign=1.0, end=END, first=None):
     """Three runs of three pulses; shapes and scales map (run, pulse) to the pulses that differ."""
-    shapes, scales = shapes or {}, scales or {}
+    shapes, scales, first = shapes or {}, scales or {}, {**FIRST_CURRENT, **(first or {})}
     for run in RUNS:
         run_shapes = [shapes.get((run, pulse), TYPICAL) for pulse in range(3)]
         run_scales = [scales.get((run, pulse), 1.0) for pulse in range(3)]
-        write_run(os.path.join(folder, f"boost_start_{run}.dat"), run_rows(run_shapes, run_scales, sign))
+        rows = run_rows(run_shapes, run_scales, sign, first[run])
+        write_run(os.path.join(folder, f"boost_start_{run}.dat"), rows)
     with open(os.path.join(folder, "boost_start.par"), "w") as handle:
         handle.write(f"t_end {end:.9e}\npulses 3\n")
 
@@ -167,9 +170,53 @@ def test_dead_cell_fails(tmp_path):
     assert "run vdda: cell current of 0.7 nA at the end of pulse 2" in result.stderr
 
 
-def test_recorded_cell_gate_clamped_low_fails_the_row():
-    found = figures(run_measure(os.path.join(CASES, "clamp_low_ss_cold")))
+def test_recorded_starts_alike_are_refused():
+    # recorded while the runs from the rails still ramped the supply from 0 V, so both started alike
+    result = run_measure(os.path.join(CASES, "clamp_low_ss_cold"))
+    assert result.returncode == 1
+    assert "runs vss and vdda start alike: probe current -195.1 and -195.1 uA at the first row" in result.stderr
+
+
+def test_recorded_cell_gate_clamped_low_fails_the_row(tmp_path):
+    # the same record with the vdda run's first row as a real start from vdda gives it
+    case = tmp_path / "case"
+    shutil.copytree(os.path.join(CASES, "clamp_low_ss_cold"), case)
+    path = case / "boost_start_vdda.dat"
+    lines = path.read_text().splitlines()
+    time, pre, _ = lines[1].split()
+    lines[1] = f"{time} {pre} -7.0e-07"
+    path.write_text("\n".join(lines) + "\n")
+    found = figures(run_measure(case))
     assert found["start_us"] == pytest.approx(1.293, abs=0.002)
     assert found["start_us"] > 1
     assert found["start_settled_na"] == pytest.approx(686.2, abs=0.1)
     assert found["start_spread_pct"] < 1
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("vdda_first, refused", [
+    (OFF_CURRENT, True),
+    (OFF_CURRENT * 1.008, True),
+    (OFF_CURRENT * 0.992, True),
+    (OFF_CURRENT * 1.015, False),
+    (OFF_CURRENT * 0.985, False),
+    (OFF_CURRENT * 0.5, False),
+    (-OFF_CURRENT, False),
+])
+def test_starts_alike_are_refused(tmp_path, sign, vdda_first, refused):
+    write_case(tmp_path, sign=sign, first={"vdda": vdda_first})
+    result = run_measure(tmp_path)
+    if refused:
+        assert result.returncode == 1
+        assert "runs vss and vdda start alike" in result.stderr
+        assert "more than 1%" in result.stderr
+    else:
+        found = figures(result)
+        assert found["start_us"] == pytest.approx(TYPICAL_START_US, rel=1e-4)
+
+
+def test_only_the_rail_runs_are_compared(tmp_path):
+    # the run from the operating point may start as either rail run does
+    write_case(tmp_path, first={"op": -0.7e-6})
+    found = figures(run_measure(tmp_path))
+    assert found["start_us"] == pytest.approx(TYPICAL_START_US, rel=1e-4)

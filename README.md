@@ -120,6 +120,12 @@ Rows of our own in the same run:
 | sequencer_equivalence, _decided: routed against mapped netlist | 0, decided | 0, 1 | | | | | logic, seq_equiv |
 | sequencer_antenna_nets, _pins, _slew, _capacitance, _fanout, _setup_violations, _hold_violations | 0 each | 0 each | | | | | logic, seq_flow |
 
+The boost_start figures above are from the bench as it was in that run, when its starts from either rail
+still ramped the supply with every node and so began in the same state. Its runs from the rails now start
+with the supply up. Run alone at each corner since (`signoff sim ... boost_start`, schematic), it reads
+0.62 us at tt, 0.98 us at ss_cold, 0.05 us at ff_hot and 0.47 us at ff_cold_high, and misses at ss_hot_low
+with 1.0005 us (`doc/design_notes.md`, Boost feed). The spread stayed under 2e-5% at all five.
+
 Eight fixed-seed mismatch samples of wakeup_ref at each of ss_hot_low and ff_cold_high, each judged against
 its own settled run: the precharge was 0.6 to 30.8 mV from it (at most 30 mV), the wake-up 5.2 to 52.5 us
 (at most 50 us), and ready at 41.0 us came before the output settled in four of the sixteen samples (open

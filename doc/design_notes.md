@@ -53,6 +53,7 @@ than a bench in `tb/`, the note says so.
 | A wakeup_ref mismatch sample stopped at its first time point in the run from vdda ("timestep too small", node en) | the driver nodes started at 0 V against their sources, with a 10 ns first step | `.ic` on the driver and probe nodes and a 1 ns first step |
 | wakeup_ref read the bias lines 40 to 60% off at the release | it sampled them on the boost edge, which kicks the probes for a few ns through the switches' gates | they are read 20 ns before the edge |
 | boost_start read ff_cold_high 4 ns early, and its settled value low | a 20 ns maximum step, and the value taken on pre's falling edge, where the current dips | 5 ns steps, and the value 10 ns before the edge |
+| boost_start's runs from vss and from vdda started in the same state: equal first rows and a spread of 3.3e-6% (`tests/cases/boost_start/clamp_low_ss_cold`) | both rails ramped from 0 V under `uic`, so every node rode up with the supply in both runs | the runs from the rails hold the supply from t = 0, with `.ic` on the rails and the drive nodes, and pre_n starts high. The measurement refuses a record whose vss and vdda probe currents agree within 1% at the first row, where they now read 20 to 47 uA and -0.4 to -1.0 uA |
 | The startup bench gives no verdict on a dead macro (injector patch, tt: the run is refused, the row unmeasured) | the measurement refuses a reference whose I_P differs by more than 10% from the macro's | open; the injector fault belongs to the model and logic step |
 | `make crossings` printed a shell error for a missing status file | the redirect's error escaped `2>/dev/null` | the redirect is in a brace group |
 
@@ -278,6 +279,7 @@ currents of a mirror-unit copy on pbias and of an M1-unit copy on nbias at the s
 | With 20 um2 pair units (10/2 um) nbias was 5.5 to 5.7% and pbias 10 to 14% high at ff_hot, the corner with the cell's steepest temperature slope | at the lower current density the cell's V_R rose faster with temperature than V_R1 | 5/2 um pair units (10 um2) at twice the density: nbias -2.0 to +2.2% and pbias -0.6 to +3.8% at the five corners (schematic) |
 | With one gate stack the cell took 1.05 to 1.1 us to come within 5% of its current (boost_start) | cell_gate, loaded by 24 um2 of MR and cascode gate, charged through one mirror unit | three stacks on three mirror units and a 5/1 um cascode: 0.05 to 0.99 us |
 | Two sink cascodes against five level diodes moved pbias at ss_hot_low from +5.5% to +4.0% | the cascodes' drains sat 4 mV above nrep at 70 C | kept |
+| With the runs from the rails repaired, boost_start missed at ss_hot_low: 1.0005 us (at most 1 us), the first pulse of the start from vss, against 0.989 us from the operating point and 0.992 us from vdda. With 2 ns and 1 ns steps that pulse read 1.0007 and 1.0009 us (scratch copy of the deck) | not run down. At 14.9 us, just before the first pulse, the unclamped middles of the nbias replica feed (pe_2 to pe_4) sat at 0.03 to 0.13 V against 0.24 V in the run from the operating point, and prep at 0.81 V against 0.77 V (same scratch copy) | open. tt, ss_cold, ff_hot and ff_cold_high read 0.62, 0.98, 0.05 and 0.47 us, and the spread stayed under 2e-5% at all five corners (schematic) |
 
 ## Power-down levels
 
@@ -755,6 +757,8 @@ ss_hot_low and 0.291% at ff_cold_high, all inside the 0.5% band.
   mismatch). N_READY = 44 is the lever the plan allows; it moves ready to 45.0 to 46.0 us.
 - The slow mode is 15 to 17 us at every corner (wakeup_ref, printed), and sets the last 0.5% of every slow
   wake-up.
+- Since its runs from the rails start with the supply up, boost_start misses at ss_hot_low by 0.5 ns
+  (1.0005 us, first pulse of the start from vss; Boost feed). The other four corners are met.
 - The boost block draws about 3 uA while boost is high and 2.5 nA at ff_hot while off.
 - The macro is 0.056 mm2, against the plan's 0.02 mm2, mostly in routing channels; the compact redraw is a
   later step.
