@@ -4,7 +4,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-PYTHON ?= python3
+# Debian's own Python, which .ci/install-packages gives pytest and matplotlib; the python3 first on PATH
+# can be another one
+PYTHON ?= /usr/bin/python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -13,13 +15,15 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: seq layout
 
-# tools and the one Python package the tests import
+# Tools and the one Python package the tests import. The EDA tools and the kit come with the machine,
+# the Debian packages from .ci/install-packages.
 setup:
 	@for tool in ngspice yosys yosys-abc sby iverilog vvp openroad magic signoff $(PYTHON) $(PYTHON_EXE); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -f $(STDCELL_SPICE) || { echo "missing kit: $(STDCELL_SPICE)" >&2; exit 1; }
 	@test -f $${FLOW_HOME:-/opt/orfs/flow}/Makefile || { echo "missing ORFS flow: $${FLOW_HOME:-/opt/orfs/flow}" >&2; exit 1; }
-	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || \
+	  { echo "$(PYTHON) has no pytest: install the Debian package python3-pytest (.ci/install-packages)" >&2; exit 1; }
 	@$(PYTHON_EXE) -c 'import klayout.db' || { echo "$(PYTHON_EXE) has no klayout module" >&2; exit 1; }
 
 # sequencer mapped to sg13g2_stdcell and written as a transistor-level netlist, and the benches' clock
@@ -174,7 +178,8 @@ monitor: setup seq layout
 # The datasheet's plots from a finished sign-off run (RUN names its build folder)
 RUN ?= build/signoff/nitro
 plots:
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || \
+	  { echo "$(PYTHON) has no matplotlib: install the Debian package python3-matplotlib (.ci/install-packages)" >&2; exit 1; }
 	$(PYTHON) scripts/datasheet_plots.py $(RUN) doc
 
 # The two sign-off runs go side by side, because the macro's own run (DRC, LVS, extraction, tc) is short

@@ -162,10 +162,12 @@ period over 192 clock periods (`doc/design_notes.md`, Bench repairs).
 ## Set-up and use
 
 NITRO needs ngspice 45, Yosys with read_slang, SBY, Icarus Verilog, OpenROAD with the stock ORFS flow under
-`$FLOW_HOME`, Magic, Python 3 with pytest, a Python with the klayout module (`$PYTHON_EXE`, by default
-/opt/eda/bin/python3) and the IHP SG13G2 PDK under `$PDK_ROOT`, and it needs `signoff`,
-the project's sign-off command, which runs the benches at every corner and holds each figure
-to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Until then
+`$FLOW_HOME`, Magic, Debian's Python 3 (`$PYTHON`, by default /usr/bin/python3) with pytest, a Python with
+the klayout module (`$PYTHON_EXE`, by default /opt/eda/bin/python3) and the IHP SG13G2 PDK under `$PDK_ROOT`,
+and it needs `signoff`, the project's sign-off command, which runs the benches at every corner and holds
+each figure to the specification. `.ci/install-packages` installs the Debian packages (make, python3,
+python3-pytest and python3-matplotlib for `make plots`) with apt-get. The EDA tools, the PDK and `signoff`
+come with the machine, and `make setup` stops with the name of any that is missing. Only a run whose last line reads SIGNOFF PASS is signed off. Until then
 `signoff/pending` lists, row by row, what is not met or not built yet.
 
 On a fresh machine, the first command builds the sequencer netlist and the layout and runs the main job, one
@@ -177,7 +179,7 @@ make wakeup
 make test
 ```
 
-CI runs `.ci/run`, which calls `make test`. That builds the sequencer's netlists (Yosys, and ORFS with `make
+CI runs `.ci/run`, which installs the Debian packages and calls `make test`. That builds the sequencer's netlists (Yosys, and ORFS with `make
 flow`) and the layout while it runs the project's own tests, and then `make signoff`, which
 runs `signoff run` on both configurations side by side: `signoff/nitro_ref.toml` (kind analog: DRC, LVS,
 extraction and tc on the extracted netlist) and `signoff/nitro.toml` (every row of the specification, with
