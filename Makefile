@@ -68,9 +68,24 @@ rules: layout
 picture: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/nitro_ref.gds doc/nitro_ref_layout.png 700
 
-# main job: one wake-up at the typical corner
+# A long simulation started in the background as sim, with the elapsed time and the line of the recipe's own
+# progress function printed every minute. The recipe ends with the simulation's exit code.
+WAIT_WITH_PROGRESS = start=$$(date +%s); next=60; \
+	while kill -0 $$sim 2>/dev/null; do \
+	  sleep 1; elapsed=$$(( $$(date +%s) - start )); \
+	  if [ $$elapsed -ge $$next ]; then echo "$$elapsed s: $$(progress)"; next=$$(( next + 60 )); fi; \
+	done; \
+	wait $$sim
+
+# Main job: one wake-up at the typical corner, about 13 minutes. ngspice prints nothing while a transient
+# runs, so the count of data files that the deck's transient runs have written stands in for progress.
+WAKEUP_RUNS := $(shell grep -c '^wrdata' tb/wakeup.spice)
+
 wakeup: setup seq layout
-	signoff sim signoff/nitro.toml wakeup --corner tt
+	@rm -rf build/wakeup
+	@progress() { echo "wakeup at tt, transient runs written: $$(ls build/wakeup/spec/wakeup/tt/*.dat 2>/dev/null | wc -l) of $(WAKEUP_RUNS)"; }; \
+	signoff sim signoff/nitro.toml wakeup --corner tt --out build/wakeup & sim=$$!; \
+	$(WAIT_WITH_PROGRESS)
 
 # Own tests, then the whole sign-off; the open list is printed whatever the verdict.
 # The builds and the unit tests go side by side, because the flow alone takes over a minute.
@@ -139,9 +154,12 @@ MISMATCH_JOBS ?= 2
 
 wakeup-mismatch: setup seq layout
 	@mkdir -p build/wakeup_mismatch
-	-for corner in $(WAKEUP_CORNERS); do \
+	-@for corner in $(WAKEUP_CORNERS); do \
+	  rm -rf build/wakeup_mismatch/$$corner; \
+	  progress() { echo "wakeup_ref at $$corner, samples done: $$(ls build/wakeup_mismatch/$$corner/spec/wakeup_ref/*/wakeup_ref_high.dat 2>/dev/null | wc -l) of $(WAKEUP_SAMPLES)"; }; \
 	  signoff sim signoff/nitro.toml wakeup_ref --corner $$corner --samples $(WAKEUP_SAMPLES) -j $(MISMATCH_JOBS) $(MISMATCH_OPTIONS) \
-	    --out build/wakeup_mismatch/$$corner > build/wakeup_mismatch/$$corner.log 2>&1; \
+	    --out build/wakeup_mismatch/$$corner > build/wakeup_mismatch/$$corner.log 2>&1 & sim=$$!; \
+	  $(WAIT_WITH_PROGRESS); \
 	done
 	$(PYTHON) scripts/wakeup_mismatch.py $(foreach corner,$(WAKEUP_CORNERS),\
 	  $(foreach sample,$(shell seq $(WAKEUP_SAMPLES)),build/wakeup_mismatch/$(corner)/spec/wakeup_ref/$(corner)_sample_$(sample)))

@@ -179,6 +179,11 @@ make wakeup
 make test
 ```
 
+In the last recorded clean-clone run `make wakeup` took 806 s. It prints the elapsed time every minute, with
+the count of the bench's transient runs that have written their data, until the figures come. `make test`
+takes about 27 to 29 minutes on 8 cores, since the clean-clone runs of `.ci/run` took 1634 to 1750 s.
+`make wakeup-mismatch` prints the samples done at each corner every minute in the same way.
+
 CI runs `.ci/run`, which installs the Debian packages and calls `make test`. That builds the sequencer's netlists (Yosys, and ORFS with `make
 flow`) and the layout while it runs the project's own tests, and then `make signoff`, which
 runs `signoff run` on both configurations side by side: `signoff/nitro_ref.toml` (kind analog: DRC, LVS,
