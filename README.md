@@ -97,6 +97,9 @@ with worst-case passives at the ss corners and best-case at the ff ones.
 | sequencer_reset: RTL, mapped and routed netlists | 0 | 0 | | | | | logic, seq_reset |
 | sequencer_route, _setup, _hold | 0, at least 0 ns, at least 0 ns | 0, 598.75 ns, 0.128 ns | | | | | logic, seq_flow |
 
+The specification names the schematic for tc_mismatch. Like every tc row it runs on the extracted netlist,
+which holds every device of the schematic and adds the wiring, and we keep it there.
+
 Rows of our own in the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | ff_cold_high | From |
