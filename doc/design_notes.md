@@ -640,7 +640,7 @@ en. N_READY = 39 and 41 fail as well (edges 41 and 43). These are kept in `tests
 |---|---|---|
 | SBY stopped in its preparation, "setundef can't operate ... on modules with processes" | the miter was read but never elaborated | `prep -top miter` before `flatten` |
 | The N_READY = 12 test expected 11 failures and saw 8 | windows counted by hand, with windows shorter than 14 edges among them | counted again from the stimulus: 8 windows reach 14 edges |
-| pytest was missing from the worktree's python3 | `make setup` installs it, and it had not been run there | installed with pip, as `make setup` does |
+| pytest was missing from the worktree's python3 | `make setup` installs it, and it had not been run there | installed with pip, as `make setup` did then. It now stops and names the Debian package python3-pytest, which `.ci/install-packages` installs |
 
 ## Sequencer bench with typed counts
 
