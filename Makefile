@@ -4,7 +4,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-PYTHON ?= python3
+# Debian's own Python, which .ci/install-packages gives pytest and matplotlib; the python3 first on PATH
+# can be another one
+PYTHON ?= /usr/bin/python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -13,13 +15,15 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: seq layout
 
-# tools and the one Python package the tests import
+# Tools and the one Python package the tests import. The EDA tools and the kit come with the machine,
+# the Debian packages from .ci/install-packages.
 setup:
 	@for tool in ngspice yosys yosys-abc sby iverilog vvp openroad magic signoff $(PYTHON) $(PYTHON_EXE); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -f $(STDCELL_SPICE) || { echo "missing kit: $(STDCELL_SPICE)" >&2; exit 1; }
 	@test -f $${FLOW_HOME:-/opt/orfs/flow}/Makefile || { echo "missing ORFS flow: $${FLOW_HOME:-/opt/orfs/flow}" >&2; exit 1; }
-	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || \
+	  { echo "$(PYTHON) has no pytest: install the Debian package python3-pytest (.ci/install-packages)" >&2; exit 1; }
 	@$(PYTHON_EXE) -c 'import klayout.db' || { echo "$(PYTHON_EXE) has no klayout module" >&2; exit 1; }
 
 # sequencer mapped to sg13g2_stdcell and written as a transistor-level netlist, and the benches' clock
@@ -64,9 +68,24 @@ rules: layout
 picture: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/nitro_ref.gds doc/nitro_ref_layout.png 700
 
-# main job: one wake-up at the typical corner
+# A long simulation started in the background as sim, with the elapsed time and the line of the recipe's own
+# progress function printed every minute. The recipe ends with the simulation's exit code.
+WAIT_WITH_PROGRESS = start=$$(date +%s); next=60; \
+	while kill -0 $$sim 2>/dev/null; do \
+	  sleep 1; elapsed=$$(( $$(date +%s) - start )); \
+	  if [ $$elapsed -ge $$next ]; then echo "$$elapsed s: $$(progress)"; next=$$(( next + 60 )); fi; \
+	done; \
+	wait $$sim
+
+# Main job: one wake-up at the typical corner, about 13 minutes. ngspice prints nothing while a transient
+# runs, so the count of data files that the deck's transient runs have written stands in for progress.
+WAKEUP_RUNS := $(shell grep -c '^wrdata' tb/wakeup.spice)
+
 wakeup: setup seq layout
-	signoff sim signoff/nitro.toml wakeup --corner tt
+	@rm -rf build/wakeup
+	@progress() { echo "wakeup at tt, transient runs written: $$(ls build/wakeup/spec/wakeup/tt/*.dat 2>/dev/null | wc -l) of $(WAKEUP_RUNS)"; }; \
+	signoff sim signoff/nitro.toml wakeup --corner tt --out build/wakeup & sim=$$!; \
+	$(WAIT_WITH_PROGRESS)
 
 # Own tests, then the whole sign-off; the open list is printed whatever the verdict.
 # The builds and the unit tests go side by side, because the flow alone takes over a minute.
@@ -135,9 +154,12 @@ MISMATCH_JOBS ?= 2
 
 wakeup-mismatch: setup seq layout
 	@mkdir -p build/wakeup_mismatch
-	-for corner in $(WAKEUP_CORNERS); do \
+	-@for corner in $(WAKEUP_CORNERS); do \
+	  rm -rf build/wakeup_mismatch/$$corner; \
+	  progress() { echo "wakeup_ref at $$corner, samples done: $$(ls build/wakeup_mismatch/$$corner/spec/wakeup_ref/*/wakeup_ref_high.dat 2>/dev/null | wc -l) of $(WAKEUP_SAMPLES)"; }; \
 	  signoff sim signoff/nitro.toml wakeup_ref --corner $$corner --samples $(WAKEUP_SAMPLES) -j $(MISMATCH_JOBS) $(MISMATCH_OPTIONS) \
-	    --out build/wakeup_mismatch/$$corner > build/wakeup_mismatch/$$corner.log 2>&1; \
+	    --out build/wakeup_mismatch/$$corner > build/wakeup_mismatch/$$corner.log 2>&1 & sim=$$!; \
+	  $(WAIT_WITH_PROGRESS); \
 	done
 	$(PYTHON) scripts/wakeup_mismatch.py $(foreach corner,$(WAKEUP_CORNERS),\
 	  $(foreach sample,$(shell seq $(WAKEUP_SAMPLES)),build/wakeup_mismatch/$(corner)/spec/wakeup_ref/$(corner)_sample_$(sample)))
@@ -174,7 +196,8 @@ monitor: setup seq layout
 # The datasheet's plots from a finished sign-off run (RUN names its build folder)
 RUN ?= build/signoff/nitro
 plots:
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || \
+	  { echo "$(PYTHON) has no matplotlib: install the Debian package python3-matplotlib (.ci/install-packages)" >&2; exit 1; }
 	$(PYTHON) scripts/datasheet_plots.py $(RUN) doc
 
 # The two sign-off runs go side by side, because the macro's own run (DRC, LVS, extraction, tc) is short

@@ -97,6 +97,9 @@ with worst-case passives at the ss corners and best-case at the ff ones.
 | sequencer_reset: RTL, mapped and routed netlists | 0 | 0 | | | | | logic, seq_reset |
 | sequencer_route, _setup, _hold | 0, at least 0 ns, at least 0 ns | 0, 598.75 ns, 0.128 ns | | | | | logic, seq_flow |
 
+The specification names the schematic for tc_mismatch. Like every tc row it runs on the extracted netlist,
+which holds every device of the schematic and adds the wiring, and we keep it there.
+
 Rows of our own in the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | ff_cold_high | From |
@@ -119,6 +122,12 @@ Rows of our own in the same run:
 | sequencer_ready: ready at the 42nd edge, three netlists | 0 failures | 0 | | | | | logic, seq_reset |
 | sequencer_equivalence, _decided: routed against mapped netlist | 0, decided | 0, 1 | | | | | logic, seq_equiv |
 | sequencer_antenna_nets, _pins, _slew, _capacitance, _fanout, _setup_violations, _hold_violations | 0 each | 0 each | | | | | logic, seq_flow |
+
+The boost_start figures above are from the bench as it was in that run, when its starts from either rail
+still ramped the supply with every node and so began in the same state. Its runs from the rails now start
+with the supply up. Run alone at each corner since (`signoff sim ... boost_start`, schematic), it reads
+0.62 us at tt, 0.98 us at ss_cold, 0.05 us at ff_hot and 0.47 us at ff_cold_high, and misses at ss_hot_low
+with 1.0005 us (`doc/design_notes.md`, Boost feed). The spread stayed under 2e-5% at all five.
 
 Eight fixed-seed mismatch samples of wakeup_ref at each of ss_hot_low and ff_cold_high, each judged against
 its own settled run: the precharge was 0.6 to 30.8 mV from it (at most 30 mV), the wake-up 5.2 to 52.5 us
@@ -157,10 +166,12 @@ period over 192 clock periods (`doc/design_notes.md`, Bench repairs).
 ## Set-up and use
 
 NITRO needs ngspice 45, Yosys with read_slang, SBY, Icarus Verilog, OpenROAD with the stock ORFS flow under
-`$FLOW_HOME`, Magic, Python 3 with pytest, a Python with the klayout module (`$PYTHON_EXE`, by default
-/opt/eda/bin/python3) and the IHP SG13G2 PDK under `$PDK_ROOT`, and it needs `signoff`,
-the project's sign-off command, which runs the benches at every corner and holds each figure
-to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Until then
+`$FLOW_HOME`, Magic, Debian's Python 3 (`$PYTHON`, by default /usr/bin/python3) with pytest, a Python with
+the klayout module (`$PYTHON_EXE`, by default /opt/eda/bin/python3) and the IHP SG13G2 PDK under `$PDK_ROOT`,
+and it needs `signoff`, the project's sign-off command, which runs the benches at every corner and holds
+each figure to the specification. `.ci/install-packages` installs the Debian packages (make, python3,
+python3-pytest and python3-matplotlib for `make plots`) with apt-get. The EDA tools, the PDK and `signoff`
+come with the machine, and `make setup` stops with the name of any that is missing. Only a run whose last line reads SIGNOFF PASS is signed off. Until then
 `signoff/pending` lists, row by row, what is not met or not built yet.
 
 On a fresh machine, the first command builds the sequencer netlist and the layout and runs the main job, one
@@ -172,7 +183,12 @@ make wakeup
 make test
 ```
 
-CI runs `.ci/run`, which calls `make test`. That builds the sequencer's netlists (Yosys, and ORFS with `make
+In the last recorded clean-clone run `make wakeup` took 806 s. It prints the elapsed time every minute, with
+the count of the bench's transient runs that have written their data, until the figures come. `make test`
+takes about 27 to 29 minutes on 8 cores, since the clean-clone runs of `.ci/run` took 1634 to 1750 s.
+`make wakeup-mismatch` prints the samples done at each corner every minute in the same way.
+
+CI runs `.ci/run`, which installs the Debian packages and calls `make test`. That builds the sequencer's netlists (Yosys, and ORFS with `make
 flow`) and the layout while it runs the project's own tests, and then `make signoff`, which
 runs `signoff run` on both configurations side by side: `signoff/nitro_ref.toml` (kind analog: DRC, LVS,
 extraction and tc on the extracted netlist) and `signoff/nitro.toml` (every row of the specification, with
