@@ -77,13 +77,11 @@ WAIT_WITH_PROGRESS = start=$$(date +%s); next=60; \
 	done; \
 	wait $$sim
 
-# Main job: one wake-up at the typical corner, about 13 minutes. ngspice prints nothing while a transient
-# runs, so the count of data files that the deck's transient runs have written stands in for progress.
-WAKEUP_RUNS := $(shell grep -c '^wrdata' tb/wakeup.spice)
-
+# Main job: one wake-up at the typical corner, about 13 minutes. The deck writes its simulated time to
+# progress.txt every 10 us, because ngspice prints nothing while a transient runs.
 wakeup: setup seq layout
 	@rm -rf build/wakeup
-	@progress() { echo "wakeup at tt, transient runs written: $$(ls build/wakeup/spec/wakeup/tt/*.dat 2>/dev/null | wc -l) of $(WAKEUP_RUNS)"; }; \
+	@progress() { cat build/wakeup/spec/wakeup/tt/progress.txt 2>/dev/null || echo "wakeup at tt: starting"; }; \
 	signoff sim signoff/nitro.toml wakeup --corner tt --out build/wakeup & sim=$$!; \
 	$(WAIT_WITH_PROGRESS)
 

@@ -52,7 +52,19 @@ vprobe_settled probe_settled 0 0.5
 set wr_singlescale
 set wr_vecnames
 save v(en) v(xdut.boost) v(ready) v(vref) v(vref_settled) i(vprobe) i(vprobe_settled)
+* The run pauses every 10 us of simulated time to write how far it got, which make wakeup prints.
+let next = 10u
+stop when time > $&next
 tran 0.1u $&t_end
+let end_us = t_end * 1e6
+while next < t_end
+  let next_us = next * 1e6
+  echo "wakeup: $&next_us us simulated of $&end_us us" > progress.txt
+  delete all
+  let next = next + 10u
+  stop when time > $&next
+  resume
+end
 let en = v(en)
 let boost = v(xdut.boost)
 let ready = v(ready)

@@ -184,7 +184,7 @@ make test
 ```
 
 In the last recorded clean-clone run `make wakeup` took 806 s. It prints the elapsed time every minute, with
-the count of the bench's transient runs that have written their data, until the figures come. `make test`
+the simulated time that the deck writes every 10 us, until the figures come. `make test`
 takes about 27 to 29 minutes on 8 cores, since the clean-clone runs of `.ci/run` took 1634 to 1750 s.
 `make wakeup-mismatch` prints the samples done at each corner every minute in the same way.
 
