@@ -8,7 +8,7 @@
 * cell supply switch
 xsw cell_top pre_n vdda vdda sg13_lv_pmos w=4u l=0.5u
 
-* mirror units, strong inversion at about 0.55 uA, small so the cell starts within 1 us
+* mirror units at about 0.55 uA, small so the cell starts within 1 us
 xpa feed_gate feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
 xpb cell_n feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
 xpc_0 cell_gate feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
@@ -19,8 +19,8 @@ xpc_4 cell_gate feed_gate cell_top vdda sg13_lv_pmos w=1u l=2.5u
 
 * pair, K = 8 in weak inversion, 10 um2 units
 * With V_R near 60 mV an offset of the pair or the mirror moves the current a third as much as
-* at K = 2. The short 8/1.25 um unit keeps the cell's current against I_P within 1% between ss
-* and ff at 70 C, where 5/2 um units fell 10% at ff.
+* at K = 2. The short 8/1.25 um unit holds the feed within 2% between ss and ff at 70 C. With the
+* old 5/2 um unit at K = 8 the feed fell 17% at ff from 0 to 70 C.
 xm1_0 cell_n cell_n vss vss sg13_lv_nmos w=8u l=1.25u
 xm1_1 cell_n cell_n vss vss sg13_lv_nmos w=8u l=1.25u
 xcas feed_gate cell_gate m2_drain vss sg13_lv_nmos w=5u l=1u

@@ -249,6 +249,9 @@ sets V_R = n U_T ln 2 across a bank of MR units, and the MR units are gated by c
 that sits where VREF sits. The cell's current then follows I_P, and the replica, a stack of the same
 kind at nearly the same current density, follows VREF.
 
+This section records that first cell. Its pair, gate stacks and replicas were later rebuilt for mismatch
+(Boost cell under mismatch).
+
 The stack's geometry came from a search before any cell was drawn. In a scratch deck we took VREF and
 I_P of the settled macro (schematic) at the 20 crossings of the five processes with 1.08 and 1.32 V
 and 0 and 70 C, then asked, for each candidate diode, what current it needs at V_GS = VREF, against
@@ -395,6 +398,174 @@ the supply slope of the precharge (Crossings) draw on the same margin before rea
 The first cut's run of this target, on the schematic with the PULSE clock, lost samples 4 and 7 to
 "timestep too small" at a clock edge; the next section has the cause. With the listed clock no sample
 stopped.
+
+## Boost cell under mismatch
+
+The boost cell of Boost feed set its current with a K = 2 pair, so its V_R was only 21 to 30 mV and a
+millivolt of offset in the pair, the mirror or the gate stacks moved the feed by several percent. We
+rebuilt it around a K = 8 pair and grew the devices that the one-sigma shifts below pointed at. The cell
+now runs at about 41 I_P (561 nA in a mirror unit at tt) instead of 55 I_P, and the replicas that it feeds
+were resized for the lower current.
+
+| Part | Before (48b98cb) | Now | Reason |
+|---|---|---|---|
+| pair | 2 + 4 units of 5/2 um, K = 2 | 2 + 16 units of 8/1.25 um, K = 8 | V_R of 55 to 76 mV, and the shorter unit keeps the feed flat at ff from 0 to 70 C |
+| MR bank | 11 5/6 MR units | 3 1/2 MR units | re-centred for the larger V_R |
+| gate stacks | 3 strings of 4 units of 0.15/0.7 um on 3 mirror units, 1.26 um2 | 6 strings of 4 units of 0.15/1.53 um on 5 mirror units, 5.51 um2 | matching, with the length that flattens the feed over temperature |
+| vref replica | 2 strings of 4 units of 0.15/0.48 um on 2 mirror units, 0.58 um2 | 4 strings of 7 units of 0.15/0.57 um on 3 mirror units, 2.39 um2 | matching, with the length that centres the precharge at tt |
+| nbias feed | 5 mirror units in series into 10 M1 units | 4 mirror units in series and a PMOS cascode into 9 M1 units | the chain's drain voltage no longer follows vdda, and the counts follow the lower cell current |
+| pbias sinks | 8 units of 2/8 um under 2 cascodes of 1/4 um | 8 units of 2/8.3 um under 2 cascodes of 1.25/4 um | pbias centred between ss and ff and between 0 and 70 C at ff |
+
+The mirror units stay at 1/2.5 um. The cell starts in 0.36 to 0.49 us at the five corners against 0.05 to
+0.99 us before (boost_start, schematic), because cell_gate now carries a third of the MR gate area and charges from five mirror units. While boost
+is high nitro_boost draws about 4.9 to 6.1 uA at ss_cold, tt and ff_hot, 0.4 to 0.6 uA more than before
+(scratch deck of nitro_boost alone, schematic).
+
+### Tracking
+
+The sizes were found with a scratch deck of nitro_ref alone that repeats wakeup_ref's wake-up from the
+operating point (en at 1 us, boost for 7 us) and takes the settled values from the same run at 150 us. On
+the schematic at tt it gives the bench's op-run figures within 0.001 mV and 0.001%, and two crossings run
+by the bench itself (tt at 1.08 and 1.32 V, 0 C) agree with it as well. Over the 25 cases (the five
+corners, and every process at both supply ends and both temperature ends) the feed in a mirror unit is
+now 40.3 to 42.3 times I_P, against 52.8 to 58.0 before, the precharge lands -3.5 to +8.4 mV from the
+settled output (-10.4 to +6.6 mV before), pbias -3.3 to +2.6% (-6.8 to +5.5%) and nbias -2.8 to +2.4%
+(-5.9 to +4.5%). The largest precharge error is at ss, 1.32 V, 0 C, which is not a sign-off corner.
+
+The gate stacks and the replica must stay 0.15 um wide. They share the narrow-width threshold of the MR
+units and of M4, and wider units lose it. With 0.3 um stack units the feed at 1.08 V and 0 C was 17 I_P
+at ss and 27 I_P at ff, and a 0.3 um replica spread the precharge over 45 mV against 11 to 13 mV at
+0.15 um (scratch DC deck of candidate stacks at each case's feed and settled VREF). Their area therefore
+grows by strings of narrow units, and each string's middle nodes get a clamp on pre_n like the old ones.
+
+wakeup_ref at the five corners, with `--samples 0`:
+
+| Corner | Wake-up | Ready margin | Spread | Precharge error | pbias | nbias | Feed | Slow mode |
+|---|---|---|---|---|---|---|---|---|
+| tt, schematic | 2.99 us | 38.01 us | 0.016 us | 0.08 mV | 0.22% | 0.59% | 561.0 nA | 6.58 us |
+| ss_cold, schematic | 7.49 us | 33.48 us | 0.026 us | 4.68 mV | 1.30% | 2.41% | 532.5 nA | 6.31 us |
+| ff_hot, schematic | 7.01 us | 33.99 us | 0.000 us | 5.23 mV | 0.85% | 0.32% | 627.1 nA | 6.46 us |
+| ss_hot_low, schematic | 9.87 us | 31.13 us | 0.003 us | 2.36 mV | 2.38% | 2.75% | 571.8 nA | 7.01 us |
+| ff_cold_high, schematic | 7.01 us | 33.99 us | 0.000 us | 3.88 mV | 2.65% | 2.40% | 546.5 nA | 6.51 us |
+| tt, extracted | 23.51 us | 17.39 us | 0.100 us | 0.10 mV | 0.17% | 0.49% | 561.0 nA | 7.56 us |
+| ss_cold, extracted | 7.00 us | 34.00 us | 0.000 us | 4.17 mV | 1.30% | 2.61% | 532.5 nA | 7.46 us |
+| ff_hot, extracted | 21.21 us | 19.71 us | 0.079 us | 5.31 mV | 0.73% | 0.15% | 627.1 nA | 6.88 us |
+| ss_hot_low, extracted | 21.05 us | 19.87 us | 0.079 us | 2.46 mV | 2.29% | 2.68% | 571.8 nA | 8.07 us |
+| ff_cold_high, extracted | 24.49 us | 16.35 us | 0.160 us | 3.91 mV | 2.76% | 2.56% | 546.5 nA | 7.46 us |
+
+Every row of wakeup_ref is met at the five corners on both netlists. On the extracted macro the precharge
+lands 0.10 mV from the settled output at tt, against 4.2 to 5.2 mV before. The long extracted wake-ups are
+the coupling step at the release (Open points), which this change does not touch.
+
+### Supply
+
+At tt from 1.08 to 1.32 V (scratch deck, schematic) nbias now moves from -0.8 to +0.3% at 0 C and from
+-1.7 to -0.7% at 70 C, against -4.8 to -1.5% and -1.0 to +1.9% before. The precharge moves from +2.3 to
++4.9 mV and from -3.5 to -0.8 mV, against -4.6 to +0.1 mV and -8.4 to -3.2 mV. Most of the old slope was
+the cell's own current, not its copies. Measured in the mirror diode of nitro_boost alone, that current
+rose 4.9% over the supply range with K = 2 and rises 2.5% now. Against the diode, the vref copy gains 0.8%
+and the nbias chain 0.1% with its cascode (0.2% before, when its 12.5 um of length alone held it).
+
+The cascode holds the chain's drain 0.25 to 0.37 V below cell_top at the five corners. Its gate, pe_bias,
+sits a 0.15/5 um diode's drop below cell_top, fed by a 5/1 um sink on cell_n. Holding the chain at the
+diode's own V_SD (0.45 to 0.55 V) would leave the cascode about 0.07 V at ss_cold, where cell_top is
+1.07 V and sink_gate 0.45 V, too little to keep it saturated.
+
+The vref copy has no cascode. At ss_hot_low its V_SD is 0.475 V against the diode's 0.534 V and a V_DSsat
+of 0.193 V (PSP's vdss, nitro_boost alone, schematic). With the replica stack's threshold raised by three
+sigma (7.6 mV) the replica sits at 0.600 V and the copy's V_SD at 0.468 V, still 0.27 V above V_DSsat. The
+lower cell current closed the gap to the diode at ss_hot_low from 97 mV (0.476 against 0.573 V) to 59 mV.
+We added no drop in the diode branch. A fixed drop can match the two only at one supply, and at 1.32 V
+the copy sits up to 0.43 V above the diode whatever the drop, so the copy's 0.8% over the supply range
+stays either way.
+
+### One sigma of each group
+
+A copy of the scratch deck above put a DC source in series with the gates of one group at a time, equal
+to one sigma of the threshold of that group's combined gate area (A_VT of 3.9 mV um for the lv NMOS and
+2.2 mV um for the lv PMOS), in the direction that raises the threshold's magnitude. The table gives the
+shift of the bias lines and of the precharge, each against its own settled value, on the schematic at tt.
+The width spread of the 0.15 um units is not in it.
+
+| Group | Area before / now | Sigma before / now | pbias, nbias before | pbias, nbias now | Precharge before / now |
+|---|---|---|---|---|---|
+| cell mirror diode | 2.5 / 2.5 um2 | 1.39 / 1.39 mV | +6.7, +6.6% | +4.8, +4.8% | +7.8 / +6.1 mV |
+| its copy on the M1 side | 2.5 / 2.5 um2 | 1.39 / 1.39 mV | -3.6, -3.6% | -1.3, -1.3% | -4.4 / -1.7 mV |
+| cell pair, M1 side | 20 / 20 um2 | 0.87 / 0.87 mV | +6.6, +6.5% | +2.3, +2.3% | +7.8 / +2.9 mV |
+| cell pair, M2 side | 40 / 160 um2 | 0.62 / 0.31 mV | -4.7, -4.6% | -0.8, -0.8% | -5.7 / -1.1 mV |
+| cell gate stacks | 1.26 / 5.51 um2 | 3.47 / 1.66 mV | +3.2, +3.2% | +1.4, +1.4% | +3.8 / +1.7 mV |
+| gate-stack copies | 7.5 / 12.5 um2 | 0.80 / 0.62 mV | -1.0, -1.0% | -0.9, -0.9% | -1.2 / -1.2 mV |
+| cell MR bank | 19.2 / 6.0 um2 | 0.89 / 1.59 mV | -0.7, -0.6% | -1.2, -1.2% | -0.8 / -1.5 mV |
+| cell cascode | 5 / 5 um2 | 1.74 / 1.74 mV | -0.4, -0.4% | -0.2, -0.1% | -0.4 / -0.2 mV |
+| vref copy | 5 / 7.5 um2 | 0.98 / 0.80 mV | 0.0, 0.0% | 0.0, 0.0% | -1.1 / -1.1 mV |
+| nbias feed chain | 12.5 / 10 um2 | 0.62 / 0.70 mV | -0.6, -0.6% | -0.7, -0.7% | 0.0 / 0.0 mV |
+| vref replica | 0.58 / 2.39 um2 | 5.14 / 2.52 mV | +0.1, 0.0% | +0.1, 0.0% | +4.8 / +2.4 mV |
+| main loop M1 | 16 um2 | 0.98 mV | -2.1, -4.7% | -2.1, -4.7% | +1.9 / +1.9 mV |
+| main loop M2 | 32 um2 | 0.69 mV | +3.1, +3.1% | +3.1, +3.1% | +2.3 / +2.3 mV |
+| main loop MP1 | 4 um2 | 1.10 mV | +1.7, +3.9% | +1.7, +3.9% | -1.6 / -1.6 mV |
+| main loop MP2 | 4 um2 | 1.10 mV | -5.9, -5.9% | -5.9, -6.0% | -4.6 / -4.6 mV |
+| main loop MR1 | 4.8 um2 | 1.78 mV | +0.8, +0.8% | +0.8, +0.8% | +0.6 / +0.6 mV |
+| root sum, cell and its copies | | | 11.6, 11.5% | 6.0, 6.0% | 13.8 / 7.5 mV |
+| root sum, main loop | | | 7.2, 9.1% | 7.2, 9.1% | 5.7 / 5.7 mV |
+| root sum, all groups | | | 13.7, 14.6% | 9.4, 10.9% | 15.7 / 9.7 mV |
+
+The cell's share fell from 11.6% to 6.0% a sigma, and the main loop's 7.2 to 9.1% is now the larger one,
+as the plan expected. The mirror diode is the largest term left in the cell, 4.8% against the plan's
+estimate of 2.3%. Its offset moves every copy against it, and through the gate-stack copies and the pair
+ratio it moves the cell's current as well. A larger diode unit would cut it, at the cost of the start
+time. The root sum leaves out VREF's own mismatch (the core's pairs), which the precharge error also
+carries.
+
+### Mismatch samples
+
+Eight fixed-seed mismatch samples of wakeup_ref at ff_cold_high on the extracted macro
+(`signoff sim signoff/nitro.toml wakeup_ref --corner ff_cold_high --samples 8 -j 2`):
+
+| Sample | Wake-up | Ready margin | Precharge error | pbias | nbias | Feed | I_P |
+|---|---|---|---|---|---|---|---|
+| 1 | 25.23 us | 15.67 us | 4.71 mV | 9.91% | 10.65% | 551.7 nA | 15.53 nA |
+| 2 | 24.59 us | 16.27 us | 4.39 mV | 0.07% | 2.82% | 534.1 nA | 13.39 nA |
+| 3 | 23.97 us | 16.86 us | 5.22 mV | 2.51% | 6.13% | 583.7 nA | 12.96 nA |
+| 4 | 25.54 us | 15.38 us | 1.94 mV | 12.57% | 9.12% | 567.8 nA | 16.04 nA |
+| 5 | 28.60 us | 12.36 us | 27.46 mV | 23.23% | 18.48% | 483.3 nA | 15.42 nA |
+| 6 | 31.36 us | 9.63 us | 23.89 mV | 16.24% | 14.69% | 453.9 nA | 13.57 nA |
+| 7 | 24.45 us | 16.39 us | 4.96 mV | 5.95% | 13.28% | 535.3 nA | 12.14 nA |
+| 8 | 24.84 us | 16.03 us | 11.90 mV | 3.46% | 11.00% | 544.9 nA | 14.31 nA |
+
+Every sample meets the three mismatch rows there, with the bias lines at most 23.2% off and the
+precharge at most 27.5 mV. On the previous cell the eight samples of the README's clean-clone run
+at this corner reached 52.5 us and 30.8 mV (`signoff/pending`). The thirty-sample record of `make wakeup-mismatch` was not run again.
+
+The same eight seeds at ss_hot_low, extracted
+(`signoff sim signoff/nitro.toml wakeup_ref --corner ss_hot_low --samples 8 -j 2`):
+
+| Sample | Wake-up | Ready margin | Precharge error | pbias | nbias | Feed | I_P |
+|---|---|---|---|---|---|---|---|
+| 1 | 22.81 us | 18.14 us | 0.04 mV | 10.53% | 11.41% | 579.4 nA | 16.00 nA |
+| 2 | 21.96 us | 18.67 us | 9.74 mV | 3.44% | 1.26% | 572.6 nA | 14.50 nA |
+| 3 | 19.65 us | 21.25 us | 0.81 mV | 1.41% | 0.09% | 598.2 nA | 13.86 nA |
+| 4 | 24.90 us | 16.05 us | 9.85 mV | 14.58% | 12.14% | 586.5 nA | 16.70 nA |
+| 5 | 28.33 us | 12.64 us | 31.93 mV | 22.98% | 19.71% | 509.3 nA | 16.07 nA |
+| 6 | 29.41 us | 11.56 us | 31.73 mV | 18.25% | 16.87% | 481.8 nA | 14.54 nA |
+| 7 | 21.15 us | 19.77 us | 7.69 mV | 0.92% | 5.89% | 565.8 nA | 13.35 nA |
+| 8 | 21.93 us | 18.99 us | 7.01 mV | 5.40% | 11.25% | 582.1 nA | 15.23 nA |
+
+Every sample wakes within 29.4 us with ready at least 11.6 us later, but samples 5 and 6 precharge 31.9
+and 31.7 mV low, past the 30 mV of wakeup_ref_precharge_mismatch (0.6 to 26.3 mV on the previous cell).
+Both draw a feed 11 to 16% below the nominal 572 nA and are also the two worst samples at ff_cold_high.
+The one-sigma root sum above gives 9.7 mV at tt before VREF's own mismatch, so about 30 mV at three sigma.
+The mirror diode's 6.1 mV a sigma and MP2's 4.6 mV are the largest terms, and a diode of more area is the
+next lever for the cell.
+
+### Failures
+
+| What failed | Cause | Fix |
+|---|---|---|
+| K = 8 on the old 5/2 um pair units and 0.7 um stacks: the feed was 45.6 to 57.7 I_P over the 25 cases and fell 11 to 17% from 0 to 70 C (scratch deck, schematic) | a DC deck of the pairs alone, with ideal currents that follow I_P, showed V_R rising 27% from 0 to 70 C at K = 8 against 31 to 43% for the main loop's V_R1 at K = 2, and the gate-stack feedback nearly doubles the difference | 8/1.25 um pair units, 1.53 um stack units and a bank of three and a half MR units |
+| Gate stacks ending on cell_r instead of vss, to lift cell_gate by V_R: the feed still fell 8% from 0 to 70 C | the stacks' current then runs through the bank and changes the cell's loop gain with it | dropped |
+| A bank of two and a half MR units settled the cell at 20 I_P, not the 31 I_P that scaling the bank would give | cell_gate's feedback steepens as the bank's overdrive falls | three and a half units, and the bank should not shrink much below three |
+| pbias 6.4% apart between ff at 0 C and 70 C with two 1/4 um sink cascodes, and three of them lifted ff at 70 C by 6% | the pbias replica's sinks sit near the edge of saturation at ff and 70 C, so their drain voltage sets pbias there | two 1.25/4 um cascodes, and sinks of 2/8.3 um to centre pbias |
+| A cascode on the M1-side copy, biased from pe_bias, left the supply slope as it was and widened the feed's spread by 2% | the slope is in the cell's M2 side and gate stacks, not in that copy | dropped |
 
 ## Lost clock breakpoints and "timestep too small"
 
@@ -751,12 +922,16 @@ ss_hot_low and 0.291% at ff_cold_high, all inside the 0.5% band.
 - The two-state model meets its rows at the five corners, and outside CI misses two of them at fs (settling
   after the release 21.5%, power-down current 26%; Real-number model). No planted circuit fault moves a
   figure of the model yet.
-- Under mismatch the wake-up passes ready in some samples at ss_hot_low and ff_cold_high (Wake-up under
-  mismatch). N_READY = 44 is the lever the plan allows; it moves ready to 45.0 to 46.0 us.
-- The slow mode is 15 to 17 us at every corner (wakeup_ref, printed), and sets the last 0.5% of every slow
-  wake-up.
-- The boost block draws about 3 uA while boost is high and 2.5 nA at ff_hot while off.
-- The macro is 0.056 mm2, against the plan's 0.02 mm2, mostly in routing channels; the compact redraw is a
-  later step.
+- With the rebuilt boost cell the eight CI samples at ss_hot_low and ff_cold_high wake within 31.4 us and
+  ready comes at least 9.6 us after (extracted), but two samples at ss_hot_low precharge 31.7 and 31.9 mV
+  from their settled output, past 30 mV (Boost cell under mismatch). The thirty-sample record has not been
+  run on the rebuilt cell.
+- The slow mode is 6.3 to 7.0 us on the schematic and 6.9 to 8.1 us extracted at the five corners
+  (wakeup_ref, Boost cell under mismatch), and sets the last 0.5% of every slow wake-up.
+- The boost block draws about 5 to 6 uA while boost is high. The whole macro draws 6.97 nA at ff_hot in
+  power-down (iq, extracted, with the rebuilt boost cell).
+- The macro is 0.075 mm2 (75,064 um2 from LVS), against the plan's 0.02 mm2, mostly in routing channels.
+  The rebuilt boost cell added 66 devices and two rows (the bounding box of the same script on the
+  previous netlists is 193.4 by 279.8 um, now 215.5 by 348.3 um). The compact redraw is a later step.
 - The cycle bench, with the transistor-level counter in it, is the critical path of the sign-off (1434 s of
   the 1750 s clean-clone run in the README).
