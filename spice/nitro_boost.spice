@@ -49,8 +49,8 @@ xmr_h0 cell_r cell_gate mr_h1 vss sg13_lv_nmos w=0.15u l=8u
 xmr_h1 mr_h1 cell_gate vss vss sg13_lv_nmos w=0.15u l=8u
 
 * gate stacks, six strings of four on five mirror units
-* The units stay 0.15 um wide like the MR units: 0.3 um units let the feed spread 60% between ss
-* and ff. The 1.53 um length holds the feed flat from 0 to 70 C at K = 8 and sets it at tt.
+* The units stay 0.15 um wide like the MR units, since 0.3 um units let the feed spread 60% between
+* ss and ff. The 1.53 um length holds the feed flat from 0 to 70 C at K = 8 and sets it at tt.
 xga_0 cell_gate cell_gate ga_1 vss sg13_lv_nmos w=0.15u l=1.53u
 xga_1 ga_1 cell_gate ga_2 vss sg13_lv_nmos w=0.15u l=1.53u
 xga_2 ga_2 cell_gate ga_3 vss sg13_lv_nmos w=0.15u l=1.53u
