@@ -116,8 +116,10 @@ proc unit {type w l} {
 set floorplan {
     {pmos auto:xstartup}
     {nmos auto:xstartup}
-    {pmos dummy xbias.xmp1 xcore.xmp4_0 xcore.xmp7_0 xcore.xmp6_0 xcore.xmp7_1 dummy}
-    {pmos dummy xcore.xmp6_1 xcore.xmp7_2 xbias.xmp2 xcore.xmp4_1 xcore.xmp4_2 dummy
+    {pmos dummy xbias.xmp1_0 xcore.xmp4_0 xbias.xmp2_0 xcore.xmp7_0 xcore.xmp6_0 xbias.xmp2_1
+          xcore.xmp7_1 xbias.xmp1_1 dummy}
+    {pmos dummy xbias.xmp1_2 xcore.xmp6_1 xbias.xmp2_2 xcore.xmp7_2 xcore.xmp4_1 xbias.xmp2_3
+          xcore.xmp4_2 xbias.xmp1_3 dummy
           xcore.xsw_m3 xcore.xsw_m5 auto:xcore}
     {nmos dummy xcore.xmt2_0 xcore.xmt1_0 xcore.xmt2_1 xcore.xmt2_2 xbias.xm2_0 xbias.xm1
           xbias.xm2_1 xcore.xmt2_3 xcore.xmt2_4 xcore.xmt1_1 xcore.xmt2_5 xcore.xmt1_2 dummy}

@@ -1,11 +1,18 @@
 * nitro_bias: self-biased current source M1, M2, MR1 with its PMOS mirror
 .subckt nitro_bias vdda vss on on_n pbias nbias vref
 
-* PMOS mirror, 4 um2 units, long for line rejection
-* The ten mirror units' gates on pbias set the loop's slow mode. At 16 um2 a unit it took 15 to 16 us,
-* at 4 um2 it takes 6 to 7 us, and a unit's threshold spread grows only to 1.1 mV (A_VT 2.2 mV um).
-xmp1 nbias pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
-xmp2 pbias pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
+* PMOS mirror, each side two by two mirror units in series and parallel
+* A single 4 um2 unit a side moved the bias lines 5.9% and the precharge 4.6 mV for one sigma of its
+* threshold. Four units keep the unit's W/L and quarter that variance, at a slow mode of 8 to 10 us
+* instead of 7 to 8 us (doc/design_notes.md, Slow mode).
+xmp1_0 mp1_mid pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
+xmp1_1 mp1_mid pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
+xmp1_2 nbias pbias mp1_mid vdda sg13_lv_pmos w=0.5u l=8u
+xmp1_3 nbias pbias mp1_mid vdda sg13_lv_pmos w=0.5u l=8u
+xmp2_0 mp2_mid pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
+xmp2_1 mp2_mid pbias vdda vdda sg13_lv_pmos w=0.5u l=8u
+xmp2_2 pbias pbias mp2_mid vdda sg13_lv_pmos w=0.5u l=8u
+xmp2_3 pbias pbias mp2_mid vdda sg13_lv_pmos w=0.5u l=8u
 
 * M1, reference of every tail sink, 16 um2 for matching
 xm1 nbias nbias m1_source vss sg13_lv_nmos w=2u l=8u

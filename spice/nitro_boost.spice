@@ -188,19 +188,21 @@ xcref_3 sink_gate sink_gate nrep vss sg13_lv_nmos w=1u l=4u
 xcref_4 sink_gate sink_gate nrep vss sg13_lv_nmos w=1u l=4u
 xoff_cg sink_gate pre_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* nbias replica, nine M1 units
+* nbias replica, nine M1 units at 7.75 um
+* The shorter length takes both lines down 1.4%, which re-centres them over the corners after the
+* composite PMOS mirror lowered I_P against the feed.
 * The bias-line replicas' own switches follow en, not pre. Switched at the release, their wiring kicked
 * nrep and prep through the line switches while these were still opening, and both lines stepped by 10%.
 * After the release the cell stops, nrep decays through its diodes and the sinks let go of prep.
-xnrep0 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
-xnrep1 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
-xnrep2 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
-xnrep3 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
-xnrep4 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
-xnrep5 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
-xnrep6 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
-xnrep7 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
-xnrep8 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=8u
+xnrep0 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=7.75u
+xnrep1 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=7.75u
+xnrep2 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=7.75u
+xnrep3 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=7.75u
+xnrep4 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=7.75u
+xnrep5 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=7.75u
+xnrep6 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=7.75u
+xnrep7 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=7.75u
+xnrep8 nrep nrep nrep_foot vss sg13_lv_nmos w=2u l=7.75u
 xnrep_sw nrep_foot on vss vss sg13_lv_nmos w=1.5u l=0.5u
 xnrep_off nrep on_n vss vss sg13_lv_nmos w=0.15u l=0.13u
 
