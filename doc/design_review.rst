@@ -452,3 +452,107 @@ findings V1 to V3 were mended in the model step.
        checks that ready rises at the 42nd edge.
      - sequencer_equivalence, sequencer_equivalence_decided, the sequencer_antenna, _slew,
        _capacitance, _fanout, _setup_violations and _hold_violations rows, sequencer_ready
+
+Findings on the boost cell, the landing and the mismatch change
+---------------------------------------------------------------
+
+The landed macro was read for its circuit, its benches and its layout, and the mismatch change was worked
+by hand (the ids are those of the plan's review). Figures of the fixes are in the design notes (Slow mode,
+Boost cell under mismatch, Wake-up under mismatch). The layout findings A1 to A5 belong to the redraw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - serious
+     - Thirty mismatch samples at ff_cold_high: bias lines up to 42% off at the release, wake-up up to
+       54.9 us, ready early in nine. The cell's K = 2 pair and its 2.5 um2 mirror units gave 11.6% a
+       sigma of the bias lines' 13.7%.
+     - The cell's pair is K = 8 (2 and 16 units of 8/1.25 um) with a bank of three and a half MR units,
+       so the cell runs at about 41 I_P. The cell's share fell to 6.0% a sigma (schematic, tt).
+     - wakeup_ref_precharge_mismatch, wakeup_ref_mismatch and wakeup_ref_ready_margin_mismatch (eight
+       samples a corner); ``make wakeup-mismatch``
+   * - C2
+     - serious
+     - The vref replica (0.58 um2) and the gate stacks (1.26 um2) gave 5.1 and 4.2 mV of precharge a sigma.
+     - Six gate stacks of four 0.15/1.53 um units (5.51 um2) and a replica of four strings of seven
+       0.15/0.57 um units (2.39 um2), 2.4 and 1.7 mV a sigma. The units stay 0.15 um wide, because they
+       share the narrow-width threshold of M4 and the MR units.
+     - wakeup_ref_precharge_mismatch; ``make wakeup-mismatch``
+   * - C3
+     - serious
+     - The main loop alone left 7.5% a sigma on the bias lines, and every error decayed with a slow mode
+       of 15 to 17 us.
+     - pbias set the slow mode (0.5 pF added there lengthened it by 5.3 us, on nbias by 0.5 us and on
+       vref by 0.3 us). The mirror units on pbias are 0.5/8 um, with MP1 and MP2 each two by two of them
+       (16 um2, as before), so pbias carries 76 um2 of gate instead of 196 um2. The slow mode is 7.4 to
+       8.2 us on the schematic and 8.2 to 9.6 us extracted.
+     - wakeup_ref_slow_mode at every corner; tests/cases/slow_mode
+   * - C4
+     - moderate
+     - The copies' source-drain voltage followed vdda, so nbias and the precharge moved with the supply.
+     - A PMOS cascode on the nbias feed chain. Most of the slope was the cell's own current, which now
+       rises 2.5% over the supply range instead of 4.9%.
+     - ``make crossings``
+   * - B1
+     - serious
+     - boost_start's runs from vss and from vdda both ramped the supply under uic and began in the same
+       state.
+     - Those runs start with the supply up, set by ``.ic`` on the rails, and the measurement refuses a
+       record whose two rail starts agree within 1% at the first point.
+     - boost_start at every corner; tests/test_boost_start.py (the old record is a kept failing case)
+   * - B2
+     - serious
+     - No planted circuit fault moved a figure of the model.
+     - The precharge switch's replica side wired to nrep (precharge_from_nrep). Run once (extracted,
+       model bench, tt) the model did not settle within its 148.8 us window.
+     - the fault entry on model_wakeup
+   * - B4
+     - moderate
+     - .ci/run installed no Debian package, and pytest came from pip, which Debian's Python refuses.
+     - .ci/install-packages installs make, python3, python3-pytest and python3-matplotlib with apt-get,
+       and ``make setup`` stops with the name of a missing tool or package.
+     - the clean-clone run with an empty HOME
+   * - B5
+     - minor
+     - tc_mismatch runs on the extracted netlist, and the specification names the schematic.
+     - It stays on the extracted netlist, which holds the schematic's devices and the wiring, and the
+       configuration and the README say so.
+     - README
+   * - H1
+     - serious
+     - With 30% on the bias lines and 30 mV of precharge at three sigma and the old slow mode, the
+       output settled at about 50 us.
+     - The slow mode at 11 us or less (C3).
+     - wakeup_ref_slow_mode; ``make wakeup-mismatch``
+   * - H2
+     - serious
+     - The worst of thirty samples shows only about two sigma.
+     - ``make wakeup-mismatch`` prints, for each corner, the samples that miss a limit and the mean plus
+       three sigma of the longest of each sample's wake-ups against ready at 41.0 us.
+     - tests/test_wakeup_mismatch.py; the record in the design notes
+   * - H3
+     - serious
+     - Mirror units of 10 um2 would slow the cell's start past 1 us.
+     - The cell's mirror units stay 1/2.5 um. The cell starts in 0.38 to 0.49 us.
+     - boost_start
+   * - H4
+     - serious
+     - A cascode on the vref copy has no room at ss_hot_low.
+     - No cascode there. The lower cell current lowered the mirror's overdrive, which brought the copy's
+       source-drain voltage within 59 mV of the diode's at ss_hot_low (97 mV before); a fixed drop in the
+       diode branch could match the two at one supply only, so none was added. With the replica's
+       threshold three sigma high the copy still has 0.468 V across it against 0.193 V of saturation
+       voltage at ss_hot_low (schematic).
+     - boost_start and wakeup_ref at ss_hot_low
+   * - H5
+     - serious
+     - N_READY = 44 would put ready after the cycle bench's on-time.
+     - N_READY stays 40.
+     - cycle

@@ -983,7 +983,8 @@ stretched by the loop gain. A larger I_P would also shorten it, but the capacita
 | Trial (schematic) | tau_slow | vref at tt | Result |
 |---|---|---|---|
 | only the eight legs (MP4, MP6, MP7) and the slow sense leg at 0.5/8 um | 8.0 us at tt, 9.1 us at ss_hot_low | 536.2 mV, 25 mV high | rejected: legs of another length than MP2 copy I_P with a ratio error, which moved vref and I_P (+10%) |
-| every mirror unit on pbias at 0.5/8 um (MP1, MP2, the legs, the sense leg, the pbias replica's eight units and the benches' probes) | 6.6 / 6.3 / 7.0 / 6.6 us at tt / ss_cold / ss_hot_low / ff_cold_high | 511.9 mV | kept |
+| every mirror unit on pbias at 0.5/8 um (MP1, MP2, the legs, the sense leg, the pbias replica's eight units and the benches' probes) | 6.6 / 6.3 / 7.0 / 6.6 us at tt / ss_cold / ss_hot_low / ff_cold_high | 511.9 mV | kept for the legs, the sense leg, the replica and the probes |
+| as above, with MP1 and MP2 each made of four 0.5/8 um units, two in parallel in series with two | 7.7 / 7.4 / 8.2 / 7.4 us on the schematic, 9.2 / 9.0 / 9.6 / 9.2 us extracted (8.2 us at ff_hot) | 511.1 mV | kept |
 
 The units keep W/L = 1/16, so their inversion level, saturation voltage and the mirror ratios stay as they
 were, and L = 8 um keeps the legs' line rejection (line 1.3 mV at tt, schematic). Each unit's threshold
@@ -995,6 +996,17 @@ on the extracted macro (signoff sim, `--samples 8`) all woke within 31.0 us with
 after settling, against 52.5 us and ready 11.6 us early for the same seeds before. The precharge error
 still reached 29.3 mV and the bias lines 22.2%, and the mean plus three sigma of the wake-up over the eight
 was 46.3 us, after ready, so the cell's own mismatch still had to come down.
+
+With single 4 um2 units the mirror pair MP1 and MP2 became the largest term of the main loop's
+mismatch: one sigma of MP2's threshold moved both bias lines 5.9% and the precharge 4.6 mV (Boost cell
+under mismatch), and two of the eight CI samples at ss_hot_low precharged 31.7 and 31.9 mV from their
+settled output. Each side is now four units in a two by two composite, 16 um2 of gate as in the first
+design, which keeps the unit's W/L and its match to the legs. pbias then carries about 76 um2 of gate
+instead of 196 um2, and the slow mode is 8 to 10 us extracted. The composite mirror has less channel-length
+modulation than a single unit, so it lowered I_P by about 1.4% against the boost cell's feed, and both bias
+lines landed 1.3 to 1.5% higher at the release at every corner. The nbias replica's nine M1 units are drawn
+at 7.75 um instead of 8 um to take that back (wakeup_ref extracted, eight samples at each mismatch corner
+in the next section).
 
 The row wakeup_ref_slow_mode holds tau_slow at 11 us at every corner. The settled steps of both designs at
 tt are kept as test cases (tests/cases/slow_mode): the 16 um2 mirror gives 15.45 us and fails the row.
