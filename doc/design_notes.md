@@ -343,10 +343,87 @@ Every wake-up is within 38.2 us of en and before ready at its earliest phase (41
 
 ## Wake-up under mismatch
 
-`make wakeup-mismatch` runs thirty fixed-seed mismatch samples of wakeup_ref (nitro_ref alone) at
+`make wakeup-mismatch` runs thirty fixed-seed mismatch samples of wakeup_ref (nitro_ref alone, extracted) at
 ss_hot_low and at ff_cold_high, each judged against its own settled run, and `scripts/wakeup_mismatch.py`
-prints a line a sample and the worst of each figure. One run on the extracted netlist of the committed macro,
-three simulations at a time, no sample stopped:
+reads the record two ways: every sample must wake within 50 us with ready after the output settled and the
+precharge within 30 mV, and the mean plus three sigma of the longest of each sample's three wake-ups must
+come before ready at 41.0 us.
+
+### Record with the rebuilt cell and the composite mirror
+
+One run of `make wakeup-mismatch MISMATCH_JOBS=3` on the committed circuit (K = 8 cell, 0.5/8 um mirror
+units with MP1 and MP2 as composites), extracted, about 9 minutes a corner, no sample stopped. Wake-up is
+the longest of the three wake-ups (operating point, vss, vdda), margin is ready at 41.0 us less it, and
+precharge is the offset from the sample's own settled output at the release.
+
+| Reading | ss_hot_low | ff_cold_high |
+|---|---|---|
+| Samples within 50 us, ready after settling, precharge within 30 mV | 30 of 30 | 30 of 30 |
+| Longest wake-up | 31.4 us (sample 22) | 32.7 us (sample 22) |
+| Least ready margin | 9.6 us | 8.3 us |
+| Largest precharge error | 20.4 mV | 25.7 mV |
+| Largest bias-line error | 22.2% | 22.6% |
+| Wake-up, mean and sigma | 16.5 and 7.7 us | 21.5 and 7.3 us |
+| Wake-up, mean plus three sigma | 39.7 us, before ready | 43.4 us, after ready (missed) |
+| Precharge error, mean plus three sigma | 25.1 mV | 36.2 mV |
+| Bias-line error, mean plus three sigma | 21.8% | 32.4% |
+
+| Sample | ss_hot_low: wake-up | margin | precharge | bias | ff_cold_high: wake-up | margin | precharge | bias |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 25.4 us | 15.6 us | -4.9 mV | 11.5% | 29.1 us | 11.9 us | +1.3 mV | 9.9% |
+| 2 | 24.6 us | 16.4 us | -10.1 mV | 6.0% | 27.5 us | 13.5 us | -3.6 mV | 2.7% |
+| 3 | 8.4 us | 32.6 us | +7.6 mV | 2.7% | 23.3 us | 17.7 us | +12.1 mV | 1.8% |
+| 4 | 23.1 us | 17.9 us | -9.1 mV | 5.3% | 26.4 us | 14.6 us | -3.0 mV | 1.6% |
+| 5 | 9.4 us | 31.6 us | +7.8 mV | 4.5% | 21.7 us | 19.3 us | +12.1 mV | 8.2% |
+| 6 | 25.5 us | 15.5 us | -5.7 mV | 8.5% | 28.1 us | 12.9 us | +0.6 mV | 5.2% |
+| 7 | 7.0 us | 34.0 us | +3.7 mV | 2.6% | 19.2 us | 21.8 us | +10.8 mV | 11.6% |
+| 8 | 10.9 us | 30.1 us | +14.7 mV | 4.7% | 21.9 us | 19.1 us | +21.1 mV | 11.7% |
+| 9 | 11.5 us | 29.5 us | +12.2 mV | 5.9% | 10.5 us | 30.5 us | +17.2 mV | 14.2% |
+| 10 | 26.1 us | 14.9 us | -11.0 mV | 7.6% | 30.1 us | 10.9 us | -5.5 mV | 3.8% |
+| 11 | 3.8 us | 37.2 us | +1.8 mV | 4.2% | 25.1 us | 15.9 us | +4.8 mV | 3.8% |
+| 12 | 10.9 us | 30.1 us | +10.8 mV | 7.4% | 10.7 us | 30.3 us | +18.3 mV | 17.5% |
+| 13 | 15.1 us | 25.9 us | +19.3 mV | 13.0% | 12.9 us | 28.1 us | +24.0 mV | 19.5% |
+| 14 | 15.9 us | 25.1 us | +20.2 mV | 12.7% | 15.9 us | 25.1 us | +25.7 mV | 22.6% |
+| 15 | 22.0 us | 19.0 us | -6.7 mV | 5.4% | 25.7 us | 15.3 us | -0.5 mV | 1.9% |
+| 16 | 24.2 us | 16.8 us | -5.4 mV | 4.3% | 29.1 us | 11.9 us | -0.5 mV | 9.1% |
+| 17 | 15.2 us | 25.8 us | +12.0 mV | 14.0% | 12.5 us | 28.5 us | +15.9 mV | 22.4% |
+| 18 | 28.1 us | 12.9 us | -8.1 mV | 14.6% | 32.1 us | 8.9 us | -5.0 mV | 14.4% |
+| 19 | 7.9 us | 33.1 us | +6.4 mV | 7.2% | 18.9 us | 22.1 us | +14.0 mV | 17.7% |
+| 20 | 12.2 us | 28.8 us | +17.0 mV | 4.3% | 19.8 us | 21.2 us | +20.3 mV | 11.2% |
+| 21 | 28.0 us | 13.0 us | -14.9 mV | 15.1% | 30.5 us | 10.5 us | -9.9 mV | 14.3% |
+| 22 | 31.4 us | 9.6 us | -20.4 mV | 22.2% | 32.7 us | 8.3 us | -12.6 mV | 22.5% |
+| 23 | 11.7 us | 29.3 us | +13.3 mV | 6.7% | 11.5 us | 29.5 us | +21.3 mV | 16.2% |
+| 24 | 10.7 us | 30.3 us | +9.6 mV | 4.9% | 20.8 us | 20.2 us | +16.5 mV | 12.2% |
+| 25 | 23.6 us | 17.4 us | -10.0 mV | 4.7% | 27.1 us | 13.9 us | -4.3 mV | 1.5% |
+| 26 | 11.0 us | 30.0 us | +13.5 mV | 2.5% | 11.6 us | 29.4 us | +23.6 mV | 12.0% |
+| 27 | 13.3 us | 27.7 us | +15.4 mV | 11.7% | 12.5 us | 28.5 us | +23.0 mV | 21.9% |
+| 28 | 10.9 us | 30.1 us | +9.9 mV | 8.3% | 9.5 us | 31.5 us | +15.7 mV | 16.1% |
+| 29 | 18.3 us | 22.7 us | +7.1 mV | 2.6% | 24.3 us | 16.7 us | +14.6 mV | 2.4% |
+| 30 | 8.8 us | 32.2 us | +6.7 mV | 4.4% | 23.2 us | 17.8 us | +14.0 mV | 3.4% |
+
+Every sample meets its limits, so the eight CI samples of each corner (the first eight seeds) do too. The
+mean plus three sigma at ff_cold_high comes 2.4 us after ready. The spread is not the decay of a few large
+errors: on the extracted macro every wake-up carries the step that the release of boost couples into the
+bias lines and vref (Open points), so the nominal wake-up is 20.8 us at ss_hot_low and 25.5 us at
+ff_cold_high against 4 to 7 us on the schematic, and a sample whose errors add to that step takes 23 to
+33 us. The attempts so far:
+
+| Attempt | Samples | ff_cold_high: longest, mean plus three sigma | ss_hot_low: longest, mean plus three sigma |
+|---|---|---|---|
+| first cell (K = 2), 1/16 um mirror | 30 | 54.9 us, not computed | 48.5 us, not computed |
+| 0.5/8 um mirror units (slow mode 7 us) | 8 | 31.0 us, 46.3 us | not run |
+| K = 8 cell, single 0.5/8 um MP1 and MP2 | 8 | 31.4 us, 33.7 us | 29.4 us, 34.2 us (two samples past 30 mV of precharge) |
+| K = 8 cell, composite MP1 and MP2 (committed) | 30 | 32.7 us, 43.4 us | 31.4 us, 39.7 us |
+
+The eight-sample figures rest on a sigma from eight values and different seeds' devices (the composite adds
+devices, so the same seed draws other values), so they are not comparable with the thirty. The levers left
+are the shielding of the quiet nets in the redraw, which removes the release step itself, and N_READY = 44,
+which the plan holds in reserve. The miss stands in `signoff/pending`.
+
+### Record with the first cell
+
+One run on the extracted netlist of the first boost cell (K = 2) with the 1/16 um mirror units, three
+simulations at a time, no sample stopped. The script then printed only the worst of each figure:
 
 | Figure | ss_hot_low, 30 samples | ff_cold_high, 30 samples |
 |---|---|---|
