@@ -341,6 +341,42 @@ mode the time constant of the tail of a 1 nA step.
 Every wake-up is within 38.2 us of en and before ready at its earliest phase (41.0 us). The misses are in
 `signoff/pending`.
 
+## Crossings with the rebuilt cell
+
+`make crossings CROSSING_JOBS=4` on the K = 8 cell with the composite mirror (extracted, wakeup_ref, the
+twenty crossings of every process with both supply ends and both temperature ends, and tt as the feed's
+reference), 21 runs, none without figures:
+
+| Case | Feed against tt | Precharge | pbias | nbias | Wake-up | Ready margin | Slow mode | Missed rows |
+|---|---|---|---|---|---|---|---|---|
+| tt | +0.0% | +0.6 mV | +0.21% | +0.45% | 24.2 us | +16.7 us | 9.18 us | none |
+| tt_low_cold | -3.8% | +2.6 mV | +0.41% | +0.73% | 19.9 us | +21.0 us | 9.00 us | none |
+| tt_low_hot | +4.5% | -2.0 mV | +2.35% | +1.69% | 25.7 us | +15.2 us | 9.42 us | none |
+| tt_high_cold | -2.7% | +5.2 mV | +1.00% | +0.62% | 24.4 us | +16.5 us | 8.92 us | none |
+| tt_high_hot | +5.1% | +0.7 mV | +0.71% | +0.55% | 27.1 us | +13.8 us | 9.37 us | none |
+| ss_low_cold | -5.1% | +3.9 mV | +1.04% | +2.27% | 7.0 us | +34.0 us | 9.05 us | none |
+| ss_low_hot | +1.9% | -1.2 mV | +2.00% | +2.54% | 20.8 us | +20.1 us | 9.63 us | none |
+| ss_high_cold | -4.2% | +8.2 mV | +0.50% | +1.18% | 20.6 us | +19.6 us | 8.88 us | wakeup_ref_spread |
+| ss_high_hot | +2.5% | +2.0 mV | +0.62% | +1.25% | 25.0 us | +15.9 us | 9.59 us | none |
+| ff_low_cold | -3.8% | +2.1 mV | +1.18% | +1.39% | 24.3 us | +16.5 us | 9.29 us | none |
+| ff_low_hot | +11.1% | +4.7 mV | +2.61% | +1.17% | 25.9 us | +15.1 us | 8.36 us | none |
+| ff_high_cold | -2.6% | +4.3 mV | +2.46% | +2.57% | 25.5 us | +15.4 us | 9.15 us | none |
+| ff_high_hot | +11.8% | +7.0 mV | +0.65% | +0.36% | 21.7 us | +19.2 us | 8.21 us | none |
+| sf_low_cold | -4.0% | +5.1 mV | +0.06% | +0.79% | 19.5 us | +21.3 us | 9.06 us | none |
+| sf_low_hot | +3.2% | -0.9 mV | +1.24% | +1.32% | 24.9 us | +16.1 us | 9.54 us | none |
+| sf_high_cold | -2.7% | +7.9 mV | +1.72% | +0.65% | 23.7 us | +17.3 us | 8.97 us | none |
+| sf_high_hot | +4.2% | +1.9 mV | +0.29% | +0.12% | 26.1 us | +14.9 us | 9.41 us | none |
+| fs_low_cold | -4.2% | +1.3 mV | +0.47% | +0.46% | 19.5 us | +21.3 us | 9.07 us | none |
+| fs_low_hot | +6.5% | -0.2 mV | +3.33% | +1.91% | 25.6 us | +15.3 us | 9.06 us | none |
+| fs_high_cold | -3.4% | +3.7 mV | +0.81% | +0.83% | 25.0 us | +15.9 us | 8.97 us | none |
+| fs_high_hot | +6.8% | +2.3 mV | +1.53% | +0.86% | 27.4 us | +13.5 us | 8.89 us | none |
+
+The bias lines are now within 3.4% at every crossing (4.4 to 6.9% at five crossings before) and the
+precharge within 8.3 mV (10.02 mV at fs, 1.08 V, 70 C before), so the cascoded feed and the flatter cell
+closed both crossing rows. The slow mode is 8.2 to 9.6 us everywhere. The spread between the wake-ups from
+the rails and from the operating point misses at one crossing, ss at 1.32 V and 0 C (0.78 us, from vdda),
+where four cold crossings missed by 0.66 to 0.86 us before; it stays in `signoff/pending`.
+
 ## Wake-up under mismatch
 
 `make wakeup-mismatch` runs thirty fixed-seed mismatch samples of wakeup_ref (nitro_ref alone, extracted) at
