@@ -70,7 +70,7 @@ def test_missing_corner_file_fails(tmp_path):
 
 # The bench against the committed design and against wrong ones
 
-def bench(tmp_path, patch=None, seed=True, events=40):
+def bench(tmp_path, patch=None, seed=True, events=40, corner="tt"):
     shutil.copytree(os.path.join(ROOT, "rtl"), tmp_path / "rtl")
     if patch:
         with open(patch) as handle:
@@ -78,7 +78,7 @@ def bench(tmp_path, patch=None, seed=True, events=40):
     vvp = tmp_path / "seq_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), os.path.join(ROOT, "model", "nitro_ref_model.sv"),
                     str(tmp_path / "rtl" / "nitro_seq.sv"), os.path.join(ROOT, "tb", "seq_tb.sv")], check=True)
-    arguments = ["vvp", "-n", str(vvp), "+nitro_params=" + os.path.join(ROOT, "model", "params", "tt.txt"),
+    arguments = ["vvp", "-n", str(vvp), "+nitro_params=" + os.path.join(ROOT, "model", "params", f"{corner}.txt"),
                  f"+events={events}"]
     if seed:
         arguments.append("+seed=5113")
@@ -94,16 +94,18 @@ def test_committed_design_passes(tmp_path):
     assert re.search(r"^starts within 3 ns of a rising edge: [1-9]", result.stdout, re.M)
 
 
-@pytest.mark.parametrize("patch, message", [
-    ("tests/faults/n_ready_12.patch", "ready rose 13387 ns after the start"),
-    ("tests/faults/ready_from_boost_count.patch", "ready rose with vref at"),
-    ("tests/cases/seq_tb/n_ready_41.patch", "ready rose 42592 ns after the start"),
-    ("tests/cases/seq_tb/n_boost_5.patch", "boost fell 6387 ns after the start"),
-    ("tests/cases/seq_tb/one_flop_sync.patch", "boost fell 6387 ns after the start"),
-    ("tests/cases/seq_tb/clear_by_reset_only.patch", "boost 0 ready 0 after 0 edges"),
+# At tt the precharge lands inside the band, so ready at the release meets the vref check there; at
+# ss_cold it lands 4.4 mV above the settled output, outside the band.
+@pytest.mark.parametrize("patch, corner, message", [
+    ("tests/faults/n_ready_12.patch", "tt", "ready rose 13387 ns after the start"),
+    ("tests/faults/ready_from_boost_count.patch", "ss_cold", "ready rose with vref at"),
+    ("tests/cases/seq_tb/n_ready_41.patch", "tt", "ready rose 42592 ns after the start"),
+    ("tests/cases/seq_tb/n_boost_5.patch", "tt", "boost fell 6387 ns after the start"),
+    ("tests/cases/seq_tb/one_flop_sync.patch", "tt", "boost fell 6387 ns after the start"),
+    ("tests/cases/seq_tb/clear_by_reset_only.patch", "tt", "boost 0 ready 0 after 0 edges"),
 ])
-def test_wrong_design_fails(tmp_path, patch, message):
-    result = bench(tmp_path, os.path.join(ROOT, patch))
+def test_wrong_design_fails(tmp_path, patch, corner, message):
+    result = bench(tmp_path, os.path.join(ROOT, patch), corner=corner)
     assert result.returncode == 0
     assert figures(result.stdout)["failures"] > 0
     assert message in result.stdout
