@@ -39,13 +39,16 @@ cancel the falling V_GS of M4. When en rises, the sequencer raises boost, a repl
 at the current density of I_P precharge the bias lines, and a fast injector kicks the loop, which the
 power-down clamps hold at zero current while en is low. The replicas are fed by a small copy of the bias loop
 in `spice/nitro_boost.spice`, whose MOS resistor is gated by its own diode stacks at the VREF level, so the
-feed follows I_P and the precharge follows VREF over process, supply and temperature. Boost falls 7.0 to
+feed follows I_P and the precharge follows VREF over process, supply and temperature. Its pair has K = 8, so
+that a millivolt of offset moves its current a third as much as in the main loop's K = 2 pair. Every error
+left at the release decays with the loop's slow mode, which the gate capacitance on pbias sets, so the PMOS
+mirror units there are small (0.5/8 um) and MP1 and MP2 are each four of them. Boost falls 7.0 to
 8.0 us after en and ready rises 41.0 to 42.0 us after en, depending on where en falls against the clock. A
 slow injector, held off during boost, starts the loop on a supply ramp with en high. While en is low every
 node of the macro is held at a rail.
 
 nitro_ref is drawn by `layout/nitro_ref.tcl`, a Magic script that places the kit's generated devices in
-seventeen rows over their tie strips and wires them with straight tracks (picture below, from
+eighteen rows over their tie strips and wires them with straight tracks (picture below, from
 `make picture`). The boost block has rows of its own at the top, away from the pairs. The pairs are common-centroid, the 24 MR and M4 units interleave over two rows, and the
 mirror and tail rows have dummies at their ends.
 

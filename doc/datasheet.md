@@ -131,9 +131,21 @@ extracted macro in the model bench. The plot shows vref at each corner and boost
 | Energy from vdda, en to ready | 64.5 pJ | 48.9 pJ | 99.2 pJ | 55.3 pJ | 86.2 pJ | extracted, model bench (`make model-params`) |
 | The same, model | 60.7 pJ | 46.7 pJ | 88.0 pJ | 53.1 pJ | 75.7 pJ | model (`make model-params`) |
 
-Under mismatch (eight fixed-seed samples at ss_hot_low and at ff_cold_high) the precharge lands 0.6 to
-30.8 mV from each sample's own settled output and the wake-up takes 5.2 to 52.5 us, so ready comes before
-the output has settled in some samples; thirty samples at each corner are recorded in the design notes.
+Under mismatch the wake-up of nitro_ref alone was recorded over thirty fixed-seed samples at each of the
+two corners where it is worst (`make wakeup-mismatch`, extracted, each sample against its own settled
+output, ready at 41.0 us):
+
+| Figure | ss_hot_low | ff_cold_high |
+|---|---|---|
+| Samples within 50 us, with ready after settling and the precharge within 30 mV | 30 of 30 | 30 of 30 |
+| Longest wake-up | 31.4 us | 32.7 us |
+| Least margin to ready | 9.6 us | 8.3 us |
+| Largest precharge error | 20.4 mV | 25.7 mV |
+| Wake-up, mean plus three sigma | 39.7 us | 43.4 us (after ready; open in `signoff/pending`) |
+
+Every sample meets its limits, but at ff_cold_high the mean plus three sigma of the wake-up lies 2.4 us
+after ready. Taken as a normal spread (mean 21.5 us, sigma 7.3 us), about four parts in a thousand there
+would see ready before the output has settled to 0.5%, too few for thirty samples to show.
 
 On a 10 us supply ramp with en held high and no boost, the slow injector starts the loop (extracted, startup
 bench, error under 7e-4% after 500 us at every corner).
@@ -153,10 +165,10 @@ bench, error under 7e-4% after 500 us at every corner).
 
 - The supply range is 1.08 to 1.32 V and the temperature range 0 to 70 C. Over the 20 crossings of process,
   supply ends and temperature ends (extracted, `make crossings`, design notes) every wake-up ends within
-  38.2 us of en, before ready; the bias lines are up to 6.9% off at the release at some hot crossings and
-  the precharge up to 10.0 mV off.
-- Under mismatch the wake-up can pass ready at the corners that pair hot with low supply and cold with high
-  supply (above); these rows stand in `signoff/pending`.
+  27.4 us of en, before ready; the bias lines are within 3.4% at the release and the precharge within
+  8.3 mV.
+- Under mismatch the wake-up's mean plus three sigma passes ready at ff_cold_high (above), which stands in
+  `signoff/pending`.
 - The output is unbuffered. A load above 2 pF slows the wake-up, and any DC load shifts vref.
 
 ## Plots

@@ -341,6 +341,26 @@ mode the time constant of the tail of a 1 nA step.
 Every wake-up is within 38.2 us of en and before ready at its earliest phase (41.0 us). The misses are in
 `signoff/pending`.
 
+## Where the built circuit departs from the plan
+
+The plan's section Tracking under mismatch sets the budgets of this step. The built circuit departs from it
+in five places:
+
+- The plan kept the main loop (M1, M2, MP1, MP2, MR1) as it was. The slow mode was shortened by the
+  capacitance on pbias instead (Slow mode), so every mirror unit there became 0.5/8 um, and MP1 and MP2
+  became composites of four such units to keep their 16 um2. The nbias replica's units are 7.75 um long
+  to take back the 1.4% that the composite mirror moved I_P against the feed.
+- The cell's mirror diode still gives 4.8% of bias-line error a sigma against the plan's 2.3%, because its
+  offset moves the gate-stack copies and the pair's ratio as well as the copies. The mirror units stay
+  2.5 um2 as the plan asks, and the cell starts in 0.38 to 0.49 us.
+- No drop was added in the diode branch for the vref copy. The lower cell current (41 I_P instead of 55)
+  brought its source-drain voltage within 59 mV of the diode's at ss_hot_low, and a fixed drop can match
+  the two at one supply only.
+- The cascode on the nbias chain removed little of the supply slope, which was mostly the cell's own
+  current (Boost cell under mismatch, Supply); the flatter K = 8 cell removed the rest.
+- The mean plus three sigma of the wake-up over thirty samples at ff_cold_high is 43.4 us, after ready at
+  41.0 us, although every sample is inside its limits (Wake-up under mismatch). N_READY stays 40.
+
 ## Crossings with the rebuilt cell
 
 `make crossings CROSSING_JOBS=4` on the K = 8 cell with the composite mirror (extracted, wakeup_ref, the
