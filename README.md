@@ -64,11 +64,10 @@ nitro_seq, the ready flag. `doc/datasheet.md` holds the macro's figures, pins an
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-25 (8 cores),
-both configurations side by side, on the circuit and layout as committed, which ended with exit code 0.
-`signoff/nitro_ref.toml` gave SIGNOFF PASS and `signoff/nitro.toml` SIGNOFF OPEN: every locked row is met
-at the five corners, 49 of 53 row items in all, the four that missed are rows of our own open in
-`signoff/pending`, and all seven planted faults were caught. The transistor figures are those of the earlier
-clean-clone runs of the same circuit; the model, the sequencer's benches and their rows are new in this run.
+both configurations side by side, on the circuit and layout as committed, which ended with exit code 0 after
+1717 s. `signoff/nitro_ref.toml` gave SIGNOFF PASS and `signoff/nitro.toml` SIGNOFF OPEN: every locked row
+is met at the five corners, 53 of 54 row items in all, the one that missed is a row of our own open in
+`signoff/pending` (model_settling at ss_cold), and all eight planted faults were caught.
 "Extracted" means nitro_ref simulated from the netlist that signoff extracted from the built layout, with the
 transistor-level sequencer in the loop where the bench has one (signoff marks those rows "met on the
 schematic", because the sequencer has no layout). "Model" is the real-number model on parameters from the
@@ -78,24 +77,24 @@ with worst-case passives at the ss corners and best-case at the ff ones.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | ff_cold_high | From |
 |---|---|---|---|---|---|---|---|
-| wakeup: en to within 0.5% for good | at most 50 us | 24.6 us | 7.3 us | 33.7 us | 8.3 us | 30.4 us | extracted, wakeup bench |
-| ready_margin: ready after settling | at least 0 us | 16.4 us | 33.8 us | 7.3 us | 32.7 us | 10.6 us | extracted, wakeup bench |
+| wakeup: en to within 0.5% for good | at most 50 us | 24.5 us | 7.0 us | 21.8 us | 21.1 us | 25.8 us | extracted, wakeup bench |
+| ready_margin: ready after settling | at least 0 us | 16.6 us | 34.0 us | 19.2 us | 19.9 us | 15.2 us | extracted, wakeup bench |
 | ready_time | at most 50 us | 41.0 us | 41.0 us | 41.0 us | 41.0 us | 41.0 us | extracted, wakeup bench |
-| function: error at ready | at most 0.5% | 0.202% | 0.135% | 0.315% | 0.111% | 0.280% | extracted, wakeup bench |
-| function_typical: error at ready over four enable cycles | at most 0.5% | 0.202% | | | | | extracted, cycle bench |
-| tc, box method 0 to 70 C | at most 200 ppm/C | 50.7 ppm/C | 32.3 ppm/C | 59.8 ppm/C | 32.3 ppm/C | 59.8 ppm/C | extracted, tc bench |
-| tc_mismatch: worst of 30 fixed-seed samples | at most 400 ppm/C | 75.2 ppm/C | | | | | extracted, tc bench |
-| output under mismatch, 30 samples at tt | (no row) | sigma 5.0 mV, 500.6 to 519.9 mV | | | | | extracted, tc bench |
-| line, 1.08 to 1.32 V at 27 C | at most 8 mV | 1.13 mV | 1.29 mV | 1.08 mV | 1.29 mV | 1.08 mV | extracted, line bench |
-| psrr | at least 34 dB | 46.4 dB | | | | | extracted, psrr bench |
-| iq_on, analog supply, settled | at most 400 nA | 210.3 nA | | | | | extracted, iq bench |
-| iq_off, power-down | at most 20 nA | 0.74 nA | 0.14 nA | 6.66 nA | 0.47 nA | 1.83 nA | extracted, iq bench |
-| startup: error after a 10 us supply ramp with en high | at most 0.5% | 2.0e-4% | 6.7e-4% | 1.6e-4% | 2.7e-6% | 7.2e-5% | extracted, startup bench |
+| function: error at ready | at most 0.5% | 0.097% | 0.037% | 0.057% | 0.077% | 0.108% | extracted, wakeup bench |
+| function_typical: error at ready over four enable cycles | at most 0.5% | 0.097% | | | | | extracted, cycle bench |
+| tc, box method 0 to 70 C | at most 200 ppm/C | 65.0 ppm/C | 29.5 ppm/C | 76.5 ppm/C | 29.5 ppm/C | 76.5 ppm/C | extracted, tc bench |
+| tc_mismatch: worst of 30 fixed-seed samples | at most 400 ppm/C | 92.1 ppm/C | | | | | extracted, tc bench |
+| output under mismatch, 30 samples at tt | (no row) | sigma 6.6 mV, 491.9 to 522.1 mV | | | | | extracted, tc bench |
+| line, 1.08 to 1.32 V at 27 C | at most 8 mV | 1.36 mV | 1.55 mV | 1.26 mV | 1.55 mV | 1.26 mV | extracted, line bench |
+| psrr | at least 34 dB | 44.8 dB | | | | | extracted, psrr bench |
+| iq_on, analog supply, settled | at most 400 nA | 210.7 nA | | | | | extracted, iq bench |
+| iq_off, power-down | at most 20 nA | 0.78 nA | 0.15 nA | 7.00 nA | 0.50 nA | 1.96 nA | extracted, iq bench |
+| startup: error after a 10 us supply ramp with en high | at most 0.5% | 4.0e-5% | 1.6e-5% | 2.7e-5% | 1.4e-5% | 1.3e-5% | extracted, startup bench |
 | lu_b, wide-metal spacing rules | at most 20 um, no violation | 16.78 um, 0 | | | | | rules bench on the built GDS |
-| VREF settled | (no row) | 511.0 mV | 593.7 mV | 423.5 mV | 594.2 mV | 424.1 mV | extracted, wakeup bench |
-| precharge error at the end of boost | (no row) | 5.2 mV | 1.7 mV | 4.2 mV | 3.8 mV | 3.7 mV | extracted, wakeup bench |
-| model_wakeup: the model's wake-up | at most 50 us | 27.1 us | | | | | model, model bench |
-| model_agreement: model against transistors | at most 20% at tt | 10.5% | | | | | model and extracted, model bench |
+| VREF settled | (no row) | 511.1 mV | 593.9 mV | 423.4 mV | 593.3 mV | 424.9 mV | extracted, wakeup bench |
+| precharge error at the end of boost | (no row) | 0.7 mV | 3.0 mV | 5.5 mV | 2.3 mV | 2.8 mV | extracted, wakeup bench |
+| model_wakeup: the model's wake-up | at most 50 us | 24.2 us | | | | | model, model bench |
+| model_agreement: model against transistors | at most 20% at tt | 2.3% | | | | | model and extracted, model bench |
 | sequencer_bench, sequencer_checks: fifteen runs, five corners' model parameters | 0 failures, at least 1 check | 0 of 2561301 | | | | | logic, seq_tb |
 | sequencer_reset: RTL, mapped and routed netlists | 0 | 0 | | | | | logic, seq_reset |
 | sequencer_route, _setup, _hold | 0, at least 0 ns, at least 0 ns | 0, 598.75 ns, 0.128 ns | | | | | logic, seq_flow |
@@ -107,60 +106,65 @@ Rows of our own in the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | ff_cold_high | From |
 |---|---|---|---|---|---|---|---|
-| wakeup_ref: nitro_ref alone, en to within 0.5% | at most 50 us | 24.0 us | 7.9 us | 33.5 us | 8.3 us | 29.8 us | extracted, wakeup_ref |
-| wakeup_ref_ready_margin: 41.0 us less the longest of three starts | at least 0 us | 16.4 us | 33.1 us | 7.3 us | 32.7 us | 10.6 us | extracted, wakeup_ref |
-| wakeup_ref_precharge | at most 10 mV | 4.2 mV | 1.1 mV | 3.0 mV | 2.9 mV | 2.5 mV | extracted, wakeup_ref |
-| wakeup_ref_bias: worse bias line at the release | at most 4% | 0.9% | 3.8% | 1.9% | 1.8% | 1.6% | extracted, wakeup_ref |
-| wakeup_ref_spread: starts from either rail against the operating point | at most 0.5 us | 0.61 us (open) | 0.75 us (open) | 0.17 us | 0.16 us | 0.55 us (open) | extracted, wakeup_ref |
-| feed current of the boost cell (printed) | | 748 nA | 701 nA | 822 nA | 801 nA | 701 nA | extracted, wakeup_ref |
-| slow-mode time constant (printed) | | 16.8 us | 16.3 us | 15.2 us | 17.4 us | 17.1 us | extracted, wakeup_ref |
-| boost_start: boost cell within 5% of its current after pre | at most 1 us | 0.60 us | 0.97 us | 0.05 us | 0.99 us | 0.47 us | schematic, boost_start |
-| iq_on_split: logic supply at 1.08 V | at most 400 nA | | | 284.9 nA | | | extracted, iq bench |
-| tc_settled, line_settled: largest drift of a point over its last 50 us | at most 0.05% | 0.0010%, 0.0008% | 0.0010%, 0.0010% | 0.0009%, 0.0007% | | | extracted, tc and line benches |
-| model_agreement_corners: model wake-up against nitro_ref alone | at most 20% | 10.5% | 0.9% | 1.5% | 1.3% | 4.1% | model and extracted, model bench |
-| model_settling: release of boost to within 0.5% | at most 20% | 14.8% | 0% | 1.8% | 6.4% | 5.2% | model and extracted, model bench |
-| model_settled_output: worst of five temperatures and the corner's own | at most 0.1% | 0.040% | 0.019% | 0.013% | 0.019% | 0.013% | model and extracted, model bench |
-| model_power_down: against nitro_ref 80 to 100 us after en fell | at most 20% | 8.7% | 12.0% | 0.7% | 8.0% | 8.0% | model and extracted, model bench |
-| model_params_current: committed parameters against this run's | at most 2% | 3e-7% | 4e-7% | 4e-7% | 4e-7% | 4e-7% | model bench |
+| wakeup_ref: nitro_ref alone, en to within 0.5% | at most 50 us | 24.2 us | 7.0 us | 21.7 us | 20.8 us | 25.5 us | extracted, wakeup_ref |
+| wakeup_ref_ready_margin: 41.0 us less the longest of three starts | at least 0 us | 16.7 us | 34.0 us | 19.2 us | 20.1 us | 15.4 us | extracted, wakeup_ref |
+| wakeup_ref_precharge | at most 10 mV | 0.65 mV | 4.3 mV | 7.0 mV | 1.2 mV | 4.3 mV | extracted, wakeup_ref |
+| wakeup_ref_bias: worse bias line at the release | at most 4% | 0.45% | 2.3% | 0.65% | 2.5% | 2.6% | extracted, wakeup_ref |
+| wakeup_ref_spread: starts from either rail against the operating point | at most 0.5 us | 0.11 us | 0.0002 us | 0.08 us | 0.11 us | 0.16 us | extracted, wakeup_ref |
+| wakeup_ref_slow_mode: the bias loop's slow time constant | at most 11 us | 9.18 us | 9.05 us | 8.21 us | 9.63 us | 9.15 us | extracted, wakeup_ref |
+| feed current of the boost cell (printed) | | 561 nA | 533 nA | 627 nA | 572 nA | 547 nA | extracted, wakeup_ref |
+| boost_start: boost cell within 5% of its current after pre | at most 1 us | 0.45 us | 0.38 us | 0.48 us | 0.48 us | 0.49 us | schematic, boost_start |
+| iq_on_split: logic supply at 1.08 V | at most 400 nA | | | 287.3 nA | | | extracted, iq bench |
+| tc_settled, line_settled: largest drift of a point over its last 50 us | at most 0.05% | 0.0006%, 0.0002% | 0.0007%, 0.0005% | 0.0005%, 0.0002% | | | extracted, tc and line benches |
+| model_agreement_corners: model wake-up against nitro_ref alone | at most 20% | 2.3% | 0.5% | 0.3% | 1.7% | 4.8% | model and extracted, model bench |
+| model_settling: release of boost to within 0.5% | at most 20% | 3.7% | 100% (open) | 0.2% | 2.3% | 7.1% | model and extracted, model bench |
+| model_settled_output: worst of five temperatures and the corner's own | at most 0.1% | 0.041% | 0.031% | 0.012% | 0.031% | 0.012% | model and extracted, model bench |
+| model_power_down: against nitro_ref 80 to 100 us after en fell | at most 20% | 10.5% | 9.7% | 1.0% | 11.8% | 8.2% | model and extracted, model bench |
+| model_params_current: committed parameters against this run's | at most 2% | 3e-7% | 2e-7% | 4e-7% | 2e-7% | 4e-7% | model bench |
 | sequencer_ready: ready at the 42nd edge, three netlists | 0 failures | 0 | | | | | logic, seq_reset |
 | sequencer_equivalence, _decided: routed against mapped netlist | 0, decided | 0, 1 | | | | | logic, seq_equiv |
 | sequencer_antenna_nets, _pins, _slew, _capacitance, _fanout, _setup_violations, _hold_violations | 0 each | 0 each | | | | | logic, seq_flow |
 
-The boost_start figures above are from the bench as it was in that run, when its starts from either rail
-still ramped the supply with every node and so began in the same state. Its runs from the rails now start
-with the supply up. Run alone at each corner since (`signoff sim ... boost_start`, schematic), it reads
-0.62 us at tt, 0.98 us at ss_cold, 0.05 us at ff_hot and 0.47 us at ff_cold_high, and misses at ss_hot_low
-with 1.0005 us (`doc/design_notes.md`, Boost feed). The spread stayed under 2e-5% at all five.
+At ss_cold the model's settling after the release reads 0 us against the transistors' 0.067 us, because the
+precharge there lands just outside the 0.5% band and the model's release step is instantaneous; the row
+stays open in `signoff/pending`.
 
 Eight fixed-seed mismatch samples of wakeup_ref at each of ss_hot_low and ff_cold_high, each judged against
-its own settled run: the precharge was 0.6 to 30.8 mV from it (at most 30 mV), the wake-up 5.2 to 52.5 us
-(at most 50 us), and ready at 41.0 us came before the output settled in four of the sixteen samples (open
-in `signoff/pending`; `doc/design_notes.md`, Wake-up under mismatch). The layout, in the same run: DRC without
-a violation, LVS matched, an area of 55936 um2 from LVS. Planted faults caught: M6 drawn long (tc), one of the
-two replica feed units left open (wakeup_ref_precharge; 62 to 81 mV low when run once), the boost cell's
-resistor gated from pre (wakeup_ref_precharge), both start-up injectors disconnected (startup; 83 to 95%
-at tt, ss_cold and ss_hot_low when run once), ready's compare taken from the boost count and N_READY = 12
-(sequencer_bench), and the substrate ties of one NMOS group dropped (lu_b). The fault aimed at the model, the
-precharge switch wired to nrep, came after this run and was not part of it. Run once on its own (extracted,
-model bench, tt), it failed model_wakeup, as the model did not settle within its 148.8 us window.
+its own settled run, in the same run: every sample met wakeup_ref_precharge_mismatch,
+wakeup_ref_mismatch and wakeup_ref_ready_margin_mismatch, with the precharge at most 14.8 and 21.1 mV from
+it (at most 30 mV), the wake-up at most 25.4 and 29.0 us, and ready at least 15.5 and 11.9 us after
+settling. Thirty samples at each corner (`make wakeup-mismatch`, outside CI, extracted, same circuit):
 
-Wall times of that run: 1750 s (29.2 min) in all. Set-up, the builds (the sequencer's ORFS flow among them)
-and the unit tests took 84 s side by side; `signoff/nitro_ref.toml` took 114 s beside the other run;
-`signoff/nitro.toml` took 1666 s, of which the benches took 1436 s and the seven faults 230 s after them. By
+| Reading | ss_hot_low | ff_cold_high |
+|---|---|---|
+| Samples within 50 us, with ready after settling and the precharge within 30 mV | 30 of 30 | 30 of 30 |
+| Longest wake-up, least margin to ready | 31.4 us, 9.6 us | 32.7 us, 8.3 us |
+| Largest precharge error, largest bias-line error | 20.4 mV, 22.2% | 25.7 mV, 22.6% |
+| Wake-up, mean plus three sigma against ready at 41.0 us | 39.7 us, before | 43.4 us, after (open in `signoff/pending`) |
+
+The layout, in the same run: DRC without a violation, LVS matched, an area of 76132 um2 from LVS. Planted
+faults caught: M6 drawn long (tc), one of the three replica feed units left open (wakeup_ref_precharge),
+the boost cell's resistor gated from pre (wakeup_ref_precharge), the precharge switch wired to nrep
+(model_wakeup, on the model's own figure: run once alone, the model did not settle within its 148.8 us
+window), both start-up injectors disconnected (startup), ready's compare taken from the boost count and
+N_READY = 12 (sequencer_bench), and the substrate ties of one NMOS group dropped (lu_b).
+
+Wall times of that run: 1717 s (28.6 min) in all. `signoff/nitro_ref.toml` took 112 s beside the other run;
+`signoff/nitro.toml` took 1657 s, of which the benches took 1379 s and the eight faults 277 s after them. By
 bench (one simulation a core, longest single run and the sum of all runs, from the run folders' file times):
 
 | Bench | Runs | Longest run | Sum of runs |
 |---|---|---|---|
-| cycle | 1 | 1434 s | 1434 s |
-| wakeup | 5 | 985 s | 4489 s |
-| tc | 35 (5 corners, 30 samples) | 93 s | 1524 s |
-| wakeup_ref | 21 (5 corners, 16 samples) | 55 s | 852 s |
-| model | 5 | 133 s | 625 s |
-| startup | 5 | 74 s | 311 s |
-| boost_start | 5 | 58 s | 268 s |
-| line | 5 | 32 s | 138 s |
-| seq_tb | 1 (fifteen Icarus runs, two at a time) | 76 s | 76 s |
-| iq | 6 | 16 s | 69 s |
+| cycle | 1 | 1377 s | 1377 s |
+| wakeup | 5 | 997 s | 4384 s |
+| tc | 35 (5 corners, 30 samples) | 87 s | 1655 s |
+| wakeup_ref | 21 (5 corners, 16 samples) | 53 s | 968 s |
+| model | 5 | 133 s | 636 s |
+| boost_start | 5 | 72 s | 355 s |
+| startup | 5 | 61 s | 290 s |
+| line | 5 | 33 s | 148 s |
+| iq | 6 | 14 s | 73 s |
+| seq_tb | 1 (fifteen Icarus runs, two at a time) | 56 s | 56 s |
 | psrr, seq_reset, seq_flow, seq_equiv, rules | 1 each | 3 s or less | |
 
 The cycle bench alone sets the time: its transistor-level counter costs about 150 time points a clock
@@ -186,9 +190,10 @@ make wakeup
 make test
 ```
 
-In the last recorded clean-clone run `make wakeup` took 806 s. It prints the elapsed time every minute, with
-the simulated time that the deck writes every 10 us, until the figures come. `make test`
-takes about 27 to 29 minutes on 8 cores, since the clean-clone runs of `.ci/run` took 1634 to 1750 s.
+`make wakeup` takes about 15 minutes (874 s on this machine with the builds already done, 806 s on a clean
+clone of the circuit before). It prints the elapsed time every minute, with the simulated time that the deck
+writes every 10 us, until the figures come. `make test` takes about 29 minutes on 8 cores (1717 s in the
+clean-clone run of `.ci/run` above).
 `make wakeup-mismatch` prints the samples done at each corner every minute in the same way.
 
 CI runs `.ci/run`, which installs the Debian packages and calls `make test`. That builds the sequencer's netlists (Yosys, and ORFS with `make

@@ -5,7 +5,7 @@ ADC conversion, settles within 50 us with 2 pF on its output, and draws about 21
 1 nA while off at typical. The output sits near the NMOS threshold voltage extrapolated to 0 K, so it
 follows the process corner. It is not trimmed, and every figure below is untrimmed.
 
-The macro has two parts. nitro_ref is the analog reference, drawn in Magic (193.9 um by 288.4 um). nitro_seq
+The macro has two parts. nitro_ref is the analog reference, drawn in Magic (216.7 um by 351.3 um). nitro_seq
 is the wake-up sequencer in sg13g2_stdcell. It raises boost with en and counts six clock periods after its
 two-flop synchroniser before releasing it, and raises ready after forty, so at 1 MHz boost falls 7.0 to
 8.0 us and ready rises 41.0 to 42.0 us after en, depending on where en falls against the clock. The benches
@@ -50,14 +50,14 @@ The output tracks the NMOS threshold, so its settled value also serves as a proc
 
 | Corner | VREF | Source |
 |---|---|---|
-| tt, 1.2 V, 27 C | 511.0 mV | extracted, wakeup bench |
-| ss_cold, 1.08 V, 0 C | 593.7 mV | extracted, wakeup bench |
-| ff_hot, 1.32 V, 70 C | 423.5 mV | extracted, wakeup bench |
-| ss_hot_low, 1.08 V, 70 C | 594.2 mV | extracted, wakeup bench |
-| ff_cold_high, 1.32 V, 0 C | 424.1 mV | extracted, wakeup bench |
-| sf, 1.2 V, 27 C | 553.2 mV | monitor, model bench's step run |
+| tt, 1.2 V, 27 C | 511.1 mV | extracted, wakeup bench |
+| ss_cold, 1.08 V, 0 C | 593.9 mV | extracted, wakeup bench |
+| ff_hot, 1.32 V, 70 C | 423.4 mV | extracted, wakeup bench |
+| ss_hot_low, 1.08 V, 70 C | 593.3 mV | extracted, wakeup bench |
+| ff_cold_high, 1.32 V, 0 C | 424.9 mV | extracted, wakeup bench |
+| sf, 1.2 V, 27 C | 553.3 mV | monitor, model bench's step run |
 | fs, 1.2 V, 27 C | 468.1 mV | monitor, model bench's step run |
-| tt under mismatch, 30 fixed-seed samples | sigma 5.0 mV, 500.6 to 519.9 mV | extracted, tc bench |
+| tt under mismatch, 30 fixed-seed samples | sigma 6.6 mV, 491.9 to 522.1 mV | extracted, tc bench |
 
 ![Settled output against temperature](vref_temperature.png)
 
@@ -70,20 +70,20 @@ here.
 
 | Row | Limit | Worst of the five corners | Source |
 |---|---|---|---|
-| Wake-up, en to within 0.5% for good, 2 pF | at most 50 us | 33.7 us (ff_hot) | extracted, wakeup bench |
-| Ready after settling | at least 0 us | 7.3 us (ff_hot) | extracted, wakeup bench |
+| Wake-up, en to within 0.5% for good, 2 pF | at most 50 us | 25.8 us (ff_cold_high) | extracted, wakeup bench |
+| Ready after settling | at least 0 us | 15.2 us (ff_cold_high) | extracted, wakeup bench |
 | En to ready | at most 50 us | 41.0 us | extracted, wakeup bench |
-| Output error at ready | at most 0.5% | 0.315% (ff_hot) | extracted, wakeup bench |
-| Output error at ready over four enable cycles, tt | at most 0.5% | 0.202% | extracted, cycle bench |
-| Temperature coefficient, box method, 0 to 70 C | at most 200 ppm/C | 59.8 ppm/C (ff) | extracted, tc bench |
-| Temperature coefficient, worst of 30 mismatch samples at tt | at most 400 ppm/C | 75.2 ppm/C | extracted, tc bench |
-| Line, 1.08 to 1.32 V at 27 C | at most 8 mV | 1.29 mV (ss) | extracted, line bench |
-| Supply rejection at 100 Hz, tt (stretch) | at least 34 dB | 46.4 dB | extracted, psrr bench |
-| Analog supply current, on, tt | at most 400 nA | 210.3 nA | extracted, iq bench |
-| Analog supply current, power-down | at most 20 nA | 6.66 nA (ff_hot) | extracted, iq bench |
-| Output error after a 10 us supply ramp, en high | at most 0.5% | 6.7e-4% (ss_cold) | extracted, startup bench |
-| Model wake-up, tt | at most 50 us | 27.1 us | model, model bench |
-| Model wake-up against the transistors, tt | at most 20% | 10.5% | model and extracted, model bench |
+| Output error at ready | at most 0.5% | 0.108% (ff_cold_high) | extracted, wakeup bench |
+| Output error at ready over four enable cycles, tt | at most 0.5% | 0.097% | extracted, cycle bench |
+| Temperature coefficient, box method, 0 to 70 C | at most 200 ppm/C | 76.5 ppm/C (ff) | extracted, tc bench |
+| Temperature coefficient, worst of 30 mismatch samples at tt | at most 400 ppm/C | 92.1 ppm/C | extracted, tc bench |
+| Line, 1.08 to 1.32 V at 27 C | at most 8 mV | 1.55 mV (ss) | extracted, line bench |
+| Supply rejection at 100 Hz, tt (stretch) | at least 34 dB | 44.8 dB | extracted, psrr bench |
+| Analog supply current, on, tt | at most 400 nA | 210.7 nA | extracted, iq bench |
+| Analog supply current, power-down | at most 20 nA | 7.00 nA (ff_hot) | extracted, iq bench |
+| Output error after a 10 us supply ramp, en high | at most 0.5% | 4.0e-5% (tt) | extracted, startup bench |
+| Model wake-up, tt | at most 50 us | 24.2 us | model, model bench |
+| Model wake-up against the transistors, tt | at most 20% | 2.3% | model and extracted, model bench |
 
 ## Model
 
@@ -91,25 +91,26 @@ here.
 quadratic in temperature, and after the release of boost it has two states, vref on the output capacitance
 and the bias loop's own state, so it shows both of the loop's modes. Every parameter comes from short
 extracted runs of nitro_ref at the same corner, never from a wake-up time. The figures below come from
-`make model-params` (five corners) and `make monitor` (sf and fs), both on the extracted netlist on
-2026-12-25; the transistor figures are nitro_ref alone in the model bench's own wake run (en at 1 us, boost
+the model bench of the clean-clone run (five corners, the same as `make model-params`) and `make monitor`
+(sf and fs, run on the same circuit), both on the extracted netlist on 2026-12-25; the transistor figures are nitro_ref alone in the model bench's own wake run (en at 1 us, boost
 released at 8.5 us, 2 pF), so they differ a little from the wakeup bench above, which has the sequencer in
 the loop.
 
 | Corner | Wake-up, model | Wake-up, extracted | Difference | Settled output, model | Settled output, extracted | Power-down, model | Power-down, extracted |
 |---|---|---|---|---|---|---|---|
-| tt | 27.1 us | 24.5 us | 10.5% | 511.1 mV | 511.0 mV | 0.73 nA | 0.67 nA |
-| ss_cold | 6.3 us | 6.3 us | 0.9% | 593.6 mV | 593.6 mV | 0.13 nA | 0.12 nA |
-| ff_hot | 34.5 us | 34.0 us | 1.5% | 423.5 mV | 423.5 mV | 6.66 nA | 6.71 nA |
-| ss_hot_low | 8.6 us | 8.5 us | 1.3% | 594.2 mV | 594.2 mV | 0.46 nA | 0.43 nA |
-| ff_cold_high | 31.8 us | 30.6 us | 4.1% | 424.1 mV | 424.1 mV | 1.83 nA | 1.69 nA |
-| sf (monitor) | 4.0 us | 3.4 us | 17.0% | 553.2 mV | 553.2 mV | 0.84 nA | 0.81 nA |
-| fs (monitor) | 32.8 us | 28.3 us | 16.0% | 468.1 mV | 468.0 mV | 0.80 nA | 0.63 nA |
+| tt | 24.2 us | 24.8 us | 2.3% | 511.2 mV | 511.1 mV | 0.78 nA | 0.70 nA |
+| ss_cold | 7.5 us | 7.6 us | 0.5% | 593.7 mV | 593.7 mV | 0.14 nA | 0.12 nA |
+| ff_hot | 22.2 us | 22.2 us | 0.3% | 423.4 mV | 423.4 mV | 7.00 nA | 7.07 nA |
+| ss_hot_low | 21.8 us | 21.4 us | 1.7% | 593.3 mV | 593.3 mV | 0.50 nA | 0.44 nA |
+| ff_cold_high | 24.9 us | 26.1 us | 4.8% | 424.9 mV | 424.9 mV | 1.96 nA | 1.81 nA |
+| sf (monitor) | 23.1 us | 24.1 us | 3.9% | 553.4 mV | 553.3 mV | 0.87 nA | 0.82 nA |
+| fs (monitor) | 25.1 us | 25.2 us | 0.5% | 468.3 mV | 468.0 mV | 0.86 nA | 0.69 nA |
 
 The specification holds the wake-up agreement at tt within 20%; rows of our own hold it at the five corners,
 with the settling after the release within 20%, the settled output within 0.1% at 0, 17.5, 35, 52.5 and
-70 C and the power-down current within 20%. At fs, outside CI, the settling after the release misses by
-21.5% and the power-down current by 26% (design notes, Real-number model). The sequencer's self-checking
+70 C and the power-down current within 20%. The settling row misses at ss_cold, where the transistors come
+inside the band 0.067 us after the release and the model at once (open in `signoff/pending`). At fs,
+outside CI, the power-down current misses by 25.3%; the other rows are met at sf and fs. The sequencer's self-checking
 bench runs around this model with the parameters of all five corners.
 
 ## Wake-up
@@ -119,17 +120,18 @@ bench runs around this model with the parameters of all five corners.
 When en rises the sequencer raises boost at once. A small self-biased cell starts within 1 us and feeds a
 replica that precharges vref and replicas that drive the bias lines, and an injector kicks the bias loop.
 Boost falls 7.0 us after en at the earliest phase, and the loop then settles vref through its fast mode
-(3.2 to 3.7 us) and its slow mode (15 to 18 us, about a third of the error), both from a small step on the
-extracted macro in the model bench. The plot shows vref at each corner and boost and ready at tt
+(3.5 to 4.2 us) and its slow mode (8.6 to 10.5 us, a quarter to two fifths of the error), both from a small
+step on the extracted macro in the model bench. The plot shows vref at each corner and boost and ready at tt
 (extracted, wakeup bench).
 
 | Figure | tt | ss_cold | ff_hot | ss_hot_low | ff_cold_high | Source |
 |---|---|---|---|---|---|---|
-| Precharge error when boost falls | 5.2 mV | 1.7 mV | 4.2 mV | 3.8 mV | 3.7 mV | extracted, wakeup bench |
-| Boost cell current (one mirror unit) | 748 nA | 701 nA | 822 nA | 801 nA | 701 nA | extracted, wakeup_ref |
-| Bias lines at the release, worse of the two | 0.9% | 3.8% | 1.9% | 1.8% | 1.6% | extracted, wakeup_ref |
-| Energy from vdda, en to ready | 64.5 pJ | 48.9 pJ | 99.2 pJ | 55.3 pJ | 86.2 pJ | extracted, model bench (`make model-params`) |
-| The same, model | 60.7 pJ | 46.7 pJ | 88.0 pJ | 53.1 pJ | 75.7 pJ | model (`make model-params`) |
+| Precharge error when boost falls | 0.7 mV | 3.0 mV | 5.5 mV | 2.3 mV | 2.8 mV | extracted, wakeup bench |
+| Boost cell current (one mirror unit) | 561 nA | 533 nA | 627 nA | 572 nA | 547 nA | extracted, wakeup_ref |
+| Bias lines at the release, worse of the two | 0.45% | 2.3% | 0.65% | 2.5% | 2.6% | extracted, wakeup_ref |
+| Slow-mode time constant | 9.2 us | 9.0 us | 8.2 us | 9.6 us | 9.2 us | extracted, wakeup_ref |
+| Energy from vdda, en to ready | 70.0 pJ | 53.8 pJ | 106.9 pJ | 58.6 pJ | 94.0 pJ | extracted, model bench |
+| The same, model | 64.7 pJ | 50.1 pJ | 96.5 pJ | 54.4 pJ | 83.1 pJ | model |
 
 Under mismatch the wake-up of nitro_ref alone was recorded over thirty fixed-seed samples at each of the
 two corners where it is worst (`make wakeup-mismatch`, extracted, each sample against its own settled
@@ -156,7 +158,7 @@ bench, error under 7e-4% after 500 us at every corner).
 
 | Figure | Value | Source |
 |---|---|---|
-| Area from LVS | 55936 um2 | signoff/nitro_ref.toml |
+| Area from LVS | 76132 um2 | signoff/nitro_ref.toml |
 | DRC | no violation | signoff/nitro_ref.toml |
 | LVS | matched | signoff/nitro_ref.toml |
 | LU.b, worst distance from a substrate tie | 16.78 um (limit 20 um) | rules bench, signoff/nitro.toml |

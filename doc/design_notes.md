@@ -1152,19 +1152,22 @@ tt are kept as test cases (tests/cases/slow_mode): the 16 um2 mirror gives 15.45
   coupling capacitors of pre_n (or of nitro_power's inner nets) from a scratch copy of the netlist brings
   tt back to 8.5 to 9.1 us, and no single coupling does it alone. Shielding the quiet nets (review L1) is
   the next step.
-- The two-state model meets its rows at the five corners, and outside CI misses two of them at fs (settling
-  after the release 21.5%, power-down current 26%; Real-number model). The fault precharge_from_nrep
+- On the rebuilt cell the two-state model meets its rows at the five corners except the settling at ss_cold
+  (below), and outside CI (`make monitor`) it meets them at sf and misses the power-down current at fs
+  (25.3%; the wake-up agrees within 3.9% at sf and 0.5% at fs). The tables in Real-number model are from
+  the first cell. The fault precharge_from_nrep
   moves model_wakeup, but through a release fit far outside the model's linear range.
-- With the rebuilt boost cell the eight CI samples at ss_hot_low and ff_cold_high wake within 31.4 us and
-  ready comes at least 9.6 us after (extracted), but two samples at ss_hot_low precharge 31.7 and 31.9 mV
-  from their settled output, past 30 mV (Boost cell under mismatch). The thirty-sample record has not been
-  run on the rebuilt cell.
-- The slow mode is 6.3 to 7.0 us on the schematic and 6.9 to 8.1 us extracted at the five corners
-  (wakeup_ref, Boost cell under mismatch), and sets the last 0.5% of every slow wake-up.
-- The boost block draws about 5 to 6 uA while boost is high. The whole macro draws 6.97 nA at ff_hot in
-  power-down (iq, extracted, with the rebuilt boost cell).
-- The macro is 0.075 mm2 (75,064 um2 from LVS), against the plan's 0.02 mm2, mostly in routing channels.
-  The rebuilt boost cell added 66 devices and two rows (the bounding box of the same script on the
-  previous netlists is 193.4 by 279.8 um, now 215.5 by 348.3 um). The compact redraw is a later step.
+- In the thirty-sample record every sample at both mismatch corners meets its limits, but the mean plus
+  three sigma of the wake-up at ff_cold_high is 43.4 us, after ready at 41.0 us (Wake-up under mismatch).
+  The release step of the first point above sets most of it.
+- The slow mode is 7.4 to 8.2 us on the schematic and 8.2 to 9.6 us extracted at the five corners and the
+  twenty crossings, against 15 to 17 us before (Slow mode).
+- At ss_cold the model's settling after the release reads 100% off, 0 us against the transistors' 0.067 us,
+  because its release step is instantaneous and the precharge there lands just outside the band.
+- The boost block draws about 5 to 6 uA while boost is high. The whole macro draws 7.0 nA at ff_hot in
+  power-down (iq, extracted, with the rebuilt boost cell and the composite mirror).
+- The macro is about 0.076 mm2, against the plan's 0.02 mm2, mostly in routing channels. The rebuilt boost
+  cell and the composite mirror added 72 devices and two rows (the bounding box of the same script was
+  193.4 by 279.8 um before, now 216.7 by 351.3 um). The compact redraw is a later step.
 - The cycle bench, with the transistor-level counter in it, is the critical path of the sign-off (1434 s of
   the 1750 s clean-clone run in the README).
