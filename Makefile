@@ -77,7 +77,7 @@ WAIT_WITH_PROGRESS = start=$$(date +%s); next=60; \
 	done; \
 	wait $$sim
 
-# Main job: one wake-up at the typical corner, about 13 minutes. The deck writes its simulated time to
+# Main job: one wake-up at the typical corner, about 15 minutes. The deck writes its simulated time to
 # progress.txt every 10 us, because ngspice prints nothing while a transient runs.
 wakeup: setup seq layout
 	@rm -rf build/wakeup

@@ -449,7 +449,7 @@ def line(folder):
 READY_AFTER_EN = 41.0e-6
 WAKE_RUNS = (("op", "t_op_end"), ("low", "t_rail_end"), ("high", "t_rail_end"))
 FAST_MODE_GONE = 25e-6
-# Three 10 us windows see the slow mode (6 to 7 us) fall by about 4 each; later ones see only leakage drift at 70 C.
+# Three 10 us windows see the slow mode (8 to 10 us extracted) fall by about 3 each; later ones see only leakage drift at 70 C.
 TAIL_WINDOW = 30e-6
 # The boost edge kicks the bias-line probes through the switches' gates for a few ns, so the state at the
 # release is read just before the edge.
