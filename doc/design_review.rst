@@ -556,3 +556,9 @@ Boost cell under mismatch, Wake-up under mismatch). The layout findings A1 to A5
      - N_READY = 44 would put ready after the cycle bench's on-time.
      - N_READY stays 40.
      - cycle
+   * - D1
+     - moderate
+     - The documents gave the settled on-current, and no power-up rule for rst_n: with en high, flops
+       power up unknown and ready can rise early.
+     - Boost-time current, vdda decoupling and rst_n held low at power-up stated.
+     - datasheet, README

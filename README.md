@@ -2,10 +2,11 @@
 
 NITRO is a duty-cycled, resistorless voltage reference macro in IHP SG13G2 for a battery-powered sensor chip.
 The chip turns it on for each ADC conversion and off again, so it wakes within 50 us and draws under 400 nA
-while on and almost nothing while off. Its output sits near the NMOS threshold voltage extrapolated to 0 K,
-following "CMOS Voltage Reference Based on Threshold Voltage of a MOSFET" (Ueno, Hirose, Asai, Amemiya),
-sections 3.1 to 3.3. Subthreshold MOSFETs make the voltages, and NMOS devices deep in triode replace every
-resistor. Every device is sg13_lv, on a 1.08 to 1.32 V supply over 0 to 70 C, with 2 pF on the output.
+once boost has fallen (the datasheet gives the current while boost is high) and almost nothing while off. Its
+output sits near the NMOS threshold voltage extrapolated to 0 K, following "CMOS Voltage Reference Based on
+Threshold Voltage of a MOSFET" (Ueno, Hirose, Asai, Amemiya), sections 3.1 to 3.3. Subthreshold MOSFETs make
+the voltages, and NMOS devices deep in triode replace every resistor. Every device is sg13_lv, on a 1.08 to
+1.32 V supply over 0 to 70 C, with 2 pF on the output.
 
 ```
           vdda ─────────┬──────────────────────┬────────────┐
@@ -33,19 +34,21 @@ resistor. Every device is sg13_lv, on a 1.08 to 1.32 V supply over 0 to 70 C, wi
           nitro_seq mapped (Yosys) ≡ routed (ORFS) ──► seq_equiv (SBY proof)
 ```
 
-A self-biased loop (M1, M2 and the triode string MR1) sets the bias current I_P, about 13 nA. The core
-stacks the diode-connected M4 on MR2 and adds the two subthreshold pairs M3/M6 and M5/M7, whose PTAT steps
-cancel the falling V_GS of M4. When en rises, the sequencer raises boost, a replica precharges vref, replicas
-at the current density of I_P precharge the bias lines, and a fast injector kicks the loop, which the
-power-down clamps hold at zero current while en is low. The replicas are fed by a small copy of the bias loop
-in `spice/nitro_boost.spice`, whose MOS resistor is gated by its own diode stacks at the VREF level, so the
-feed follows I_P and the precharge follows VREF over process, supply and temperature. Its pair has K = 8, so
-that a millivolt of offset moves its current a third as much as in the main loop's K = 2 pair. Every error
-left at the release decays with the loop's slow mode, which the gate capacitance on pbias sets, so the PMOS
-mirror units there are small (0.5/8 um) and MP1 and MP2 are each four of them. Boost falls 7.0 to
-8.0 us after en and ready rises 41.0 to 42.0 us after en, depending on where en falls against the clock. A
-slow injector, held off during boost, starts the loop on a supply ramp with en high. While en is low every
-node of the macro is held at a rail.
+A self-biased loop (M1, M2 and the triode string MR1) sets the bias current I_P, about 13 nA. The core stacks
+the diode-connected M4 on MR2 and adds the two subthreshold pairs M3/M6 and M5/M7, whose PTAT steps cancel the
+falling V_GS of M4. When en rises, the sequencer raises boost, a replica precharges vref, replicas at the
+current density of I_P precharge the bias lines, and a fast injector kicks the loop, which the power-down
+clamps hold at zero current while en is low. The replicas are fed by a small copy of the bias loop in
+`spice/nitro_boost.spice`, whose MOS resistor is gated by its own diode stacks at the VREF level, so the feed
+follows I_P and the precharge follows VREF over process, supply and temperature. Its pair has K = 8, so that a
+millivolt of offset moves its current a third as much as in the main loop's K = 2 pair. Every error left at
+the release decays with the loop's slow mode, which the gate capacitance on pbias sets, so the PMOS mirror
+units there are small (0.5/8 um) and MP1 and MP2 are each four of them. Boost falls 7.0 to 8.0 us after en and
+ready rises 41.0 to 42.0 us after en, depending on where en falls against the clock. The sequencer's flops are
+cleared while en or rst_n is low, so whenever en can be high while vddd comes up, rst_n must be held low until
+vddd and clk are running; otherwise the flops power up in an unknown state and ready can be high before vref
+has settled. A slow injector, held off during boost, starts the loop on a supply ramp with en high. While en
+is low every node of the macro is held at a rail.
 
 nitro_ref is drawn by `layout/nitro_ref.tcl`, a Magic script that places the kit's generated devices in
 eighteen rows over their tie strips and wires them with straight tracks (picture below, from

@@ -1,8 +1,8 @@
 # NITRO datasheet
 
-NITRO is a resistorless voltage reference macro in IHP SG13G2 for duty-cycled use. It is enabled for each
-ADC conversion, settles within 50 us with 2 pF on its output, and draws about 210 nA while on and under
-1 nA while off at typical. The output sits near the NMOS threshold voltage extrapolated to 0 K, so it
+NITRO is a resistorless voltage reference macro in IHP SG13G2 for duty-cycled use. It is enabled for each ADC
+conversion, settles within 50 us with 2 pF on its output, and draws about 210 nA once boost has fallen and
+under 1 nA while off at typical. The output sits near the NMOS threshold voltage extrapolated to 0 K, so it
 follows the process corner. It is not trimmed, and every figure below is untrimmed.
 
 The macro has two parts. nitro_ref is the analog reference, drawn in Magic (216.7 um by 351.3 um). nitro_seq
@@ -41,7 +41,7 @@ at the ff ones. The extracted figures come from the clean-clone run of 2026-12-2
 | vref | nitro_ref | output | reference, unbuffered, up to 2 pF |
 | vddd | nitro_seq | supply | logic supply, 1.08 to 1.32 V, up to 0.24 V below vdda |
 | clk | nitro_seq | input | 1 MHz clock |
-| rst_n | nitro_seq | input | asynchronous reset, active low |
+| rst_n | nitro_seq | input | asynchronous reset, active low. Every flop is cleared while en or rst_n is low. Whenever en can be high while vddd comes up, hold rst_n low until vddd and clk are running: otherwise the flops power up in an unknown state, and ready can be high before vref has settled. |
 | ready | nitro_seq | output | high once vref has settled, low as soon as en falls |
 
 ## Settled output
@@ -79,7 +79,7 @@ here.
 | Temperature coefficient, worst of 30 mismatch samples at tt | at most 400 ppm/C | 92.1 ppm/C | extracted, tc bench |
 | Line, 1.08 to 1.32 V at 27 C | at most 8 mV | 1.55 mV (ss) | extracted, line bench |
 | Supply rejection at 100 Hz, tt (stretch) | at least 34 dB | 44.8 dB | extracted, psrr bench |
-| Analog supply current, on, tt | at most 400 nA | 210.7 nA | extracted, iq bench |
+| Analog supply current, on, settled, after boost, tt | at most 400 nA | 210.7 nA | extracted, iq bench |
 | Analog supply current, power-down | at most 20 nA | 7.00 nA (ff_hot) | extracted, iq bench |
 | Output error after a 10 us supply ramp, en high | at most 0.5% | 4.0e-5% (tt) | extracted, startup bench |
 | Model wake-up, tt | at most 50 us | 24.2 us | model, model bench |
@@ -130,6 +130,7 @@ step on the extracted macro in the model bench. The plot shows vref at each corn
 | Boost cell current (one mirror unit) | 561 nA | 533 nA | 627 nA | 572 nA | 547 nA | extracted, wakeup_ref |
 | Bias lines at the release, worse of the two | 0.45% | 2.3% | 0.65% | 2.5% | 2.6% | extracted, wakeup_ref |
 | Slow-mode time constant | 9.2 us | 9.0 us | 8.2 us | 9.6 us | 9.2 us | extracted, wakeup_ref |
+| Analog supply current while boost is high, mean from 0.5 us after en | 6.2 uA | 5.3 uA | 8.5 uA | 5.7 uA | 7.5 uA | extracted, model bench |
 | Energy from vdda, en to ready | 70.0 pJ | 53.8 pJ | 106.9 pJ | 58.6 pJ | 94.0 pJ | extracted, model bench |
 | The same, model | 64.7 pJ | 50.1 pJ | 96.5 pJ | 54.4 pJ | 83.1 pJ | model |
 
@@ -171,6 +172,8 @@ bench, error under 7e-4% after 500 us at every corner).
   8.3 mV.
 - Under mismatch the wake-up's mean plus three sigma passes ready at ff_cold_high (above), which stands in
   `signoff/pending`.
+- vdda must supply the boost's current (above), with short peaks far above its average when boost rises,
+  so it needs local decoupling.
 - The output is unbuffered. A load above 2 pF slows the wake-up, and any DC load shifts vref.
 
 ## Plots
